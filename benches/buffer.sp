@@ -1,0 +1,157 @@
+pemgmc_buffer testbench
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/pemgmc_buffer.spice
+.include lib/adc_sampler.spice
+.options sparse
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+vsamp vsamp 0 {vdd}
+vcm vcm 0 0.9
+vin inp 0 dc 0.9
+
+* stand-in for the trim dac btail, 10 ua ptat
+btail tail vss i = 10u*(temper+273.15)/300.15
+
+xbuf vdd vss inp inn out tail pemgmc_buffer
+
+* loop break at inn
+lbreak out inn 1g
+cbreak inn probe 1
+vprobe probe 0 dc 0 ac 1
+
+* test buffer gate, 100 ff, and the route to it
+cload out 0 130f
+
+* sampler, dc levels give hold
+vtrack track 0 dc 0 pulse(0 {vdd} 0.5u 2n 2n 1u 5u)
+vtrack_b track_b 0 dc {vdd} pulse({vdd} 0 0.5u 2n 2n 1u 5u)
+vpre pre 0 dc {vdd} pulse({vdd} 0 0.45u 2n 2n 1.1u 5u)
+xs out vcm track track_b pre vsamp 0 adc_sampler
+
+.control
+set noaskquit
+let vsup = 0
+let sat_mv = 1e3
+let pm_track_deg = 0
+let pm_hold_deg = 0
+let vn_hold_uvrms = 0
+let settle_ns = 0
+
+* operating point
+echo "op: sampler in hold, inp 0.9 V"
+op
+let const.vsup = v(vsamp)
+let gm1 = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm2 = @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_us = 1e6*min(gm1, gm2)
+let idd_ua = -1e6*i(vdd)
+let vos_mv = 1e3*(v(out)-v(inp))
+echo "gm_us = $&gm_us"
+echo "idd_ua = $&idd_ua"
+echo "vos_mv = $&vos_mv"
+
+* headroom over the input range
+echo "op sweep: sampler in hold, inp 0.75 to 1.15 V"
+foreach vin_dc 0.75 0.9 1.15
+  alter vin dc = $vin_dc
+  op
+  let m1 = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m3 = @m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let m4 = @m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let worst = 1e3*min(min(m1, m2), min(m3, m4))
+  let err = 1e3*(v(out)-v(inp))
+  echo "inp $vin_dc V: out minus inp $&err mV, worst vds-vdsat $&worst mV"
+  let const.sat_mv = min(sat_mv, worst)
+end
+echo "sat_margin_mv = $&sat_mv"
+alter vin dc = 0.9
+
+* loop gain, sampler in track
+echo "ac loop gain: sampler in track (track=vdd, track_b=0, pre=0)"
+alter vtrack dc = $&vsup
+alter vtrack_b dc = 0
+alter vpre dc = 0
+ac dec 40 1k 2g
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac a0_track find loop_db at=1k
+meas ac ugf_track when loop_db=0
+meas ac ph_track find loop_ph when loop_db=0
+let const.pm_track_deg = 180 + ph_track
+let ugf_track_mhz = ugf_track/1e6
+echo "pm_track_deg = $&pm_track_deg"
+echo "ugf_track_mhz = $&ugf_track_mhz"
+echo "loop_gain_db = $&a0_track"
+
+* loop gain, sampler in hold
+echo "ac loop gain: sampler in hold (track=0, track_b=vdd, pre=vdd)"
+alter vtrack dc = 0
+alter vtrack_b dc = $&vsup
+alter vpre dc = $&vsup
+ac dec 40 1k 2g
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac ugf_hold when loop_db=0
+meas ac ph_hold find loop_ph when loop_db=0
+let const.pm_hold_deg = 180 + ph_hold
+let ugf_hold_mhz = ugf_hold/1e6
+echo "pm_hold_deg = $&pm_hold_deg"
+echo "ugf_hold_mhz = $&ugf_hold_mhz"
+
+* close the loop for noise and transient
+alter lbreak = 1e-12
+alter cbreak = 1e-18
+
+* closed-loop gain and input capacitance
+echo "ac closed loop: sampler in hold, unity gain"
+alter vprobe acmag = 0
+alter vin acmag = 1
+ac dec 10 1k 100k
+meas ac gain_db find vdb(out) at=10k
+let cin = imag(-i(vin))/(2*pi*frequency)
+meas ac cin_in find cin at=10k
+let cin_ff = 1e15*cin_in
+echo "gain_db = $&gain_db"
+echo "cin_ff = $&cin_ff"
+
+* output noise in unity gain
+echo "noise: sampler in hold, unity gain"
+noise v(out) vin dec 20 10 1meg
+let const.vn_hold_uvrms = 1e6*onoise_total
+echo "vn_hold_uvrms = $&vn_hold_uvrms"
+echo "noise: sampler in track, unity gain"
+alter vtrack dc = $&vsup
+alter vtrack_b dc = 0
+alter vpre dc = 0
+noise v(out) vin dec 20 10 1meg
+let vn_track_uvrms = 1e6*onoise_total
+echo "vn_track_uvrms = $&vn_track_uvrms"
+let vn_uvrms = max(vn_hold_uvrms, vn_track_uvrms)
+echo "vn_uvrms = $&vn_uvrms"
+alter vtrack dc = 0
+alter vtrack_b dc = $&vsup
+alter vpre dc = $&vsup
+
+* settling after the start of a track, both ends of the input range
+echo "tran: sampler tracks 0.5 to 1.5 us of every 5 us, precharged to 0.9 V in hold"
+foreach vin_dc 1.15 0.75
+  alter vin dc = $vin_dc
+  tran 1n 7u
+  meas tran vend find v(out) at=6.49u
+  meas tran vdip min v(out) from=5.5u to=6.5u
+  meas tran vpeak max v(out) from=5.5u to=6.5u
+  let err = abs(v(out) - vend)
+  meas tran tsettle when err=1m cross=last from=5.5u to=6.5u
+  let t_ns = 1e9*(tsettle - 5.5u)
+  echo "inp $vin_dc V: settles in $&t_ns ns, range $&vdip to $&vpeak V"
+  let const.settle_ns = max(settle_ns, t_ns)
+end
+echo "settle_ns = $&settle_ns"
+.endc
+.end

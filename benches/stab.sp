@@ -1,0 +1,58 @@
+* pemgmc output buffer loop gain, broken at the buffer's inn, with the sampler in track and in hold
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include lib/adc_sampler.spice
+.include ../spice/pemgmc.spice
+.param vdd=1.8 code=7 route_in=0 route_out=0 route_tune=0 track_state=1
+
+vsig sig 0 0.9
+vtest test_sig 0 0.9
+.include lib/fixture.spice
+
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+
+* the macro as in pemgmc, with the buffer's feedback opened
+xmux vdd 0 in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
+xcore vdd 0 fin fout mid tail1 tail2 pemgmc_core
+xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune pemgmc_trim_dac
+xbuf vdd 0 fout inn out btail pemgmc_buffer
+xtbuf vdd 0 out tbuf ttail route_out pemgmc_test_buffer
+
+* closed for dc, open for ac
+lbreak out inn 1g
+cbreak inn probe 1
+vprobe probe 0 dc 0 ac 1
+
+.control
+op
+let sampler_track = v(track)/v(vclk)
+print sampler_track
+ac dec 40 1k 1g
+let loop_gain = -v(out)/v(inn)
+let loop_db = db(loop_gain)
+let loop_phase = 180/pi*cph(loop_gain)
+meas ac crossover_track when loop_db=0
+meas ac phase_track find loop_phase when loop_db=0
+let pm_track_deg = 180 + phase_track
+print pm_track_deg
+set pm_track = $&pm_track_deg
+
+alterparam track_state=0
+reset
+op
+let sampler_track = v(track)/v(vclk)
+print sampler_track
+ac dec 40 1k 1g
+let loop_gain = -v(out)/v(inn)
+let loop_db = db(loop_gain)
+let loop_phase = 180/pi*cph(loop_gain)
+meas ac crossover_hold when loop_db=0
+meas ac phase_hold find loop_phase when loop_db=0
+let pm_hold_deg = 180 + phase_hold
+print pm_hold_deg
+
+* worst of the two load states
+let buffer_pm_deg = (pm_hold_deg + $pm_track - abs(pm_hold_deg - $pm_track))/2
+print buffer_pm_deg
+.endc
+.end

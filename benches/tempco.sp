@@ -1,0 +1,40 @@
+* pemgmc corner frequency at code 7 over 0, 27 and 70 C in one run, supply of the corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include lib/adc_sampler.spice
+.include ../spice/pemgmc.spice
+.param vdd=1.8 code=7 route_in=0 route_out=0 route_tune=0 track_state=1
+
+vsig sig 0 dc 0.9 ac 1
+vtest test_sig 0 0.9
+.include lib/fixture.spice
+
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
+
+.control
+option temp=0
+ac dec 40 10k 1meg
+let phase = 180/pi*cph(v(out)/v(in))
+meas ac f0_cold when phase=-90
+set cold = $&f0_cold
+option temp=27
+ac dec 40 10k 1meg
+let phase = 180/pi*cph(v(out)/v(in))
+meas ac f0_room when phase=-90
+set room = $&f0_room
+option temp=70
+ac dec 40 10k 1meg
+let phase = 180/pi*cph(v(out)/v(in))
+meas ac f0_hot when phase=-90
+let f0_0c_khz = $cold/1e3
+let f0_27c_khz = $room/1e3
+let f0_70c_khz = f0_hot/1e3
+let high = ($cold + f0_hot + abs($cold - f0_hot))/2
+let low = ($cold + f0_hot - abs($cold - f0_hot))/2
+let high = (high + $room + abs(high - $room))/2
+let low = (low + $room - abs(low - $room))/2
+let f0_drift_pct = 100*(high - low)/$room
+print f0_0c_khz f0_27c_khz f0_70c_khz f0_drift_pct
+.endc
+.end

@@ -1,0 +1,90 @@
+pemgmc_test_buffer testbench
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/pemgmc_test_buffer.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+vmux vmux 0 {vdd}
+ven en 0 {vdd}
+vin inp 0 dc 0.9 ac 1
+
+* stand-in for the trim dac ttail, 40 ua ptat while ton is 1 V
+vton ton 0 dc 1
+btail tail vss i = 40u*v(ton)*(temper+273.15)/300.15
+
+xtb vdd vss inp mux_in tail en pemgmc_test_buffer
+
+* test mux switch, gates from their own supply so that idd is the cell alone
+xmuxn mux_in vmux test_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmuxp mux_in vss test_out vmux sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* pad and probe
+cpad test_out 0 10p
+
+.control
+set noaskquit
+let shift_mv = 0
+let bw_mhz = 1e6
+let lag_deg = 0
+let peak_db = -100
+let sat_mv = 1e4
+let tail_min_mv = 1e4
+let cin_ff = 0
+
+* test mode at the common mode
+echo "op: test mode, inp 0.9 V"
+op
+let const.shift_mv = 1e3*(v(test_out) - v(inp))
+let idd_ua = -1e6*i(vdd)
+echo "shift_mv = $&shift_mv"
+echo "idd_ua = $&idd_ua"
+
+* response over the input range
+foreach vin_dc 0.75 0.9 1.15
+  echo "op and ac: test mode, inp $vin_dc V"
+  alter vin dc = $vin_dc
+  op
+  let follower = @m.xtb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let drop = 1e3*(v(mux_in) - v(tail))
+  let level_shift = 1e3*(v(test_out) - v(inp))
+  let const.sat_mv = min(sat_mv, 1e3*follower)
+  let const.tail_min_mv = min(tail_min_mv, 1e3*v(tail))
+  echo "inp $vin_dc V: shift $&level_shift mV, tail $&v(tail) V, switch drop $&drop mV"
+  ac dec 50 1k 1g
+  let gain = db(v(test_out))
+  let phase = 180/pi*cph(v(test_out))
+  meas ac gain_lf find gain at=1k
+  meas ac gain_max max gain
+  let gain_3db = gain_lf - 3
+  meas ac f3db when gain=gain_3db fall=1
+  meas ac phase_100k find phase at=100k
+  let cin = imag(-i(vin))/(2*pi*frequency)
+  meas ac cin_100k find cin at=100k
+  let const.bw_mhz = min(bw_mhz, f3db/1e6)
+  let const.lag_deg = max(lag_deg, -phase_100k)
+  let const.peak_db = max(peak_db, gain_max - gain_lf)
+  let const.cin_ff = max(cin_ff, 1e15*cin_100k)
+  echo "inp $vin_dc V: gain $&gain_lf dB, bandwidth $&f3db Hz, phase at 100 kHz $&phase_100k deg"
+end
+echo "bw_mhz = $&bw_mhz"
+echo "lag_deg = $&lag_deg"
+echo "peak_db = $&peak_db"
+echo "cin_ff = $&cin_ff"
+echo "sat_margin_mv = $&sat_mv"
+echo "tail_min_mv = $&tail_min_mv"
+
+* off: en low, ttail at zero
+echo "op: off, en low, tail current zero, inp 0.9 V"
+alter vin dc = 0.9
+alter ven dc = 0
+alter vton dc = 0
+op
+let test_buffer_off_na = -1e9*i(vdd)
+let inp_load_na = 1e9*abs(i(vin))
+echo "test_buffer_off_na = $&test_buffer_off_na"
+echo "inp_load_na = $&inp_load_na"
+echo "off levels: mux_in $&v(mux_in) V, tail $&v(tail) V"
+.endc
+.end

@@ -1,0 +1,30 @@
+* pemgmc whole macro in a transient: gain at 10 kHz and at 1 MHz into the clocked adc sampler
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include lib/adc_sampler.spice
+.include ../spice/pemgmc.spice
+.param vdd=1.8 code=7 route_in=0 route_out=0 route_tune=0 track_state=1
+.param amp_pass=0.05 amp_stop=0
+.options reltol=1e-4
+
+* 100 mVpp tones, one run each
+vpass sig tone sin(0 {amp_pass} 10k)
+vstop tone 0 dc 0.9 sin(0.9 {amp_stop} 1meg)
+vtest test_sig 0 0.9
+.include lib/fixture.spice
+
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 300u 0 20n
+wrdata top_pass.txt v(in) v(out)
+alterparam amp_pass=0
+alterparam amp_stop=0.05
+reset
+tran 2n 40u 0 2n
+wrdata top_stop.txt v(in) v(out)
+.endc
+.end

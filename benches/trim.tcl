@@ -1,0 +1,144 @@
+# tester's trim search at 27 C and 1.8 V, then the normal path at the corner's own supply and temperature
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib measure.tcl]
+source [file join $root lib trim.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set corner_vdd $env(SIGNOFF_VDD)
+set corner_temp $env(SIGNOFF_TEMP)
+set target_khz 100.0
+
+# the tester searches for -90 degrees less the nominal lag of its own path (test buffer, pad switch
+# and 10 pF), so that only the spread of that lag remains; 0.40 degrees is test_lag_deg at tt
+set test_path_lag_deg 0.40
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the corner's models and mismatch sample, less the temperature and supply that each step sets
+set header {}
+foreach line [split [slurp $env(SIGNOFF_HEADER)] \n] {
+    if {[regexp -nocase {^\s*\.temp\M} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+        continue
+    }
+    lappend header $line
+}
+
+# the macro's own level, since the cells come from the netlist that signoff hands over
+set top {}
+foreach line [split [slurp [file join $root spice pemgmc.spice]] \n] {
+    if {![regexp -nocase {^\s*\.include\M} $line]} {
+        lappend top $line
+    }
+}
+
+set deck [list "* pemgmc trim search" {*}$header \
+    ".include \"$env(SIGNOFF_NETLIST)\"" {*}$top \
+    ".include \"[file join $root benches lib adc_sampler.spice]\"" \
+    ".param vdd=1.8 code=7 route_in=1 route_out=1 route_tune=0 track_state=1" \
+    ".temp 27" \
+    "vsig sig 0 dc 0.9 ac {1-route_in}" \
+    "vtest test_sig 0 dc 0.9 ac {route_in}" \
+    ".include \"[file join $root benches lib fixture.spice]\"" \
+    "vdd vdd 0 {vdd}" \
+    "vrefsup refsup 0 {vdd}" \
+    "xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc" \
+    ".control" "set wr_singlescale" "set wr_vecnames"]
+
+# tester: route_in and route_out as the decoder sets them, all codes
+for {set code 0} {$code < 16} {incr code} {
+    lappend deck "alterparam code=$code" "reset" "ac dec 40 10k 1meg" "wrdata tester_$code.txt v(test_out) v(test_in) v(out)"
+}
+
+# the same search from in to out, normal mode
+lappend deck "alterparam route_in=0" "alterparam route_out=0"
+for {set code 0} {$code < 16} {incr code} {
+    lappend deck "alterparam code=$code" "reset" "ac dec 40 10k 1meg" "wrdata inout_$code.txt v(out) v(in)"
+}
+lappend deck ".endc" ".end"
+
+proc simulate {name lines} {
+    set deck_path [file join $::folder $name.sp]
+    set channel [open $deck_path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set log_path [file join $::folder $name.log]
+    # ngspice writes its records into the folder that it runs in
+    set here [pwd]
+    cd $::folder
+    set failed [catch {exec ngspice -b $deck_path >& $log_path} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name: $message (see $log_path)"
+    }
+    set log [slurp $log_path]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR)\M|simulation\(s\) aborted|Timestep too small} $line]} {
+            error "ngspice reported on $name: $line (see $log_path)"
+        }
+    }
+    if {[string match "*Transient op finished*" $log]} {
+        error "the operating point of $name converged only by the transient fallback (see $log_path)"
+    }
+}
+
+# frequencies and the response of one recorded vector over another
+proc response {file numerator denominator} {
+    set data [measure::read_wrdata [file join $::folder $file]]
+    return [list [dict get $data scale] [measure::ratio [dict get $data $numerator] [dict get $data $denominator]]]
+}
+
+proc crossing_khz {file numerator denominator target_deg} {
+    lassign [response $file $numerator $denominator] freqs ratio
+    return [expr {[measure::crossing $freqs [measure::phase_deg $ratio] $target_deg] / 1e3}]
+}
+
+simulate search $deck
+
+set tester {}
+set inout {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend tester [crossing_khz tester_$code.txt v(test_out) v(test_in) [expr {-90.0 - $test_path_lag_deg}]]
+    lappend inout [crossing_khz inout_$code.txt v(out) v(in) -90.0]
+}
+set code [trim::nearest $tester $target_khz]
+set code_inout [trim::nearest $inout $target_khz]
+
+# this part's own test path lag at the chosen code
+lassign [response tester_$code.txt v(test_out) v(out)] freqs path
+set test_lag_deg [expr {-[measure::at $freqs [measure::phase_deg $path] 100e3]}]
+
+# normal mode at the corner's supply and temperature, with the tester's code
+set normal [lreplace $deck [lsearch -exact $deck ".control"] end]
+set normal [lreplace $normal [lsearch -glob $normal ".param vdd=*"] [lsearch -glob $normal ".param vdd=*"] \
+    ".param vdd=$corner_vdd code=$code route_in=0 route_out=0 route_tune=0 track_state=1"]
+set normal [lreplace $normal [lsearch -exact $normal ".temp 27"] [lsearch -exact $normal ".temp 27"] ".temp $corner_temp"]
+lappend normal ".control" "set wr_singlescale" "set wr_vecnames" \
+    "dc vsig 0.9 0.9 0.1" "wrdata normal_dc.txt v(out) v(in)" \
+    "ac dec 40 1k 1meg" "wrdata normal_ac.txt v(out) v(in)" ".endc" ".end"
+simulate normal $normal
+
+set dc [measure::read_wrdata [file join $folder normal_dc.txt]]
+set offset_mv [expr {1e3 * ([lindex [dict get $dc v(out)] 0] - [lindex [dict get $dc v(in)] 0])}]
+
+lassign [response normal_ac.txt v(out) v(in)] freqs ratio
+set f0 [measure::crossing $freqs [measure::phase_deg $ratio] -90.0]
+set magnitudes [measure::magnitude $ratio]
+set q [expr {[measure::at $freqs $magnitudes $f0] / [lindex $magnitudes 0]}]
+set f0_khz [expr {$f0 / 1e3}]
+
+set pass [expr {$f0_khz >= 96.0 && $f0_khz <= 104.0 && $q >= 0.62 && $q <= 0.80 && abs($offset_mv) <= 20.0}]
+
+puts [format "code = %d" $code]
+puts [format "code_inout = %d" $code_inout]
+puts [format "code_difference = %d" [expr {abs($code - $code_inout)}]]
+puts [format "tester_f0_khz = %.3f" [lindex $tester $code]]
+puts [format "test_lag_deg = %.3f" $test_lag_deg]
+puts [format "f0_khz = %.3f" $f0_khz]
+puts [format "q = %.4f" $q]
+puts [format "offset_mv = %.3f" $offset_mv]
+puts [format "pass = %d" $pass]

@@ -1,0 +1,369 @@
+namespace eval measure {
+    namespace export read_wrdata ratio phase_deg magnitude crossing at db tone harmonics thd_db
+}
+
+# number checks
+
+proc measure::is_finite {text} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    set value [expr {double($text)}]
+    return [expr {abs($value) <= 1.7976931348623157e308}]
+}
+
+proc measure::number {text what} {
+    if {![is_finite $text]} {
+        error "$what is not a finite number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+proc measure::complex_parts {point what} {
+    set parts [regexp -all -inline {\S+} $point]
+    switch [llength $parts] {
+        1 { return [list [number [lindex $parts 0] $what] 0.0] }
+        2 { return [list [number [lindex $parts 0] $what] [number [lindex $parts 1] $what]] }
+    }
+    error "$what is not a complex pair {re im}: '$point'"
+}
+
+proc measure::numbers {values what} {
+    set result {}
+    set index 0
+    foreach value $values {
+        lappend result [number $value "$what point $index"]
+        incr index
+    }
+    return $result
+}
+
+# frequencies or times for interpolation, positive where a logarithm is taken
+proc measure::scale_checked {scale values what positive} {
+    if {[llength $scale] != [llength $values]} {
+        error "$what has [llength $scale] scale points but [llength $values] values"
+    }
+    if {[llength $scale] < 2} {
+        error "$what needs at least two points"
+    }
+    set scale [numbers $scale "$what scale"]
+    set previous {}
+    foreach point $scale {
+        if {$positive && $point <= 0} {
+            error "$what scale must be positive, got $point"
+        }
+        if {$previous ne "" && $point <= $previous} {
+            error "$what scale is not strictly increasing at $point"
+        }
+        set previous $point
+    }
+    return $scale
+}
+
+# reading ngspice wrdata output
+
+proc measure::read_wrdata {path} {
+    if {![file exists $path]} {
+        error "no such wrdata file: $path"
+    }
+    if {[catch {open $path r} channel]} {
+        error "cannot open wrdata file $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] ne ""} {
+            lappend lines $line_number $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "wrdata file is empty: $path"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[is_finite [lindex $names 0]]} {
+        error "wrdata file $path has no header line of vector names"
+    }
+
+    # adjacent equal names are the real and imaginary columns of one vector
+    set vectors {}
+    set column 1
+    while {$column < [llength $names]} {
+        set name [lindex $names $column]
+        if {$name eq "scale" || [dict exists $vectors $name]} {
+            error "wrdata file $path names vector '$name' twice"
+        }
+        if {[lindex $names $column+1] eq $name} {
+            dict set vectors $name [list $column complex]
+            incr column 2
+        } else {
+            dict set vectors $name [list $column real]
+            incr column
+        }
+    }
+
+    set width [llength $names]
+    set rows {}
+    foreach {line_number line} [lrange $lines 2 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "wrdata file $path line $line_number has [llength $fields] fields, expected $width"
+        }
+        set row {}
+        set field_number 1
+        foreach field $fields {
+            lappend row [number $field "wrdata file $path line $line_number field $field_number"]
+            incr field_number
+        }
+        lappend rows $line_number $row
+    }
+    if {[llength $rows] == 0} {
+        error "wrdata file $path has no data rows"
+    }
+
+    set scale {}
+    foreach {line_number row} $rows {
+        set point [lindex $row 0]
+        if {[llength $scale] > 0 && $point <= [lindex $scale end]} {
+            error "wrdata file $path scale is not strictly increasing at line $line_number"
+        }
+        lappend scale $point
+    }
+
+    set result [dict create scale $scale]
+    dict for {name layout} $vectors {
+        lassign $layout column kind
+        set data {}
+        foreach {line_number row} $rows {
+            if {$kind eq "complex"} {
+                lappend data [lrange $row $column $column+1]
+            } else {
+                lappend data [lindex $row $column]
+            }
+        }
+        dict set result $name $data
+    }
+    return $result
+}
+
+# complex vectors
+
+proc measure::ratio {numerator denominator} {
+    if {[llength $numerator] != [llength $denominator]} {
+        error "ratio of vectors of unequal length ([llength $numerator] and [llength $denominator])"
+    }
+    set result {}
+    set index 0
+    foreach top $numerator bottom $denominator {
+        lassign [complex_parts $top "numerator point $index"] a b
+        lassign [complex_parts $bottom "denominator point $index"] c d
+        if {$c == 0 && $d == 0} {
+            error "ratio has a zero denominator at point $index"
+        }
+        # scaled division keeps c*c + d*d from overflowing
+        if {abs($c) >= abs($d)} {
+            set r [expr {$d / $c}]
+            set s [expr {$c + $d * $r}]
+            lappend result [list [expr {($a + $b * $r) / $s}] [expr {($b - $a * $r) / $s}]]
+        } else {
+            set r [expr {$c / $d}]
+            set s [expr {$c * $r + $d}]
+            lappend result [list [expr {($a * $r + $b) / $s}] [expr {($b * $r - $a) / $s}]]
+        }
+        incr index
+    }
+    return $result
+}
+
+proc measure::magnitude {complexlist} {
+    set result {}
+    set index 0
+    foreach point $complexlist {
+        lassign [complex_parts $point "point $index"] re im
+        lappend result [expr {hypot($re, $im)}]
+        incr index
+    }
+    return $result
+}
+
+proc measure::phase_deg {complexlist} {
+    set degrees [expr {180.0 / acos(-1.0)}]
+    set result {}
+    set previous {}
+    set index 0
+    foreach point $complexlist {
+        lassign [complex_parts $point "point $index"] re im
+        if {$re == 0 && $im == 0} {
+            error "phase of a zero at point $index is undefined"
+        }
+        set phase [expr {atan2($im, $re) * $degrees}]
+        if {$previous ne ""} {
+            set phase [expr {$phase + 360.0 * round(($previous - $phase) / 360.0)}]
+        }
+        lappend result $phase
+        set previous $phase
+        incr index
+    }
+    return $result
+}
+
+# reading curves against frequency
+
+proc measure::crossing {freqs values target} {
+    set freqs [scale_checked $freqs $values crossing 1]
+    set values [numbers $values "crossing value"]
+    set target [number $target "crossing target"]
+
+    set previous {}
+    foreach f $freqs value $values {
+        set offset [expr {$value - $target}]
+        if {$offset == 0} {
+            return $f
+        }
+        if {$previous ne "" && $previous_offset * $offset < 0} {
+            set low [expr {log10($previous)}]
+            set fraction [expr {$previous_offset / ($previous_offset - $offset)}]
+            return [expr {10.0 ** ($low + (log10($f) - $low) * $fraction)}]
+        }
+        set previous $f
+        set previous_offset $offset
+    }
+    error "values never cross $target"
+}
+
+proc measure::at {freqs values f} {
+    set freqs [scale_checked $freqs $values at 1]
+    set values [numbers $values "at value"]
+    set f [number $f "at frequency"]
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "frequency $f is outside [lindex $freqs 0] to [lindex $freqs end]"
+    }
+
+    set last [expr {[llength $freqs] - 1}]
+    for {set index 1} {$index < $last && [lindex $freqs $index] < $f} {incr index} {}
+    set f1 [lindex $freqs $index-1]
+    set f2 [lindex $freqs $index]
+    set v1 [lindex $values $index-1]
+    set v2 [lindex $values $index]
+    set fraction [expr {log10($f / $f1) / log10($f2 / $f1)}]
+    return [expr {$v1 + ($v2 - $v1) * $fraction}]
+}
+
+proc measure::db {x} {
+    set x [number $x "db argument"]
+    if {$x <= 0} {
+        error "db of a value that is not positive: $x"
+    }
+    return [expr {20.0 * log10($x)}]
+}
+
+# spectra of transient records
+
+# each amplitude is taken at its exact bin of the window rather than at freq,
+# so a window that is off by up to 1% of a period leaks nothing from the dc level
+proc measure::window_spectrum {times values freq count from to points_per_harmonic} {
+    set times [scale_checked $times $values "transient record" 0]
+    set values [numbers $values "transient value"]
+    set freq [number $freq "frequency"]
+    if {$freq <= 0} {
+        error "frequency must be positive, got $freq"
+    }
+    if {$from eq ""} {
+        set from [lindex $times 0]
+    }
+    if {$to eq ""} {
+        set to [lindex $times end]
+    }
+    set from [number $from "window start"]
+    set to [number $to "window end"]
+    if {$from >= $to} {
+        error "window start $from is not before its end $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window $from to $to is outside the record [lindex $times 0] to [lindex $times end]"
+    }
+
+    set periods [expr {($to - $from) * $freq}]
+    set whole [expr {round($periods)}]
+    if {$whole < 1 || abs($periods - $whole) > 0.01} {
+        error "window holds [format %.4g $periods] periods of $freq Hz, not a whole number"
+    }
+
+    set size [expr {max(2048, 64 * $whole, $points_per_harmonic * $count * $whole)}]
+    set step [expr {($to - $from) / $size}]
+
+    # linear resampling onto the uniform grid
+    set samples {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    for {set point 0} {$point < $size} {incr point} {
+        set t [expr {$from + $point * $step}]
+        while {$index < $last - 1 && [lindex $times $index+1] < $t} {
+            incr index
+        }
+        set t1 [lindex $times $index]
+        set t2 [lindex $times $index+1]
+        set v1 [lindex $values $index]
+        set v2 [lindex $values $index+1]
+        lappend samples [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
+    }
+
+    set turn [expr {2.0 * acos(-1.0) / $size}]
+    set amplitudes {}
+    for {set harmonic 1} {$harmonic <= $count} {incr harmonic} {
+        set bin [expr {$harmonic * $whole}]
+        set re 0.0
+        set im 0.0
+        set point 0
+        foreach sample $samples {
+            set angle [expr {$turn * (($bin * $point) % $size)}]
+            set re [expr {$re + $sample * cos($angle)}]
+            set im [expr {$im - $sample * sin($angle)}]
+            incr point
+        }
+        lappend amplitudes [expr {2.0 * hypot($re, $im) / $size}]
+    }
+    return $amplitudes
+}
+
+proc measure::tone {times values freq {from {}} {to {}}} {
+    return [lindex [window_spectrum $times $values $freq 1 $from $to 64] 0]
+}
+
+proc measure::harmonics {times values f0 n {from {}} {to {}}} {
+    if {![string is integer -strict $n] || $n < 1} {
+        error "harmonic count must be a positive integer, got '$n'"
+    }
+    return [window_spectrum $times $values $f0 $n $from $to 16]
+}
+
+proc measure::thd_db {amplitudes {first 2} {last {}}} {
+    set amplitudes [numbers $amplitudes amplitude]
+    if {$last eq ""} {
+        set last [llength $amplitudes]
+    }
+    foreach bound [list $first $last] {
+        if {![string is integer -strict $bound]} {
+            error "harmonic range bound is not an integer: '$bound'"
+        }
+    }
+    if {$first < 1 || $first > $last || $last > [llength $amplitudes]} {
+        error "harmonic range $first to $last is outside 1 to [llength $amplitudes]"
+    }
+    set fundamental [expr {abs([lindex $amplitudes 0])}]
+    if {$fundamental == 0} {
+        error "thd with a zero fundamental"
+    }
+    set sum 0.0
+    foreach amplitude [lrange $amplitudes $first-1 $last-1] {
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    if {$sum == 0} {
+        error "thd of harmonics that are all zero"
+    }
+    return [expr {20.0 * log10(sqrt($sum) / $fundamental)}]
+}

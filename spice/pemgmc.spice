@@ -1,0 +1,16 @@
+* pemgmc analog macro
+.include ../build/xschem/pemgmc_trim_dac.spice
+.include ../build/xschem/pemgmc_buffer.spice
+.include ../build/xschem/pemgmc_test_buffer.spice
+.include ../build/xschem/pemgmc_test_mux.spice
+.include pemgmc_core.spice
+
+.subckt pemgmc vdd vss in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune
+xmux vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
+xcore vdd vss fin fout mid tail1 tail2 pemgmc_core
+xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune pemgmc_trim_dac
+
+* output buffer in unity gain
+xbuf vdd vss fout out out btail pemgmc_buffer
+xtbuf vdd vss out tbuf ttail route_out pemgmc_test_buffer
+.ends pemgmc

@@ -1,0 +1,388 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+set cases [file join $root tests cases]
+
+# known misses by name, each with its reason, are printed but not counted
+set known_misses [dict create]
+
+set passed 0
+set failed 0
+
+proc case {name body} {
+    global passed failed known_misses
+    if {[catch {uplevel #0 $body} message]} {
+        if {[dict exists $known_misses $name]} {
+            puts "known miss $name: $message ([dict get $known_misses $name])"
+        } else {
+            puts "FAIL $name: $message"
+            incr failed
+        }
+    } else {
+        puts "ok $name"
+        incr passed
+    }
+}
+
+# checks
+
+proc near {actual expected tolerance what} {
+    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
+        error "$what is $actual, expected $expected within $tolerance"
+    }
+}
+
+proc relative {actual expected fraction what} {
+    near $actual $expected [expr {abs($expected) * $fraction}] $what
+}
+
+proc near_db {actual expected tolerance_db what} {
+    set actual_db [expr {20.0 * log10($actual)}]
+    set expected_db [expr {20.0 * log10($expected)}]
+    if {abs($actual_db - $expected_db) > $tolerance_db} {
+        error "$what is [format %.3f $actual_db] dB, expected [format %.3f $expected_db] dB within $tolerance_db dB"
+    }
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "expected an error matching '$pattern', got result '$message'"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+proc same_list {actual expected tolerance what} {
+    if {[llength $actual] != [llength $expected]} {
+        error "$what has [llength $actual] items, expected [llength $expected]"
+    }
+    foreach a $actual e $expected {
+        near $a $e $tolerance $what
+    }
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set pi [expr {acos(-1.0)}]
+
+# read_wrdata
+
+case read_wrdata_ac_example {
+    set data [measure::read_wrdata [file join $cases measure_ac_example.txt]]
+    if {[lsort [dict keys $data]] ne [lsort {scale v(out) v(in)}]} {
+        error "keys are [dict keys $data]"
+    }
+    same_list [dict get $data scale] {10.0 31.6227766} 1e-9 scale
+    same_list [lindex [dict get $data v(out)] 0] {0.996067682 -0.0625847783} 1e-12 "v(out) point 0"
+    same_list [lindex [dict get $data v(out)] 1] {0.962020936 -0.191145638} 1e-12 "v(out) point 1"
+    same_list [lindex [dict get $data v(in)] 1] {1.0 0.0} 1e-12 "v(in) point 1"
+}
+
+case read_wrdata_real_vectors {
+    set data [measure::read_wrdata [file join $cases measure_tran_real.txt]]
+    same_list [dict get $data scale] {0 1e-9 3e-9} 1e-18 scale
+    same_list [dict get $data v(out)] {0.9 0.91 0.93} 1e-12 v(out)
+    same_list [dict get $data i(vdd)] {-1.2e-5 -1.25e-5 -1.3e-5} 1e-15 i(vdd)
+}
+
+case read_wrdata_missing_file {
+    fails {measure::read_wrdata [file join $cases measure_does_not_exist.txt]} "*no such*"
+}
+
+case read_wrdata_empty_file {
+    fails {measure::read_wrdata [file join $cases measure_empty.txt]} "*empty*"
+}
+
+case read_wrdata_header_only {
+    fails {measure::read_wrdata [file join $cases measure_header_only.txt]} "*no data rows*"
+}
+
+case read_wrdata_no_header {
+    fails {measure::read_wrdata [file join $cases measure_no_header.txt]} "*header*"
+}
+
+case read_wrdata_short_row {
+    fails {measure::read_wrdata [file join $cases measure_short_row.txt]} "*line 3 has 4 fields, expected 5*"
+}
+
+case read_wrdata_long_row {
+    fails {measure::read_wrdata [file join $cases measure_long_row.txt]} "*line 2 has 6 fields, expected 5*"
+}
+
+case read_wrdata_text_field {
+    fails {measure::read_wrdata [file join $cases measure_text_field.txt]} "*not a finite number: 'overflow'*"
+}
+
+case read_wrdata_nan_field {
+    fails {measure::read_wrdata [file join $cases measure_nan_field.txt]} "*not a finite number: '-nan'*"
+}
+
+case read_wrdata_scale_not_increasing {
+    fails {measure::read_wrdata [file join $cases measure_scale_order.txt]} "*not strictly increasing at line 4*"
+}
+
+# complex vectors
+
+case ratio_known_quotient {
+    set forward [measure::ratio {{1 2} {0 -3}} {{3 4} {2 0}}]
+    same_list [lindex $forward 0] {0.44 0.08} 1e-12 "(1+2j)/(3+4j)"
+    same_list [lindex $forward 1] {0 -1.5} 1e-12 "-3j/2"
+    set backward [measure::ratio {{3 4}} {{1 2}}]
+    same_list [lindex $backward 0] {2.2 -0.4} 1e-12 "(3+4j)/(1+2j)"
+}
+
+case ratio_length_mismatch {
+    fails {measure::ratio {{1 0} {2 0}} {{1 0}}} "*unequal length*"
+}
+
+case ratio_zero_denominator {
+    fails {measure::ratio {{1 0} {2 0}} {{1 0} {0 0}}} "*zero denominator at point 1*"
+}
+
+case magnitude_known {
+    same_list [measure::magnitude {{3 4} {-5 12} {0 -2}}] {5 13 2} 1e-12 magnitude
+}
+
+case phase_deg_principal_start {
+    set phase [measure::phase_deg {{-1 -0.001} {-1 0.001}}]
+    near [lindex $phase 0] [expr {-180.0 + 0.001 * 180 / $pi}] 1e-6 "first point"
+    near [lindex $phase 1] [expr {-180.0 - 0.001 * 180 / $pi}] 1e-6 "second point"
+}
+
+case phase_deg_unwrap_falling {
+    set points {}
+    set expected {}
+    for {set degrees 20} {$degrees >= -400} {incr degrees -15} {
+        set angle [expr {$degrees * $pi / 180}]
+        lappend points [list [expr {2 * cos($angle)}] [expr {2 * sin($angle)}]]
+        lappend expected $degrees
+    }
+    same_list [measure::phase_deg $points] $expected 1e-9 phase
+}
+
+case phase_deg_unwrap_rising {
+    set points {}
+    set expected {}
+    for {set degrees -135} {$degrees <= 300} {incr degrees 15} {
+        set angle [expr {$degrees * $pi / 180}]
+        lappend points [list [expr {cos($angle)}] [expr {sin($angle)}]]
+        lappend expected $degrees
+    }
+    same_list [measure::phase_deg $points] $expected 1e-9 phase
+}
+
+# crossing and at
+
+case crossing_log_interpolation {
+    near [measure::crossing {100 1000} {0 10} 5] [expr {sqrt(1e5)}] 1e-9 crossing
+}
+
+case crossing_first_falling_then_rising {
+    set freqs {1 10 100 1000}
+    near [measure::crossing $freqs {0 -2 -2 0} -1] [expr {sqrt(10)}] 1e-9 "falling first"
+    near [measure::crossing $freqs {-2 -2 0 -2} -1] [expr {sqrt(1e3)}] 1e-9 "rising first"
+}
+
+case crossing_first_rising_then_falling {
+    set freqs {1 10 100 1000}
+    near [measure::crossing $freqs {-2 0 0 -2} -1] [expr {sqrt(10)}] 1e-9 "rising first"
+    near [measure::crossing $freqs {0 0 -2 0} -1] [expr {sqrt(1e3)}] 1e-9 "falling first"
+}
+
+case crossing_none {
+    fails {measure::crossing {1 10 100} {0 -10 -50} -90} "*never cross*"
+}
+
+case at_log_interpolation {
+    near [measure::at {10 1000 1e5} {0 2 -2} 100] 1.0 1e-12 "rising segment"
+    near [measure::at {10 1000 1e5} {0 2 -2} 1e4] 0.0 1e-12 "falling segment"
+    near [measure::at {10 1000 1e5} {0 2 -2} 1e5] -2.0 1e-12 "last point"
+}
+
+case at_outside_range {
+    fails {measure::at {10 1000} {0 2} 5} "*outside*"
+    fails {measure::at {10 1000} {0 2} 2000} "*outside*"
+}
+
+case db_known {
+    near [measure::db 10] 20.0 1e-12 "db 10"
+    near [measure::db 0.5] -6.020599913 1e-9 "db 0.5"
+}
+
+case db_not_positive {
+    fails {measure::db 0} "*not positive*"
+    fails {measure::db -1} "*not positive*"
+}
+
+# analytic second-order low-pass through read_wrdata
+
+proc lowpass_file {path f0 q} {
+    set text " frequency       v(out)          v(out)          v(in)           v(in)\n"
+    set source [list [expr {0.5 * cos($::pi / 6)}] [expr {0.5 * sin($::pi / 6)}]]
+    for {set index 0} {$index <= 120} {incr index} {
+        set f [expr {10.0 * 10.0 ** ($index / 20.0)}]
+        set x [expr {$f / $f0}]
+        set re [expr {1.0 - $x * $x}]
+        set im [expr {$x / $q}]
+        set norm [expr {$re * $re + $im * $im}]
+        set h [list [expr {$re / $norm}] [expr {-$im / $norm}]]
+        lassign $source a b
+        lassign $h c d
+        set out [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
+        append text [format " %.8e  % .8e  % .8e  % .8e  % .8e\n" $f {*}$out {*}$source]
+    }
+    write_file $path $text
+}
+
+set lowpass_f0 97.3e3
+set lowpass_q 0.72
+
+case lowpass_phase_crossing_at_f0 {
+    set channel [file tempfile path measure_lowpass]
+    close $channel
+    lowpass_file $path $lowpass_f0 $lowpass_q
+    set data [measure::read_wrdata $path]
+    file delete $path
+    set h [measure::ratio [dict get $data v(out)] [dict get $data v(in)]]
+    set phase [measure::phase_deg $h]
+    relative [measure::crossing [dict get $data scale] $phase -90] $lowpass_f0 0.001 "-90 degree crossing"
+}
+
+case lowpass_peak_ratio_is_q {
+    set channel [file tempfile path measure_lowpass]
+    close $channel
+    lowpass_file $path $lowpass_f0 $lowpass_q
+    set data [measure::read_wrdata $path]
+    file delete $path
+    set gain [measure::magnitude [measure::ratio [dict get $data v(out)] [dict get $data v(in)]]]
+    set ratio [expr {[measure::at [dict get $data scale] $gain $lowpass_f0] / [lindex $gain 0]}]
+    relative $ratio $lowpass_q 0.005 "|H(f0)|/|H(0)|"
+}
+
+# transient records with uneven steps
+
+set tone_f 20e3
+set tone_period [expr {1.0 / $tone_f}]
+set tone_harmonics {1 1.0 0.3 2 0.02 1.1 3 0.005 2.0 5 0.002 -0.7}
+
+proc uneven_record {periods amplitude_of} {
+    global tone_f tone_period pi
+    set times {}
+    set values {}
+    set t 0.0
+    set index 0
+    set stop [expr {$periods * $tone_period}]
+    while {$t < $stop} {
+        lappend times $t
+        lappend values [{*}$amplitude_of $t]
+        set fraction [expr {fmod($index * 0.6180339887, 1.0)}]
+        set t [expr {$t + $tone_period / 1000.0 * (0.5 + $fraction)}]
+        incr index
+    }
+
+    # end exactly at the stop time, as a transient record does
+    if {$stop - [lindex $times end] < $tone_period / 4000.0} {
+        set times [lrange $times 0 end-1]
+        set values [lrange $values 0 end-1]
+    }
+    lappend times $stop
+    lappend values [{*}$amplitude_of $stop]
+    return [list $times $values]
+}
+
+proc distorted {t} {
+    global tone_f tone_harmonics pi
+    set value 0.9
+    foreach {order amplitude phase} $tone_harmonics {
+        set value [expr {$value + $amplitude * sin(2 * $pi * $order * $tone_f * $t + $phase)}]
+    }
+    return $value
+}
+
+proc stepped {t} {
+    global tone_f tone_period pi
+    set amplitude [expr {$t < 5 * $tone_period ? 1.0 : 2.0}]
+    return [expr {0.9 + $amplitude * sin(2 * $pi * $tone_f * $t)}]
+}
+
+lassign [uneven_record 6 distorted] distorted_times distorted_values
+lassign [uneven_record 10 stepped] stepped_times stepped_values
+
+case tone_amplitude_uneven_steps {
+    set from $tone_period
+    set to [expr {6 * $tone_period}]
+    near_db [measure::tone $distorted_times $distorted_values $tone_f $from $to] 1.0 0.1 fundamental
+    near_db [measure::tone $distorted_times $distorted_values [expr {2 * $tone_f}] $from $to] 0.02 0.1 "second harmonic"
+}
+
+case tone_window_selects_segment {
+    set middle [expr {5 * $tone_period}]
+    set end [expr {10 * $tone_period}]
+    near_db [measure::tone $stepped_times $stepped_values $tone_f 0 $middle] 1.0 0.1 "first half"
+    near_db [measure::tone $stepped_times $stepped_values $tone_f $middle $end] 2.0 0.1 "second half"
+}
+
+case tone_window_within_tolerance {
+    set to [expr {5.004 * $tone_period}]
+    near_db [measure::tone $stepped_times $stepped_values $tone_f 0 $to] 1.0 0.1 fundamental
+}
+
+case tone_partial_period_fails {
+    fails {measure::tone $stepped_times $stepped_values $tone_f 0 [expr {2.5 * $tone_period}]} "*not a whole number*"
+    fails {measure::tone $stepped_times $stepped_values $tone_f 0 [expr {5.3 * $tone_period}]} "*not a whole number*"
+}
+
+case tone_window_outside_record {
+    fails {measure::tone $stepped_times $stepped_values $tone_f [expr {-$tone_period}] $tone_period} "*outside the record*"
+    fails {measure::tone $stepped_times $stepped_values $tone_f $tone_period 0} "*not before*"
+}
+
+case harmonics_amplitudes {
+    set amplitudes [measure::harmonics $distorted_times $distorted_values $tone_f 5 $tone_period [expr {6 * $tone_period}]]
+    if {[llength $amplitudes] != 5} {
+        error "got [llength $amplitudes] amplitudes"
+    }
+    foreach order {1 2 3 5} expected {1.0 0.02 0.005 0.002} {
+        near_db [lindex $amplitudes $order-1] $expected 0.1 "harmonic $order"
+    }
+    near [lindex $amplitudes 3] 0.0 1e-4 "harmonic 4"
+}
+
+case harmonics_thd {
+    set amplitudes [measure::harmonics $distorted_times $distorted_values $tone_f 5 $tone_period [expr {6 * $tone_period}]]
+    set expected [expr {20 * log10(sqrt(0.02 ** 2 + 0.005 ** 2 + 0.002 ** 2))}]
+    near [measure::thd_db $amplitudes] $expected 0.1 thd_db
+}
+
+case harmonics_partial_period_fails {
+    fails {measure::harmonics $distorted_times $distorted_values $tone_f 5 0 [expr {3.5 * $tone_period}]} "*not a whole number*"
+}
+
+# thd_db
+
+case thd_db_known {
+    near [measure::thd_db {1 0.1}] -20.0 1e-9 "one harmonic"
+    near [measure::thd_db {2 0.06 0.08}] -26.020599913 1e-9 "two harmonics"
+}
+
+case thd_db_range {
+    near [measure::thd_db {1 0.03 0.04} 3] -27.958800173 1e-9 "third only"
+    near [measure::thd_db {1 0.03 0.04} 2 2] -30.457574906 1e-9 "second only"
+}
+
+case thd_db_fundamental_first {
+    near [measure::thd_db {0.1 1}] 20.0 1e-9 "small fundamental"
+}
+
+case thd_db_zero_fundamental {
+    fails {measure::thd_db {0 0.1 0.2}} "*zero fundamental*"
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,67 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib trim.tcl]
+
+set passed 0
+set failed 0
+
+proc case {name body} {
+    global passed failed
+    if {[catch {uplevel #0 $body} message]} {
+        puts "FAIL $name: $message"
+        incr failed
+    } else {
+        puts "ok $name"
+        incr passed
+    }
+}
+
+proc expect {actual expected what} {
+    if {$actual ne $expected} {
+        error "$what is '$actual', expected '$expected'"
+    }
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "expected an error matching '$pattern', got '$message'"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+# nearest
+
+case nearest_rising_crossings {
+    expect [trim::nearest {91.0 94.2 97.1 99.4 102.3 105.0} 100.0] 3 "rising"
+}
+
+case nearest_falling_crossings {
+    expect [trim::nearest {105.0 102.3 99.4 97.1 94.2 91.0} 100.0] 2 "falling"
+}
+
+case nearest_above_beats_below {
+    expect [trim::nearest {98.0 100.9} 100.0] 1 "closer above"
+    expect [trim::nearest {100.9 98.0} 100.0] 0 "closer above, swapped"
+}
+
+case nearest_tie_takes_lower_code {
+    expect [trim::nearest {99.0 101.0} 100.0] 0 "tie"
+}
+
+case nearest_single {
+    expect [trim::nearest {150.0} 100.0] 0 "single"
+}
+
+case nearest_empty_fails {
+    fails {trim::nearest {} 100.0} "*no crossings*"
+}
+
+case nearest_text_fails {
+    fails {trim::nearest {99.0 abc 101.0} 100.0} "*crossing 1 is not a number*"
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

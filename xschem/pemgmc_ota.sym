@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 0 {}
+L 4 -60 60 60 0 {}
+L 4 -60 -60 -60 60 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=inn dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 27.5 67.5 32.5 72.5 {name=tail dir=inout}
+L 4 0 -70 0 -30 {}
+L 4 0 30 0 70 {}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 30 -60 30 {}
+L 4 60 0 80 0 {}
+L 4 30 15 30 70 {}
+T {@symname} -50 -10 0 0 0.2 0.2 {}
+T {@name} 20 -50 0 0 0.2 0.2 {}
+T {+} -55 -40 0 0 0.2 0.2 {}
+T {-} -55 20 0 0 0.2 0.2 {}
