@@ -40,6 +40,7 @@ op
 let offset_high_mv = 1e3*(v(out)-v(in))
 let tail1_high_v = v(xdut.tail1)
 print offset_high_mv tail1_high_v
+set offset_high = $&offset_high_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))
 meas ac f0_high when phase=-90
@@ -48,7 +49,7 @@ let shift_low = abs($low/$mid - 1)
 let shift_high = abs(f0_high/$mid - 1)
 let f0_shift_pct = 100*(shift_low + shift_high + abs(shift_low - shift_high))/2
 let worst_low = (abs($offset_low) + abs($offset_mid) + abs(abs($offset_low) - abs($offset_mid)))/2
-let offset_worst_mv = (worst_low + abs(offset_high_mv) + abs(worst_low - abs(offset_high_mv)))/2
+let offset_worst_mv = (worst_low + abs($offset_high) + abs(worst_low - abs($offset_high)))/2
 print f0_shift_pct offset_worst_mv
 .endc
 .end

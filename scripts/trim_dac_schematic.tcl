@@ -2,7 +2,7 @@
 # Writes xschem/pemgmc_trim_dac.sch. Run from the repository root: tclsh scripts/trim_dac_schematic.tcl
 
 # unit current is iref/ref_units, so ref_units is the knob that re-centres the trim range
-set ref_units 118
+set ref_units 128
 set sink_units 10
 set big_fingers [expr {round(5.0 * $ref_units / $sink_units)}]
 
@@ -113,14 +113,14 @@ foreach {output prefix gate casc} $arrays {
     for {set bit 0} {$bit < 4} {incr bit} {
         set count [expr {1 << $bit}]
         nfet nfet_01v8 M${prefix}s$bit -400 $y 1 0.5 1 ${prefix}mid trim$bit ${prefix}d$bit "switch: drop far below 1 mv"
-        set y [unit_row M${prefix}b${bit}u $count 0 $y ${prefix}d$bit $gate "trim unit, bit $bit"]
+        set y [unit_row M${prefix}b${bit}u $count 0 $y ${prefix}d$bit $gate "trim unit, bit $bit: same unit as the fixed ones"]
     }
     incr y 200
 }
 
 # bias sink into the pmos mirror, cascoded from iref so that no loop needs starting
 set y [unit_row My $sink_units 0 $y ymid iref "sink unit: $sink_units of iref/$ref_units"]
-nfet nfet_01v8_lvt Myc -400 [expr {$y - 140}] 40 0.5 1 pgate iref ymid "sink cascode: wide, so gate at iref leaves 0.12 v"
+nfet nfet_01v8_lvt Myc -400 [expr {$y - 140}] 40 0.5 1 pgate iref ymid "sink cascode: wide, so gate at iref leaves about 0.14 v"
 incr y 200
 
 # pmos mirror
