@@ -2,11 +2,17 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/pemgmc_*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists typical test clean
 
-all: netlists
+TYPICAL_BENCHES := top trim thd noise idd psrr stab startup
+
+all: typical
 
 netlists: $(NETLISTS)
+
+# the whole macro at the typical corner, without mismatch
+typical: netlists
+	signoff sim signoff/pemgmc.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical
 
 # the top of each leaf is written as a real .subckt so that decks can include it directly
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

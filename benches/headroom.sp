@@ -13,6 +13,9 @@ vrefsup refsup 0 {vdd}
 xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
 
 .control
+op
+let sampler_track = v(track)/v(vclk)
+print sampler_track
 alter vsig dc=0.75
 op
 let offset_low_mv = 1e3*(v(out)-v(in))

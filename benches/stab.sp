@@ -1,4 +1,4 @@
-* pemgmc output buffer loop gain, broken at the buffer's inn, with the sampler in track and in hold
+* pemgmc output buffer loop gain, broken at the buffer's inn, with the sampler in track and in hold, and the test buffer's loop
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/adc_sampler.spice
 .include ../spice/pemgmc.spice
@@ -54,5 +54,23 @@ print pm_hold_deg
 * worst of the two load states
 let buffer_pm_deg = (pm_hold_deg + $pm_track - abs(pm_hold_deg - $pm_track))/2
 print buffer_pm_deg
+
+* test buffer in test mode, into the pad switch and 10 pF
+* the follower's loop cannot be opened at a port, so its gain is recovered from the closed-loop response as T = H/(1 - H)
+alterparam track_state=1
+alterparam route_out=1
+reset
+op
+let sampler_track = v(track)/v(vclk)
+print sampler_track
+ac dec 40 10k 10g
+let follower = v(tbuf)/v(out)
+let follower_loop = follower/(1 - follower)
+let follower_db = db(follower_loop)
+let follower_phase = 180/pi*cph(follower_loop)
+meas ac crossover_test when follower_db=0
+meas ac phase_test find follower_phase when follower_db=0
+let test_buffer_pm_deg = 180 + phase_test
+print test_buffer_pm_deg
 .endc
 .end

@@ -13,28 +13,46 @@ vrefsup refsup 0 {vdd}
 xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
 
 .control
-option temp=0
-ac dec 40 10k 1meg
-let phase = 180/pi*cph(v(out)/v(in))
-meas ac f0_cold when phase=-90
-set cold = $&f0_cold
-option temp=27
-ac dec 40 10k 1meg
-let phase = 180/pi*cph(v(out)/v(in))
-meas ac f0_room when phase=-90
-set room = $&f0_room
-option temp=70
-ac dec 40 10k 1meg
-let phase = 180/pi*cph(v(out)/v(in))
-meas ac f0_hot when phase=-90
-let f0_0c_khz = $cold/1e3
-let f0_27c_khz = $room/1e3
-let f0_70c_khz = f0_hot/1e3
-let high = ($cold + f0_hot + abs($cold - f0_hot))/2
-let low = ($cold + f0_hot - abs($cold - f0_hot))/2
-let high = (high + $room + abs(high - $room))/2
-let low = (low + $room - abs(low - $room))/2
-let f0_drift_pct = 100*(high - low)/$room
-print f0_0c_khz f0_27c_khz f0_70c_khz f0_drift_pct
+op
+let sampler_track = v(track)/v(vclk)
+print sampler_track
+* f0 over temperature with the ptat reference, then with a flat one
+foreach flat 0 1
+  if $flat = 1
+    alterparam ptat=0
+    reset
+  end
+  option temp=0
+  ac dec 40 10k 1meg
+  let phase = 180/pi*cph(v(out)/v(in))
+  meas ac f0_cold when phase=-90
+  set cold = $&f0_cold
+  option temp=27
+  ac dec 40 10k 1meg
+  let phase = 180/pi*cph(v(out)/v(in))
+  meas ac f0_room when phase=-90
+  set room = $&f0_room
+  option temp=70
+  ac dec 40 10k 1meg
+  let phase = 180/pi*cph(v(out)/v(in))
+  meas ac f0_hot when phase=-90
+  set hot = $&f0_hot
+  let high = ($cold + $hot + abs($cold - $hot))/2
+  let low = ($cold + $hot - abs($cold - $hot))/2
+  let high = (high + $room + abs(high - $room))/2
+  let low = (low + $room - abs(low - $room))/2
+  if $flat = 0
+    let f0_0c_khz = $cold/1e3
+    let f0_27c_khz = $room/1e3
+    let f0_70c_khz = $hot/1e3
+    let f0_drift_pct = 100*(high - low)/$room
+    print f0_0c_khz f0_27c_khz f0_70c_khz f0_drift_pct
+  else
+    let flat_f0_0c_khz = $cold/1e3
+    let flat_f0_70c_khz = $hot/1e3
+    let flat_drift_pct = 100*(high - low)/$room
+    print flat_f0_0c_khz flat_f0_70c_khz flat_drift_pct
+  end
+end
 .endc
 .end

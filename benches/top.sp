@@ -3,12 +3,12 @@
 .include lib/adc_sampler.spice
 .include ../spice/pemgmc.spice
 .param vdd=1.8 code=7 route_in=0 route_out=0 route_tune=0 track_state=1
-.param amp_pass=0.05 amp_stop=0
+.param amp_pass=0.05 amp_stop=0 level=0.9
 .options reltol=1e-4
 
 * 100 mVpp tones, one run each
 vpass sig tone sin(0 {amp_pass} 10k)
-vstop tone 0 dc 0.9 sin(0.9 {amp_stop} 1meg)
+vstop tone 0 dc {level} sin({level} {amp_stop} 1meg)
 vtest test_sig 0 0.9
 .include lib/fixture.spice
 
@@ -26,5 +26,15 @@ alterparam amp_stop=0.05
 reset
 tran 2n 40u 0 2n
 wrdata top_stop.txt v(in) v(out)
+
+* sampler kick at the tone's crest: out held at 0.95 V, error at the end of the sixth track
+alterparam amp_stop=0
+alterparam level=0.95
+reset
+tran 20n 30u 0 20n
+meas tran before_track find v(out) at=24.9u
+meas tran end_of_track find v(out) at=26u
+let kick_error_mv = 1e3*(end_of_track - before_track)
+print kick_error_mv
 .endc
 .end

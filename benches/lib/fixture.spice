@@ -1,7 +1,9 @@
 * chip-side surroundings of pemgmc shared by the benches
 
 * 1 uA ptat reference, on its own bench supply, following that supply as it ramps
-biref refsup iref i={1u*(temper+273.15)/300.15*min(max(v(refsup)/vdd, 0), 1)}
+* ptat=0 gives a flat 1 uA, for comparison only
+.param ptat=1
+biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)}
 
 * static trim code and routes, as the trim register and the decoder drive them
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
