@@ -13,6 +13,11 @@ vrefsup refsup 0 {vdd}
 xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
 
 .control
+* saturation margin vds - vdsat of the tail cascodes, the tail sinks and the input pairs
+save all
+save @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 op
 let sampler_track = v(track)/v(vclk)
 print sampler_track
@@ -22,6 +27,13 @@ let offset_low_mv = 1e3*(v(out)-v(in))
 let tail1_low_v = v(xdut.tail1)
 let tail2_low_v = v(xdut.tail2)
 print offset_low_mv tail1_low_v tail2_low_v
+let cascode1_margin_low_v = v(xdut.tail1) - v(xdut.xdac.tamid) - @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let cascode2_margin_low_v = v(xdut.tail2) - v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sink1_margin_low_v = v(xdut.xdac.tamid) - @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
+let sink2_margin_low_v = v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
+let pair1_margin_low_v = v(xdut.xcore.xota1.d1) - v(xdut.tail1) - @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair2_margin_low_v = v(xdut.xcore.xota2.d1) - v(xdut.tail2) - @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+print cascode1_margin_low_v cascode2_margin_low_v sink1_margin_low_v sink2_margin_low_v pair1_margin_low_v pair2_margin_low_v
 set offset_low = $&offset_low_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))
@@ -43,6 +55,13 @@ op
 let offset_high_mv = 1e3*(v(out)-v(in))
 let tail1_high_v = v(xdut.tail1)
 print offset_high_mv tail1_high_v
+let cascode1_margin_high_v = v(xdut.tail1) - v(xdut.xdac.tamid) - @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let cascode2_margin_high_v = v(xdut.tail2) - v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sink1_margin_high_v = v(xdut.xdac.tamid) - @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
+let sink2_margin_high_v = v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
+let pair1_margin_high_v = v(xdut.xcore.xota1.d1) - v(xdut.tail1) - @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair2_margin_high_v = v(xdut.xcore.xota2.d1) - v(xdut.tail2) - @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+print cascode1_margin_high_v cascode2_margin_high_v sink1_margin_high_v sink2_margin_high_v pair1_margin_high_v pair2_margin_high_v
 set offset_high = $&offset_high_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))
@@ -50,9 +69,8 @@ meas ac f0_high when phase=-90
 
 let shift_low = abs($low/$mid - 1)
 let shift_high = abs(f0_high/$mid - 1)
-let f0_shift_pct = 100*(shift_low + shift_high + abs(shift_low - shift_high))/2
-let worst_low = (abs($offset_low) + abs($offset_mid) + abs(abs($offset_low) - abs($offset_mid)))/2
-let offset_worst_mv = (worst_low + abs($offset_high) + abs(worst_low - abs($offset_high)))/2
+let f0_shift_pct = 100*max(shift_low, shift_high)
+let offset_worst_mv = max(max(abs($offset_low), abs($offset_mid)), abs($offset_high))
 print f0_shift_pct offset_worst_mv
 .endc
 .end

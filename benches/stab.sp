@@ -52,7 +52,7 @@ let pm_hold_deg = 180 + phase_hold
 print pm_hold_deg
 
 * worst of the two load states
-let buffer_pm_deg = (pm_hold_deg + $pm_track - abs(pm_hold_deg - $pm_track))/2
+let buffer_pm_deg = min(pm_hold_deg, $pm_track)
 print buffer_pm_deg
 
 * test buffer in test mode, into the pad switch and 10 pF

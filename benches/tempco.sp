@@ -37,10 +37,8 @@ foreach flat 0 1
   let phase = 180/pi*cph(v(out)/v(in))
   meas ac f0_hot when phase=-90
   set hot = $&f0_hot
-  let high = ($cold + $hot + abs($cold - $hot))/2
-  let low = ($cold + $hot - abs($cold - $hot))/2
-  let high = (high + $room + abs(high - $room))/2
-  let low = (low + $room - abs(low - $room))/2
+  let high = max(max($cold, $hot), $room)
+  let low = min(min($cold, $hot), $room)
   if $flat = 0
     let f0_0c_khz = $cold/1e3
     let f0_27c_khz = $room/1e3
