@@ -40,8 +40,12 @@ ff_hot (trim bench), outside the 96 to 104 kHz row. Two causes were separated in
   kappa of the lvt pair rises with temperature. The tempco bench reads a 4.83% spread of f0 at tt
   against 14.8% with a flat reference.
 
+The same supply slope costs the yield row. In 200 mismatch samples at 1.62 V and 27 C, 193 meet
+every condition (0.965 against 0.97), and all seven misses are f0 between 95.85 and 96.00 kHz after
+a trim chosen at 1.8 V. The tempco row reads 4.83%, 5.97% and 3.93% at tt, ss_cold and ff_hot.
+
 The fix is open. A low-voltage cascode on the mirror outputs and a reference whose slope follows
-kappa are the candidates, and the f0 and tempco rows stay pending until one is chosen.
+kappa are the candidates, and the f0, yield and tempco rows stay pending until one is chosen.
 
 Output buffer hold phase margin
 -------------------------------
