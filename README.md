@@ -77,8 +77,9 @@ make         # netlists from xschem, then the whole macro at tt, printing its fi
 make test    # what CI runs: netlists, measurement tests, then signoff run on each configuration
 ```
 
-`make` took 1 minute 27 seconds on 8 cores. `make test` took 13 minutes 58 seconds of wall time on 8 cores (`.ci/run` on a clean clone),
-most of it the 200-sample yield row. `.ci/run` installs what the build needs and calls `make test`.
+`make` took 1 minute 27 seconds on 8 cores. `make test` took 13 minutes 58 seconds of wall time
+on 8 cores, run through `.ci/run` on a clean clone with an empty HOME, most of it the 200-sample
+yield row. `.ci/run` installs what the build needs and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
 specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
