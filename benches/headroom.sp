@@ -18,9 +18,6 @@ save all
 save @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-op
-let sampler_track = v(track)/v(vclk)
-print sampler_track
 alter vsig dc=0.75
 op
 let offset_low_mv = 1e3*(v(out)-v(in))
@@ -42,6 +39,8 @@ set low = $&f0_low
 
 alter vsig dc=0.9
 op
+let sampler_track = v(track)/v(vclk)
+print sampler_track
 let offset_mid_mv = 1e3*(v(out)-v(in))
 print offset_mid_mv
 set offset_mid = $&offset_mid_mv
