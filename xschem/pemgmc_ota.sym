@@ -16,12 +16,18 @@ B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=inn dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 B 5 27.5 67.5 32.5 72.5 {name=tail dir=inout}
+B 5 27.5 -72.5 32.5 -67.5 {name=vcp dir=in}
+B 5 -32.5 67.5 -27.5 72.5 {name=vcn dir=in}
 L 4 0 -70 0 -30 {}
 L 4 0 30 0 70 {}
 L 4 -80 -30 -60 -30 {}
 L 4 -80 30 -60 30 {}
 L 4 60 0 80 0 {}
 L 4 30 15 30 70 {}
+L 4 30 -70 30 -15 {}
+L 4 -30 45 -30 70 {}
+T {vcp} 35 -65 0 0 0.15 0.15 {}
+T {vcn} -25 55 0 0 0.15 0.15 {}
 T {@symname} -50 -10 0 0 0.2 0.2 {}
 T {@name} 20 -50 0 0 0.2 0.2 {}
 T {+} -55 -40 0 0 0.2 0.2 {}
