@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/pemgmc_*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 
-.PHONY: all netlists typical test clean
+.PHONY: all netlists typical test clean layout layout_png
 
 TYPICAL_BENCHES := top trim thd noise idd psrr stab startup
 
@@ -21,6 +21,29 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# the core's layout, drawn afresh on every call because it takes under a second
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pemgmc_core.tcl
+	@test -s build/layout/pemgmc_core.gds
+
+layout_png: layout
+	$(PYTHON_EXE) -c 'import os, klayout.lay as lay; \
+	  view = lay.LayoutView(); \
+	  view.load_layout("build/layout/pemgmc_core.gds", 0); \
+	  view.load_layer_props(os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp"); \
+	  view.max_hier(); \
+	  view.zoom_fit(); \
+	  view.save_image("doc/pemgmc_core_layout.png", 800, 500)'
+
+# mismatch spread of the trim bench at the yield row's point
+# the simulation's verdict is ignored so that the table is printed when the yield misses,
+# and a sample that printed no figures still fails the table
+.PHONY: spread
+spread: netlists
+	-signoff sim signoff/pemgmc.toml trim --corner tt --samples 200 --at vdd=1.62 --at temp=27 --out build/spread
+	tclsh scripts/spread.tcl build/spread/spec/trim
+
 clean:
 	rm -rf build
 
@@ -28,7 +51,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # unit tests of the measurement code, then the whole sign-off on each configuration
-test: netlists
+test: netlists layout
 	tclsh tests/run.tcl
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending

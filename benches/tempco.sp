@@ -1,4 +1,4 @@
-* pemgmc corner frequency at code 7 over 0, 27 and 70 C in one run, supply of the corner
+* pemgmc corner frequency at code 7 over 0, 27 and 70 C at the corner's supply, then over 1.62 to 1.98 V at 27 C
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/adc_sampler.spice
 .include ../spice/pemgmc.spice
@@ -52,5 +52,29 @@ foreach flat 0 1
     print flat_f0_0c_khz flat_f0_70c_khz flat_drift_pct
   end
 end
+
+* f0 over the supply range at 27 c, ptat reference, code held
+alterparam ptat=1
+option temp=27
+foreach supply 1.62 1.8 1.98
+  alterparam vdd=$supply
+  reset
+  ac dec 40 10k 1meg
+  let phase = 180/pi*cph(v(out)/v(in))
+  meas ac f0_supply when phase=-90
+  if $supply = 1.62
+    set low_supply = $&f0_supply
+  end
+  if $supply = 1.8
+    set mid_supply = $&f0_supply
+  end
+  if $supply = 1.98
+    set high_supply = $&f0_supply
+  end
+end
+let f0_1v62_khz = $low_supply/1e3
+let f0_1v98_khz = $high_supply/1e3
+let supply_slope_pct = 100*max(abs($low_supply/$mid_supply - 1), abs($high_supply/$mid_supply - 1))
+print f0_1v62_khz f0_1v98_khz supply_slope_pct
 .endc
 .end

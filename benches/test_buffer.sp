@@ -1,24 +1,35 @@
-pemgmc_test_buffer testbench
+pemgmc_test_buffer testbench, through the test mux's pad switch
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/pemgmc_test_buffer.spice
+.include ../build/xschem/pemgmc_test_mux.spice
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 vmux vmux 0 {vdd}
-ven en 0 {vdd}
 vin inp 0 dc 0.9 ac 1
+
+* routes as the decoder sets them in test mode, route_out also enables the buffer as in the macro
+vroute_in route_in 0 0
+vroute_out route_out 0 {vdd}
+vroute_tune route_tune 0 0
 
 * stand-in for the trim dac ttail, 40 ua ptat while ton is 1 V
 vton ton 0 dc 1
 btail tail vss i = 40u*v(ton)*(temper+273.15)/300.15
 
-xtb vdd vss inp mux_in tail en pemgmc_test_buffer
+xtb vdd vss inp tbuf tail route_out pemgmc_test_buffer
 
-* test mux switch, gates from their own supply so that idd is the cell alone
-xmuxn mux_in vmux test_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmuxp mux_in vss test_out vmux sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* test mux on its own supply so that idd is the buffer alone
+vsig sig 0 0.9
+rsig sig in 1k
+vtest test_sig 0 0.9
+rtest test_sig test_in 1k
+xmux vmux vss in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
+
+* itune sees the drain of the dac's tune cascode, whose gate the dac grounds while route_tune is low
+xtune itune vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pad and probe
 cpad test_out 0 10p
@@ -47,11 +58,12 @@ foreach vin_dc 0.75 0.9 1.15
   alter vin dc = $vin_dc
   op
   let follower = @m.xtb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let drop = 1e3*(v(mux_in) - v(tail))
+  let drop = 1e3*(v(tbuf) - v(tail))
+  let switch_drop = 1e3*(v(tbuf) - v(test_out))
   let level_shift = 1e3*(v(test_out) - v(inp))
   let const.sat_mv = min(sat_mv, 1e3*follower)
   let const.tail_min_mv = min(tail_min_mv, 1e3*v(tail))
-  echo "inp $vin_dc V: shift $&level_shift mV, tail $&v(tail) V, switch drop $&drop mV"
+  echo "inp $vin_dc V: shift $&level_shift mV, tail $&v(tail) V, enable switch drop $&drop mV, pad switch drop $&switch_drop mV"
   ac dec 50 1k 1g
   let gain = db(v(test_out))
   let phase = 180/pi*cph(v(test_out))
@@ -75,16 +87,16 @@ echo "cin_ff = $&cin_ff"
 echo "sat_margin_mv = $&sat_mv"
 echo "tail_min_mv = $&tail_min_mv"
 
-* off: en low, ttail at zero
-echo "op: off, en low, tail current zero, inp 0.9 V"
+* off: route_out low, ttail at zero
+echo "op: off, route_out low, tail current zero, inp 0.9 V"
 alter vin dc = 0.9
-alter ven dc = 0
+alter vroute_out dc = 0
 alter vton dc = 0
 op
 let test_buffer_off_na = -1e9*i(vdd)
 let inp_load_na = 1e9*abs(i(vin))
 echo "test_buffer_off_na = $&test_buffer_off_na"
 echo "inp_load_na = $&inp_load_na"
-echo "off levels: mux_in $&v(mux_in) V, tail $&v(tail) V"
+echo "off levels: tbuf $&v(tbuf) V, tail $&v(tail) V, test_out $&v(test_out) V"
 .endc
 .end

@@ -20,9 +20,13 @@ switch -- [lindex $argv 0] {
     }
     thd {
         set data [record thd.txt]
-        set levels [measure::harmonics [dict get $data scale] [dict get $data v(out)] 20e3 9 100e-6 200e-6]
-        puts [format "thd_db = %.2f" [measure::thd_db $levels 2 9]]
-        puts [format "h9_db = %.2f" [measure::db [expr {[lindex $levels 8] / [lindex $levels 0]}]]]
+        set levels [measure::harmonics [dict get $data scale] [dict get $data v(out)] 20e3 15 100e-6 200e-6]
+        puts [format "thd_db = %.2f" [measure::thd_db $levels 2 15]]
+
+        # the sampler's kick at 200 kS/s lands on harmonics 9 and 11
+        foreach order {9 11} {
+            puts [format "h%d_db = %.2f" $order [measure::db [expr {[lindex $levels $order-1] / [lindex $levels 0]}]]]
+        }
     }
     default {
         error "usage: tone_post.tcl top|thd"

@@ -117,19 +117,29 @@ set normal [lreplace $deck [lsearch -exact $deck ".control"] end]
 set normal [lreplace $normal [lsearch -glob $normal ".param vdd=*"] [lsearch -glob $normal ".param vdd=*"] \
     ".param vdd=$corner_vdd code=$code route_in=0 route_out=0 route_tune=0 track_state=1"]
 set normal [lreplace $normal [lsearch -exact $normal ".temp 27"] [lsearch -exact $normal ".temp 27"] ".temp $corner_temp"]
+# the adc spends 1 us of every 5 us in track and the rest in hold, and the buffer's lag differs between them
 lappend normal ".control" "set wr_singlescale" "set wr_vecnames" \
     "dc vsig 0.9 0.9 0.1" "wrdata normal_dc.txt v(out) v(in)" \
-    "ac dec 40 1k 1meg" "wrdata normal_ac.txt v(out) v(in)" ".endc" ".end"
+    "ac dec 40 1k 1meg" "wrdata normal_track.txt v(out) v(in)" \
+    "alterparam track_state=0" "reset" \
+    "ac dec 40 1k 1meg" "wrdata normal_hold.txt v(out) v(in)" ".endc" ".end"
 simulate normal $normal
 
 set dc [measure::read_wrdata [file join $folder normal_dc.txt]]
 set offset_mv [expr {1e3 * ([lindex [dict get $dc v(out)] 0] - [lindex [dict get $dc v(in)] 0])}]
 
-lassign [response normal_ac.txt v(out) v(in)] freqs ratio
-set f0 [measure::crossing $freqs [measure::phase_deg $ratio] -90.0]
-set magnitudes [measure::magnitude $ratio]
-set q [expr {[measure::at $freqs $magnitudes $f0] / [lindex $magnitudes 0]}]
-set f0_khz [expr {$f0 / 1e3}]
+# f0 and q in each sampler state; q is |H(f0)| over |H| at 1 kHz
+foreach state {track hold} {
+    lassign [response normal_$state.txt v(out) v(in)] freqs ratio
+    set f0 [measure::crossing $freqs [measure::phase_deg $ratio] -90.0]
+    set magnitudes [measure::magnitude $ratio]
+    set f0_${state}_khz [expr {$f0 / 1e3}]
+    set q_$state [expr {[measure::at $freqs $magnitudes $f0] / [lindex $magnitudes 0]}]
+    set gain_${state} [lindex $magnitudes 0]
+}
+set f0_khz [trim::farther $f0_track_khz $f0_hold_khz $target_khz]
+set q [trim::farther $q_track $q_hold 0.71]
+set dc_gain_error_pct [expr {100.0 * abs([trim::farther [expr {$gain_track - 1}] [expr {$gain_hold - 1}] 0.0])}]
 
 set pass [expr {$f0_khz >= 96.0 && $f0_khz <= 104.0 && $q >= 0.62 && $q <= 0.80 && abs($offset_mv) <= 20.0}]
 
@@ -138,7 +148,12 @@ puts [format "code_inout = %d" $code_inout]
 puts [format "code_difference = %d" [expr {abs($code - $code_inout)}]]
 puts [format "tester_f0_khz = %.3f" [lindex $tester $code]]
 puts [format "test_lag_deg = %.3f" $test_lag_deg]
+puts [format "f0_track_khz = %.3f" $f0_track_khz]
+puts [format "f0_hold_khz = %.3f" $f0_hold_khz]
 puts [format "f0_khz = %.3f" $f0_khz]
+puts [format "q_track = %.4f" $q_track]
+puts [format "q_hold = %.4f" $q_hold]
 puts [format "q = %.4f" $q]
+puts [format "dc_gain_error_pct = %.3f" $dc_gain_error_pct]
 puts [format "offset_mv = %.3f" $offset_mv]
 puts [format "pass = %d" $pass]

@@ -265,7 +265,7 @@ proc measure::db {x} {
 
 # each amplitude is taken at its exact bin of the window rather than at freq,
 # so a window that is off by up to 1% of a period leaks nothing from the dc level
-proc measure::window_spectrum {times values freq count from to points_per_harmonic} {
+proc measure::window_spectrum {times values freq count from to} {
     set times [scale_checked $times $values "transient record" 0]
     set values [numbers $values "transient value"]
     set freq [number $freq "frequency"]
@@ -287,58 +287,90 @@ proc measure::window_spectrum {times values freq count from to points_per_harmon
         error "window $from to $to is outside the record [lindex $times 0] to [lindex $times end]"
     }
 
-    set periods [expr {($to - $from) * $freq}]
+    set length [expr {$to - $from}]
+    set periods [expr {$length * $freq}]
     set whole [expr {round($periods)}]
     if {$whole < 1 || abs($periods - $whole) > 0.01} {
         error "window holds [format %.4g $periods] periods of $freq Hz, not a whole number"
     }
 
-    set size [expr {max(2048, 64 * $whole, $points_per_harmonic * $count * $whole)}]
-    set step [expr {($to - $from) / $size}]
-
-    # linear resampling onto the uniform grid
-    set samples {}
-    set index 0
+    # the window's points, with its ends interpolated
     set last [expr {[llength $times] - 1}]
-    for {set point 0} {$point < $size} {incr point} {
-        set t [expr {$from + $point * $step}]
-        while {$index < $last - 1 && [lindex $times $index+1] < $t} {
-            incr index
-        }
+    set index 0
+    while {$index < $last - 1 && [lindex $times $index+1] <= $from} {
+        incr index
+    }
+    set offsets {}
+    set samples {}
+    set t $from
+    while {1} {
         set t1 [lindex $times $index]
         set t2 [lindex $times $index+1]
         set v1 [lindex $values $index]
         set v2 [lindex $values $index+1]
+        lappend offsets [expr {$t - $from}]
         lappend samples [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
+        if {$t2 >= $to} {
+            break
+        }
+        set t $t2
+        incr index
     }
+    lappend offsets $length
+    lappend samples [expr {$v1 + ($v2 - $v1) * ($to - $t1) / ($t2 - $t1)}]
 
-    set turn [expr {2.0 * acos(-1.0) / $size}]
+    # the record is integrated as straight segments between its points, since resampling it on a
+    # uniform grid aliases the sampler's nanosecond kicks onto the low harmonics
+    # by parts, each segment adds dv*e(t)*(e(-j*theta) - 1)/theta, which keeps its precision as theta goes to zero
+    set turn [expr {2.0 * acos(-1.0) / $length}]
     set amplitudes {}
     for {set harmonic 1} {$harmonic <= $count} {incr harmonic} {
-        set bin [expr {$harmonic * $whole}]
+        set omega [expr {$turn * $harmonic * $whole}]
         set re 0.0
         set im 0.0
-        set point 0
-        foreach sample $samples {
-            set angle [expr {$turn * (($bin * $point) % $size)}]
-            set re [expr {$re + $sample * cos($angle)}]
-            set im [expr {$im - $sample * sin($angle)}]
-            incr point
+        set previous_offset {}
+        foreach offset $offsets sample $samples {
+            set angle [expr {$omega * $offset}]
+            set c [expr {cos($angle)}]
+            set s [expr {-sin($angle)}]
+            if {$previous_offset ne ""} {
+                set theta [expr {$omega * ($offset - $previous_offset)}]
+                if {$theta > 0} {
+                    set half [expr {sin(0.5 * $theta)}]
+                    set a [expr {-2.0 * $half * $half / $theta}]
+                    set b [expr {-sin($theta) / $theta}]
+                    set dv [expr {$sample - $previous_sample}]
+                    set re [expr {$re + $dv * ($previous_c * $a - $previous_s * $b)}]
+                    set im [expr {$im + $dv * ($previous_c * $b + $previous_s * $a)}]
+                }
+            } else {
+                set first_c $c
+                set first_s $s
+                set first_sample $sample
+            }
+            set previous_offset $offset
+            set previous_sample $sample
+            set previous_c $c
+            set previous_s $s
         }
-        lappend amplitudes [expr {2.0 * hypot($re, $im) / $size}]
+
+        # the integral is (j*(v(end)*e(end) - v(start)*e(start)) + sum) / omega
+        set re [expr {$re - ($sample * $s - $first_sample * $first_s)}]
+        set im [expr {$im + ($sample * $c - $first_sample * $first_c)}]
+        lappend amplitudes [expr {2.0 * hypot($re, $im) / ($omega * $length)}]
     }
     return $amplitudes
 }
 
 proc measure::tone {times values freq {from {}} {to {}}} {
-    return [lindex [window_spectrum $times $values $freq 1 $from $to 64] 0]
+    return [lindex [window_spectrum $times $values $freq 1 $from $to] 0]
 }
 
 proc measure::harmonics {times values f0 n {from {}} {to {}}} {
     if {![string is integer -strict $n] || $n < 1} {
         error "harmonic count must be a positive integer, got '$n'"
     }
-    return [window_spectrum $times $values $f0 $n $from $to 16]
+    return [window_spectrum $times $values $f0 $n $from $to]
 }
 
 proc measure::thd_db {amplitudes {first 2} {last {}}} {

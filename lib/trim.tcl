@@ -20,3 +20,16 @@ proc trim::nearest {crossings target} {
     }
     return $best
 }
+
+# the reading farther from the centre of its window; on a tie the first one
+proc trim::farther {first second centre} {
+    foreach value [list $first $second] {
+        if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
+            error "reading is not a number: '$value'"
+        }
+    }
+    if {abs($second - $centre) > abs($first - $centre)} {
+        return $second
+    }
+    return $first
+}

@@ -364,6 +364,170 @@ case harmonics_partial_period_fails {
     fails {measure::harmonics $distorted_times $distorted_values $tone_f 5 0 [expr {3.5 * $tone_period}]} "*not a whole number*"
 }
 
+# harmonics above the ninth
+
+set high_harmonics {1 1.0 0.3 2 0.01 1.1 3 0.005 2.0 11 0.02 -0.4 15 0.008 0.9 16 0.05 0.2}
+
+proc high_distorted {t} {
+    global tone_f high_harmonics pi
+    set value 0.9
+    foreach {order amplitude phase} $high_harmonics {
+        set value [expr {$value + $amplitude * sin(2 * $pi * $order * $tone_f * $t + $phase)}]
+    }
+    return $value
+}
+
+lassign [uneven_record 3 high_distorted] high_times high_values
+
+case harmonics_thd_above_ninth {
+    set amplitudes [measure::harmonics $high_times $high_values $tone_f 16 $tone_period [expr {3 * $tone_period}]]
+    set through_ninth [expr {20 * log10(hypot(0.01, 0.005))}]
+    set through_fifteenth [expr {20 * log10(sqrt(0.01 ** 2 + 0.005 ** 2 + 0.02 ** 2 + 0.008 ** 2))}]
+    near [measure::thd_db $amplitudes 2 9] $through_ninth 0.1 "thd, harmonics 2 to 9"
+    near [measure::thd_db $amplitudes 2 15] $through_fifteenth 0.1 "thd, harmonics 2 to 15"
+    near_db [lindex $amplitudes 10] 0.02 0.1 "harmonic 11"
+    near_db [lindex $amplitudes 14] 0.008 0.1 "harmonic 15"
+}
+
+# a 20 kHz tone at the thd bench's level, tones near the sampler's clock, and a 10 ns triangular kick
+# every 5 us, written on a 20 ns grid with the kick's corners between its points
+
+set kick_tones {1 0.05 0.3 2 1e-4 1.1 3 7e-5 2.0 9 1.25e-4 -0.7 11 1.4e-4 0.5 15 1.5e-4 -1.2 16 1e-3 0.8}
+set kick_height 0.1
+set kick_half_width 5e-9
+set kick_period 5e-6
+
+# one-sided amplitude of the kick train at 200 kHz, the tenth harmonic
+set kick_h10 [expr {2.0 * $kick_height * $kick_half_width / $kick_period}]
+
+proc kicked_record {stop_ns} {
+    global kick_height
+    set times {}
+    set values {}
+    for {set ns 0} {$ns <= $stop_ns} {incr ns 20} {
+        lappend times [expr {$ns * 1e-9}]
+        lappend values [kicked_value [lindex $times end] 0.0]
+        if {$ns % 5000 == 1000} {
+            foreach offset {5 10 15} height [list 0.0 $kick_height 0.0] {
+                lappend times [expr {($ns + $offset) * 1e-9}]
+                lappend values [kicked_value [lindex $times end] $height]
+            }
+        }
+    }
+    return [list $times $values]
+}
+
+proc kicked_value {t kick} {
+    global kick_tones tone_f pi
+    set value [expr {0.9 + $kick}]
+    foreach {order amplitude phase} $kick_tones {
+        set value [expr {$value + $amplitude * sin(2 * $pi * $order * $tone_f * $t + $phase)}]
+    }
+    return $value
+}
+
+proc kicked_file {path stop_ns} {
+    lassign [kicked_record $stop_ns] times values
+    set text " time              v(out)\n"
+    foreach t $times value $values {
+        append text [format " %.10e  %.10e\n" $t $value]
+    }
+    write_file $path $text
+}
+
+lassign [kicked_record 200000] kicked_times kicked_values
+
+case harmonics_narrow_kicks {
+    set amplitudes [measure::harmonics $kicked_times $kicked_values $tone_f 15 100e-6 200e-6]
+    near_db [lindex $amplitudes 0] 0.05 0.01 fundamental
+    near_db [lindex $amplitudes 9] $kick_h10 0.1 "harmonic 10, the kick"
+    foreach {order expected} {2 1e-4 9 1.25e-4 11 1.4e-4 15 1.5e-4} {
+        near_db [lindex $amplitudes $order-1] $expected 0.1 "harmonic $order"
+    }
+    foreach order {4 5 6 7 8 12 13 14} {
+        near [lindex $amplitudes $order-1] 0.0 1e-6 "harmonic $order"
+    }
+}
+
+# the thd bench's own post-processing
+
+proc tone_post_thd {folder} {
+    global root
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches tone_post.tcl] thd 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    if {$status} {
+        error $output
+    }
+    set figures [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc scratch_folder {} {
+    set channel [file tempfile path measure_thd]
+    close $channel
+    file delete $path
+    file mkdir $path
+    return $path
+}
+
+case tone_post_thd_counts_to_fifteen {
+    set folder [scratch_folder]
+    kicked_file [file join $folder thd.txt] 200000
+    set figures [tone_post_thd $folder]
+    file delete -force $folder
+    if {[lsort [dict keys $figures]] ne {h11_db h9_db thd_db}} {
+        error "figures are [dict keys $figures]"
+    }
+    set sum [expr {$kick_h10 ** 2}]
+    foreach {order amplitude phase} [lrange $kick_tones 3 end-3] {
+        set sum [expr {$sum + $amplitude ** 2}]
+    }
+    near [dict get $figures thd_db] [expr {20 * log10(sqrt($sum) / 0.05)}] 0.05 thd_db
+    near [dict get $figures h9_db] [expr {20 * log10(1.25e-4 / 0.05)}] 0.05 h9_db
+    near [dict get $figures h11_db] [expr {20 * log10(1.4e-4 / 0.05)}] 0.05 h11_db
+}
+
+case tone_post_thd_missing_record {
+    set folder [scratch_folder]
+    set status [catch {tone_post_thd $folder} message]
+    file delete -force $folder
+    if {!$status || ![string match "*no such wrdata file*" $message]} {
+        error "expected a missing record to fail, got '$message'"
+    }
+}
+
+case tone_post_thd_garbled_record {
+    set folder [scratch_folder]
+    set path [file join $folder thd.txt]
+    kicked_file $path 200000
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 7000 [regsub {\S+$} [lindex $lines 7000] "-nan"]
+    write_file $path [join $lines \n]
+    set status [catch {tone_post_thd $folder} message]
+    file delete -force $folder
+    if {!$status || ![string match "*line 7001 field 2 is not a finite number: '-nan'*" $message]} {
+        error "expected a garbled record to fail, got '$message'"
+    }
+}
+
+case tone_post_thd_short_record {
+    set folder [scratch_folder]
+    kicked_file [file join $folder thd.txt] 150000
+    set status [catch {tone_post_thd $folder} message]
+    file delete -force $folder
+    if {!$status || ![string match "*outside the record*" $message]} {
+        error "expected a record that stops at 150 us to fail, got '$message'"
+    }
+}
+
 # thd_db
 
 case thd_db_known {

@@ -63,5 +63,26 @@ case nearest_text_fails {
     fails {trim::nearest {99.0 abc 101.0} 100.0} "*crossing 1 is not a number*"
 }
 
+# farther
+
+case farther_above_centre {
+    expect [trim::farther 100.3 101.0 100.0] 101.0 "second farther"
+    expect [trim::farther 101.0 100.3 100.0] 101.0 "first farther"
+}
+
+case farther_either_side {
+    expect [trim::farther 99.1 100.6 100.0] 99.1 "below farther"
+    expect [trim::farther 100.6 99.1 100.0] 99.1 "below farther, swapped"
+}
+
+case farther_tie_takes_first {
+    expect [trim::farther 0.70 0.72 0.71] 0.70 "tie"
+}
+
+case farther_text_fails {
+    fails {trim::farther 100.0 nan 100.0} "*not a number*"
+    fails {trim::farther {} 99.0 100.0} "*not a number*"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,2 @@
+* pemgmc trim search
+.end
