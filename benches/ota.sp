@@ -8,7 +8,14 @@ vinp inp 0 dc 0.9 ac 1
 vinn inn 0 0.9
 vout out 0 0.9
 bitail tail 0 i={0.338u*(temper+273.15)/300.15}
-xota vdd 0 inp inn out tail pemgmc_ota
+
+* cascode bias as the trim dac makes it, diodes fed with 85 na ptat
+xbiasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+bbiasp vcp 0 i={85n*(temper+273.15)/300.15}
+xbiasn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+bbiasn vdd vcn i={85n*(temper+273.15)/300.15}
+
+xota vdd 0 inp inn out tail vcp vcn pemgmc_ota
 
 .control
 op

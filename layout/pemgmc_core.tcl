@@ -3,9 +3,9 @@
 set pair_w 10
 set pair_l 2
 set pair_fingers 2
-# pmos mirror: pole near 80*f0
-set pmirror_w 6
-set pmirror_l 1.5
+# pmos mirror: small area for the pole, 0.1 v on both cascodes
+set pmirror_w 3
+set pmirror_l 2
 # pmos cascode: holds x1 at x2
 set pcascode_w 6
 set pcascode_l 1

@@ -51,8 +51,8 @@ C {lab_pin.sym} 420 430 0 1 {name=l_M2_2 lab=tail}
 C {lab_pin.sym} 420 400 0 1 {name=l_M2_3 lab=vss}
 T {pair: two fingers each for the ABBA row} 460 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
-W=6
-L=1.5
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l_M3_0 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l_M3_1 lab=d1}
 C {lab_pin.sym} 20 -170 0 1 {name=l_M3_2 lab=x1}
 C {lab_pin.sym} 20 -200 0 1 {name=l_M3_3 lab=vdd}
-T {mirror: pole near 80*f0} 60 -210 0 0 0.2 0.2 {}
+T {mirror: 3/2 keeps 0.1 v on both cascodes, lag 1.1 deg} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3C
 W=6
 L=1
@@ -89,8 +89,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l_M3C_2 lab=d1}
 C {lab_pin.sym} 20 0 0 1 {name=l_M3C_3 lab=vdd}
 T {cascode: holds x1 at x2, so no gain error} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M4
-W=6
-L=1.5
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,8 +125,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l_M4C_1 lab=vcp}
 C {lab_pin.sym} 220 30 0 1 {name=l_M4C_2 lab=out}
 C {lab_pin.sym} 220 0 0 1 {name=l_M4C_3 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M5
-W=6
-L=1.5
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,8 +161,8 @@ C {lab_pin.sym} 380 0 0 0 {name=l_M5C_1 lab=vcp}
 C {lab_pin.sym} 420 30 0 1 {name=l_M5C_2 lab=d2}
 C {lab_pin.sym} 420 0 0 1 {name=l_M5C_3 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M6
-W=6
-L=1.5
+W=3
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
