@@ -12,10 +12,11 @@ vsamp vsamp 0 {vdd}
 vcm vcm 0 0.9
 vin inp 0 dc 0.9
 
-* stand-in for the trim dac btail, 10 ua ptat
+* stand-ins for the trim dac btail, 10 ua ptat, and bcasc, 9 of its 106 units
 btail tail vss i = 10u*(temper+273.15)/300.15
+bcasc casc vss i = 9u/106*(temper+273.15)/300.15
 
-xbuf vdd vss inp inn out tail pemgmc_buffer
+xbuf vdd vss inp inn out tail casc pemgmc_buffer
 
 * loop break at inn
 lbreak out inn 1g
@@ -39,6 +40,8 @@ let pm_track_deg = 0
 let pm_hold_deg = 0
 let vn_hold_uvrms = 0
 let settle_ns = 0
+let vos_low = 0
+let vos_high = 0
 
 * operating point
 echo "op: sampler in hold, inp 0.9 V"
@@ -62,9 +65,15 @@ foreach vin_dc 0.75 0.9 1.15
   let m2 = @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let m3 = @m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let m4 = @m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let worst = 1e3*min(min(m1, m2), min(m3, m4))
+  let c1 = @m.xbuf.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let c2 = @m.xbuf.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let c4 = @m.xbuf.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let pair = min(m1, m2)
+  let mirror = min(m3, m4)
+  let cascode = min(c2, c4)
   let err = 1e3*(v(out)-v(inp))
-  echo "inp $vin_dc V: out minus inp $&err mV, worst vds-vdsat $&worst mV"
+  echo "inp $vin_dc V: out minus inp $&err mV, vds-vdsat pair $&pair, mirror $&mirror, output cascodes $&cascode, input cascode $&c1 V"
+  let worst = 1e3*min(min(pair, mirror), cascode)
   let const.sat_mv = min(sat_mv, worst)
 end
 echo "sat_margin_mv = $&sat_mv"
@@ -75,18 +84,20 @@ echo "ac loop gain: sampler in track (track=vdd, track_b=0, pre=0)"
 alter vtrack dc = $&vsup
 alter vtrack_b dc = 0
 alter vpre dc = 0
-ac dec 40 1k 2g
+ac dec 40 10 2g
 let loop = -v(out)/v(inn)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-meas ac a0_track find loop_db at=1k
+meas ac a0_track find loop_db at=10
 meas ac ugf_track when loop_db=0
 meas ac ph_track find loop_ph when loop_db=0
 let const.pm_track_deg = 180 + ph_track
 let ugf_track_mhz = ugf_track/1e6
 echo "pm_track_deg = $&pm_track_deg"
 echo "ugf_track_mhz = $&ugf_track_mhz"
+let loop_gain = 10^(a0_track/20)
 echo "loop_gain_db = $&a0_track"
+echo "loop_gain = $&loop_gain"
 
 * loop gain, sampler in hold
 echo "ac loop gain: sampler in hold (track=0, track_b=vdd, pre=vdd)"
@@ -153,5 +164,28 @@ foreach vin_dc 1.15 0.75
   let const.settle_ns = max(settle_ns, t_ns)
 end
 echo "settle_ns = $&settle_ns"
+
+* systematic offset at both ends of the supply, sampler in hold
+alter vin dc = 0.9
+foreach supply 1.62 1.98
+  alter vdd dc = $supply
+  alter vsamp dc = $supply
+  alter vtrack_b dc = $supply
+  alter vpre dc = $supply
+  op
+  let vos = 1e3*(v(out)-v(inp))
+  echo "vdd $supply V: out minus inp $&vos mV"
+  if $supply < 1.8
+    let const.vos_low = vos
+  else
+    let const.vos_high = vos
+  end
+end
+let vos_1v62_mv = vos_low
+let vos_1v98_mv = vos_high
+let vos_supply_mv = abs(vos_high - vos_low)
+echo "vos_1v62_mv = $&vos_1v62_mv"
+echo "vos_1v98_mv = $&vos_1v98_mv"
+echo "vos_supply_mv = $&vos_supply_mv"
 .endc
 .end

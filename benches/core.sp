@@ -20,7 +20,7 @@ vroute_tune route_tune 0 0
 vsig sig 0 dc 0.9 ac 1
 rsig sig fin 1k
 
-xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn pemgmc_trim_dac
+xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
 xcore vdd 0 fin fout mid tail1 tail2 vcp vcn pemgmc_core
 
 * buffer, test buffer and tuning outputs of the dac, held near their usual levels

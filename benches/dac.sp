@@ -1,5 +1,5 @@
 pemgmc_trim_dac block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/pemgmc_trim_dac.spice
 
 .param vdd=1.8
@@ -25,13 +25,15 @@ vload2 load2 0 0.5
 vloadb loadb 0 0.5
 vloadt loadt 0 0.9
 vloadu loadu 0 0.9
+vloadc loadc 0 0.6
 vam1 load1 tail1 0
 vam2 load2 tail2 0
 vamb loadb btail 0
 vamt loadt ttail 0
 vamu loadu itune 0
+vamc loadc bcasc 0
 
-xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune pemgmc_trim_dac
+xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
 
 .csparam vdd={vdd}
 
@@ -42,6 +44,9 @@ let tail2_na = i(vam2)*1e9
 let btail_ua = i(vamb)*1e6
 let ttail_ua = i(vamt)*1e6
 let itune_na = i(vamu)*1e9
+let bcasc_na = i(vamc)*1e9
+let vcp_v = v(vcp)
+let vcn_v = v(vcn)
 * the tails are fed from the loads, so all of the vdd current is the cell's own
 let idd_bias_ua = -i(vsup)*1e6
 let iref_v = v(iref)
@@ -50,6 +55,9 @@ echo "tail2_na = $&tail2_na"
 echo "btail_ua = $&btail_ua"
 echo "ttail_ua = $&ttail_ua"
 echo "itune_na = $&itune_na"
+echo "bcasc_na = $&bcasc_na"
+echo "vcp_v = $&vcp_v"
+echo "vcn_v = $&vcn_v"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "iref_v = $&iref_v"
 
@@ -91,6 +99,15 @@ echo "step_max_pct = $&step_max_pct"
 echo "law_err_pct = $&law_err_pct"
 echo "tail1_code0_na = $&code0_na"
 echo "tail1_code15_na = $&code15_na"
+
+* tail knee at code 15, the largest tail current: lowest voltage above which tail1 stays within 1% of its value at 0.6 V
+dc vload1 0.1 0.6 0.0025
+let il = i(vam1)
+let i06 = il[200]
+let dev = abs(il/i06 - 1)
+let lowbad = (dev gt 0.01) * v(load1)
+let knee_v = vecmax(lowbad) + 0.0025
+echo "knee_v = $&knee_v"
 alter vtrim0 dc = vdd
 alter vtrim1 dc = vdd
 alter vtrim2 dc = vdd
@@ -101,11 +118,8 @@ dc vload1 0.1 1.2 0.005
 let il = i(vam1)
 let i06 = il[100]
 let dev = abs(il/i06 - 1)
-let lowbad = (v(load1) lt 0.6) * (dev gt 0.01) * v(load1)
-let knee_v = vecmax(lowbad) + 0.005
 let win = (v(load1) ge 0.2499) * (v(load1) le 1.0001)
 let tail1_dev_pct = 100*vecmax(dev*win)
-echo "knee_v = $&knee_v"
 echo "tail1_dev_pct = $&tail1_dev_pct"
 
 dc vloadb 0.1 1.2 0.005
@@ -136,9 +150,17 @@ echo "itune_dev_pct = $&itune_dev_pct"
 tran 50n 40u
 let n = length(time) - 1
 let worst = 0
-foreach probe vam1 vam2 vamb vamt vamu
+foreach probe vam1 vam2 vamb vamt vamu vamc
   let it = i($probe)
   let late = abs(it/it[n] - 1) gt 0.01
+  let tlast = vecmax(late*time)
+  if tlast > worst
+    let worst = tlast
+  end
+end
+foreach node vcp vcn
+  let vt = v($node)
+  let late = abs(vt/vt[n] - 1) gt 0.01
   let tlast = vecmax(late*time)
   if tlast > worst
     let worst = tlast

@@ -1,4 +1,4 @@
-* pemgmc input range: corner frequency, offset and tail voltages at in = 0.75, 0.9 and 1.15 V
+* pemgmc input range: corner frequency, offset and tail voltages at in = 0.75, 0.9 and 1.20 V, the ends of a 100 mVpp tone centred from 0.80 to 1.15 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include lib/adc_sampler.spice
 .include ../spice/pemgmc.spice
@@ -13,11 +13,12 @@ vrefsup refsup 0 {vdd}
 xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
 
 .control
-* saturation margin vds - vdsat of the tail cascodes, the tail sinks and the input pairs
+* saturation margin vds - vdsat of the tail cascodes and sinks, and the drain-source voltage of the
+* extracted input pairs, whose devices have no schematic names
 save all
 save @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 alter vsig dc=0.75
 op
 let offset_low_mv = 1e3*(v(out)-v(in))
@@ -28,9 +29,9 @@ let cascode1_margin_low_v = v(xdut.tail1) - v(xdut.xdac.tamid) - @m.xdut.xdac.xm
 let cascode2_margin_low_v = v(xdut.tail2) - v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sink1_margin_low_v = v(xdut.xdac.tamid) - @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
 let sink2_margin_low_v = v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
-let pair1_margin_low_v = v(xdut.xcore.xota1.d1) - v(xdut.tail1) - @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let pair2_margin_low_v = v(xdut.xcore.xota2.d1) - v(xdut.tail2) - @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print cascode1_margin_low_v cascode2_margin_low_v sink1_margin_low_v sink2_margin_low_v pair1_margin_low_v pair2_margin_low_v
+let pair1_vds_low_v = v(xdut.xcore.xota1_d1) - v(xdut.tail1)
+let pair2_vds_low_v = v(xdut.xcore.xota2_d1) - v(xdut.tail2)
+print cascode1_margin_low_v cascode2_margin_low_v sink1_margin_low_v sink2_margin_low_v pair1_vds_low_v pair2_vds_low_v
 set offset_low = $&offset_low_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))
@@ -49,7 +50,7 @@ let phase = 180/pi*cph(v(out)/v(in))
 meas ac f0_mid when phase=-90
 set mid = $&f0_mid
 
-alter vsig dc=1.15
+alter vsig dc=1.20
 op
 let offset_high_mv = 1e3*(v(out)-v(in))
 let tail1_high_v = v(xdut.tail1)
@@ -58,9 +59,9 @@ let cascode1_margin_high_v = v(xdut.tail1) - v(xdut.xdac.tamid) - @m.xdut.xdac.x
 let cascode2_margin_high_v = v(xdut.tail2) - v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sink1_margin_high_v = v(xdut.xdac.tamid) - @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
 let sink2_margin_high_v = v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
-let pair1_margin_high_v = v(xdut.xcore.xota1.d1) - v(xdut.tail1) - @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let pair2_margin_high_v = v(xdut.xcore.xota2.d1) - v(xdut.tail2) - @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print cascode1_margin_high_v cascode2_margin_high_v sink1_margin_high_v sink2_margin_high_v pair1_margin_high_v pair2_margin_high_v
+let pair1_vds_high_v = v(xdut.xcore.xota1_d1) - v(xdut.tail1)
+let pair2_vds_high_v = v(xdut.xcore.xota2_d1) - v(xdut.tail2)
+print cascode1_margin_high_v cascode2_margin_high_v sink1_margin_high_v sink2_margin_high_v pair1_vds_high_v pair2_vds_high_v
 set offset_high = $&offset_high_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))

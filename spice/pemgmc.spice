@@ -8,9 +8,9 @@
 .subckt pemgmc vdd vss in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune
 xmux vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
 xcore vdd vss fin fout mid tail1 tail2 vcp vcn pemgmc_core
-xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn pemgmc_trim_dac
+xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
 
 * output buffer in unity gain
-xbuf vdd vss fout out out btail pemgmc_buffer
+xbuf vdd vss fout out out btail bcasc pemgmc_buffer
 xtbuf vdd vss out tbuf ttail route_out pemgmc_test_buffer
 .ends pemgmc

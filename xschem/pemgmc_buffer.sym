@@ -13,6 +13,7 @@ B 5 -152.5 7.5 -147.5 12.5 {name=inp dir=in}
 B 5 -152.5 27.5 -147.5 32.5 {name=inn dir=in}
 B 5 147.5 -32.5 152.5 -27.5 {name=out dir=out}
 B 5 147.5 -12.5 152.5 -7.5 {name=tail dir=inout}
+B 5 147.5 7.5 152.5 12.5 {name=casc dir=inout}
 L 4 -150 -30 -130 -30 {}
 T {vdd} -125 -36 0 0 0.2 0.2 {}
 L 4 -150 -10 -130 -10 {}
@@ -25,6 +26,8 @@ L 4 150 -30 130 -30 {}
 T {out} 125 -36 0 1 0.2 0.2 {}
 L 4 150 -10 130 -10 {}
 T {tail} 125 -16 0 1 0.2 0.2 {}
+L 4 150 10 130 10 {}
+T {casc} 125 4 0 1 0.2 0.2 {}
 B 4 -130 -50 130 50 {}
 T {@symname} -130 -90 0 0 0.2 0.2 {}
 T {@name} -130 -70 0 0 0.2 0.2 {}
