@@ -44,6 +44,18 @@ spread: netlists
 	-signoff sim signoff/pemgmc.toml trim --corner tt --samples 200 --at vdd=1.62 --at temp=27 --out build/spread
 	tclsh scripts/spread.tcl build/spread/spec/trim
 
+# each block's shortest bench at the crossings of the specification's ranges, outside ci
+CROSSING_BENCHES := ota dac buffer test_buffer test_mux stab top trim
+CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ss_low_passives ff_high_passives
+
+.PHONY: crossings
+crossings: netlists layout
+	@mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/pemgmc_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	      --out build/crossings/$$corner | tee build/crossings/$$corner.txt; \
+	done
+
 clean:
 	rm -rf build
 

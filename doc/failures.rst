@@ -31,21 +31,76 @@ again by its generator script whenever the unit changes.
 Corner frequency drift over supply and temperature
 ---------------------------------------------------
 
-With the code held from 27 C and 1.8 V, f0 after trim reads 94.76 kHz at ss_cold and 105.96 kHz at
-ff_hot (trim bench), outside the 96 to 104 kHz row. Two causes were separated in block runs:
+With the code held from 27 C and 1.8 V, the first circuit read 94.76 kHz at ss_cold and
+105.96 kHz at ff_hot (trim bench), outside the 96 to 104 kHz row, and 193 of 200 mismatch samples
+at 1.62 V met the yield conditions (0.965 against 0.97). Two causes were separated in block runs:
 
-* The OTA transconductance moves about 3% over 1.62 to 1.98 V, from the channel-length modulation
-  of the pmos mirror outputs.
-* The OTA transconductance rises about 5% from 0 to 70 C even with an exact PTAT tail, because
-  kappa of the lvt pair rises with temperature. The tempco bench reads a 4.83% spread of f0 at tt
-  against 14.8% with a flat reference.
+* The pmos mirror outputs saw VDD - 0.9 V while their diodes sat near 0.42 V, so channel-length
+  modulation gave each mirror a current gain of 1.07 to 1.16 that followed the supply (about 3% of
+  f0 from 1.62 to 1.98 V).
+* gm*UT/Ib of the lvt input pair rose about 2.4% from 27 to 70 C, so a PTAT tail could not hold
+  tau flat (tempco 4.83% at tt).
 
-The same supply slope costs the yield row. In 200 mismatch samples at 1.62 V and 27 C, 193 meet
-every condition (0.965 against 0.97), and all seven misses are f0 between 95.85 and 96.00 kHz after
-a trim chosen at 1.8 V. The tempco row reads 4.83%, 5.97% and 3.93% at tt, ss_cold and ff_hot.
+The OTA now has an nfet_01v8 pair and low-voltage cascoded pmos and nmos mirrors, biased from DAC
+units. Scratch runs of the whole macro at tt, code 7, then read -0.40/+0.36% from 1.8 V to 1.62 and
+1.98 V, and -0.85/+0.85% from 27 C to 0 and 70 C.
 
-The fix is open. A low-voltage cascode on the mirror outputs and a reference whose slope follows
-kappa are the candidates, and the f0, yield and tempco rows stay pending until one is chosen.
+Cascode bias against mirror headroom
+------------------------------------
+
+The first cascode bias used a pfet_01v8_lvt diode W = 1, L = 10 at 85 nA. At ff, 70 C, 1.98 V the
+diode-side cascode kept 0.058 V and fell into triode, because the sum of the mirror's and the
+cascode's drain voltages is only the mirror's Vsg, about 0.26 V there against 0.57 V at ss, 0 C.
+A shorter diode (L = 4) gave the cascode room but left the mirror devices 0.09 V, and f0 then moved
+-0.90/+0.81% with the supply, because the output cascode's drain-induced barrier lowering moves
+its source and a mirror that close to triode follows it. Mirrors of 3/3 um raised their Vsg and
+fixed both, but their gate area lagged the OTA by 1.46 degrees at 100 kHz, over the 1.2 degree
+row. The mirrors are now 3/2 um with the L = 10 diode: 0.20 and 0.11 V at ff_hot, 0.16 and 0.45 V
+at ss_cold, a supply slope of 0.4%, and 1.08 to 1.11 degrees of lag (ota bench).
+
+Input range and the pair's body effect
+--------------------------------------
+
+With the nfet_01v8 pair on a grounded body, kappa rises with the source voltage, so f0 follows the
+input's DC level. The headroom bench at ss_cold, code 15, read f0 -2.2% at 0.70 V and +1.9% at
+1.20 V against 0.9 V, over the 2% project row at the low end. The input range is therefore stated
+as 0.75 to 1.20 V including the tone's swing (a 100 mVpp tone centred between 0.80 and 1.15 V),
+which the headroom bench shows at code 7 and 15, 0 and 70 C (1.83 to 1.90%).
+
+Trim centre after extraction
+----------------------------
+
+Magic counts the overlap of metal4 and metal3 under each MIM unit's top plate, about 64 fF a unit,
+so the extracted core carries 5.5% more C1 and 6.5% more C2 than its schematic, and f0 at code 7
+fell about 6%. With iref/106 the extracted core trimmed to codes 10, 15 and 5 at tt, ss_cold and
+ff_hot. The reference array was cut to 99 units (codes 7, 12 and 2), and the buffer tail fingers
+that follow the unit current went from 59 to 55 and 236 to 220 to keep 10 and 40 uA.
+
+Trim DAC tail compliance
+------------------------
+
+Lowering the tail cascode's bias by widening its bias device from W = 0.42 to 1 um moved the
+knee at ss_cold from 0.1275 to 0.2475 V, because a weak-inversion sink loses current as
+exp(-Vds/UT) and a lower cascode source leaves the unit less drain voltage. The bias device was
+kept at 0.42/20 um (the models have no bin past L = 20), and the tail cascodes were narrowed to
+W = 6 (the reference cascode to 15), which gave a knee of 0.125 V at code 15.
+
+xschem instance arrays and probes
+---------------------------------
+
+The DAC's unit arrays are now xschem instance arrays. ngspice reads no @ parameter of a bracketed
+instance name such as XMta[35], so each tail array keeps one scalar unit (Mta1, Mtb1) for the
+headroom bench's saturation probes.
+
+Output buffer gain and offset
+-----------------------------
+
+A cascoded pair alone raised the buffer's loop gain to about 320, but its offset still moved from
+0.42 to 1.44 mV between 1.62 and 1.98 V at ff, because the simple mirror's two halves saw different
+drain voltages. A low-voltage cascode on the mirror brought that change to 0.3 mV and the loop gain
+to about 1,000. Its cascode bias first came from an lvt pmos diode, whose Vsg barely exceeds the
+cascode's, so the mirror sat in triode (-0.03 to -0.2 V of margin). A regular-Vt pfet_01v8
+diode W = 2, L = 1 leaves 0.12 to 0.16 V at every corner.
 
 Output buffer hold phase margin
 -------------------------------
@@ -85,3 +140,22 @@ Bench faults
   variable across the reset.
 * The tempco bench compared reference names as strings, which ngspice's control language reads as
   vectors. A numeric loop variable replaced them.
+* The THD post-processing resampled its window onto 2,048 points (48.8 ns), and the sampler's
+  nanosecond kicks folded onto the low harmonics: h5 and h15 read near -56 dBc at tt where the
+  converged values are below -100 dBc, and thd_db read 1.5 dB high. The spectrum now integrates
+  the piecewise-linear record exactly.
+* ``signoff sim --at vdd=1.62,temp=27`` is read as a sweep of one name. The spread target gives one
+  ``--at`` for each name.
+* The spread tests keep ngspice logs as cases, which the project's ``*.log`` rule hid from git. The
+  case folder re-includes them.
+
+Layout script
+-------------
+
+* Devices generated with ``viasrc 0 viadrn 0 viagate 0`` lose their first-metal strips too, so
+  every stub landed on bare diffusion and LVS saw every device open. The script keeps the
+  generator's default contacts.
+* Magic's ``select area metal1`` ignores paint inside subcells until they are expanded, so the
+  script's probe of a device's terminals found nothing. It expands the cell first.
+* Via2 (0.28 um) on 0.26 um metal2 tracks left notches that Magic reported as 544 via2.4a errors.
+  The tracks are 0.3 um wide.
