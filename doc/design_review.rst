@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete failing cases through it. A second
-review of the plan added two cases (S1 and S2). The table keeps each case that held, its severity,
-the fix and the bench or run that covers it. Figures are from ``signoff sim`` on the schematic
-netlists, at the corner named, without mismatch unless the yield row is named.
+review of the plan added S1 and S2, a review of the first circuit's netlists and records added V1
+to V6, and a review of the changed plan added P1 to P4. The table keeps each case that held, its
+severity, the fix and the bench or run that covers it. Figures are from one whole ``signoff run``
+of each configuration, with the filter core extracted from its layout and the other cells from
+their schematics, without mismatch unless the yield row is named.
 
 .. list-table::
    :header-rows: 1
@@ -21,79 +23,148 @@ netlists, at the corner named, without mismatch unless the yield row is named.
      - high
      - C1:C2 = 9:4 from 1.25 pF MIM units. Mirror poles of at least 70*f0, so each OTA lags at most
        1.2 degrees at 100 kHz.
-     - ota bench, project row ``ota_lag`` (1.00, 1.04 and 0.97 degrees at tt, ss_cold and ff_hot).
-       trim bench ``q`` (0.704 at tt). The yield row through the trim bench in CI.
+     - ota bench, project row ``ota_lag`` (1.08 to 1.11 degrees). trim bench ``q`` (0.715 to 0.727).
+       The yield row prints each sample's q (sigma 0.027, 199 of 200 samples pass).
    * - R2
-     - With route_out the slow buffer drove 10 pF through a switch, so the tester read the
-       crossing 5 to 13% low and trimmed 2 to 4 codes high.
+     - With route_out the slow buffer drove 10 pF through a switch, so the tester read the crossing
+       5 to 13% low and trimmed 2 to 4 codes high.
      - high
      - A test buffer on only while route_out, at least 10 MHz into 10 pF. The trim bench runs the
        tester's own search through test_in and test_out, beside an in/out search.
-     - Project rows ``test_buffer_bw`` (15.3 to 16.4 MHz), ``test_buffer_peaking``,
-       ``test_buffer_pm`` (102.9 degrees at tt) and ``trim_tester_agrees`` (equal codes at tt,
-       ss_cold and ff_hot).
+     - Project rows ``test_buffer_bw`` (16.4 to 16.7 MHz, through the macro's own mux),
+       ``test_buffer_peaking``, ``test_buffer_pm`` (102.0 degrees worst) and ``trim_tester_agrees``
+       (equal codes at tt, ss_cold and ff_hot).
    * - R3
-     - Each track dumps 2 pF precharged to 0.9 V onto ``out``, a tone at the ninth harmonic of
-       20 kHz at -40 to -43 dB with a 55 uS buffer.
+     - Each track dumps 2 pF precharged to 0.9 V onto ``out``, a tone at the ninth harmonic of 20
+       kHz at -40 to -43 dB with a 55 uS buffer.
      - high
-     - Output buffer transconductance of at least 130 uS (136 uS drawn from about 10 uA).
-     - Project row ``buffer_gm``. thd bench ``h9_db`` beside ``thd_db`` with the sampler clocked
-       (-50.1 and -48.2 dB at tt). top bench ``kick_error_mv`` at the end of a track
-       (0.016 mV at tt).
+     - Output buffer transconductance of at least 130 uS (134 to 136 uS from about 10 uA).
+     - Project row ``buffer_gm``. thd bench ``h9_db`` and ``h11_db`` beside ``thd_db`` with the
+       sampler clocked (-50.5, -49.3 and -46.7 dB at tt). top bench ``kick_error_mv`` at the end of
+       a track (0.013 mV at tt).
    * - R4
      - A model of DC gm and C alone places f0 2.7 to 4.3% above the transistors' crossing.
      - high
-     - The model takes each OTA's gm in magnitude and phase at 100 kHz, the node capacitance and
-       the buffer pole from block runs, and uses the same -90 degree rule.
+     - The model takes each OTA's gm in magnitude and phase at 100 kHz, the node capacitance and the
+       buffer pole from block runs, and uses the same -90 degree rule.
      - Open. The model is not built yet and the model row is pending.
    * - R5
-     - A trim law centred on the ideal formula trimmed tt to code 10, left ss_cold without codes
-       and gave steps near 3% at ff.
+     - A trim law centred on the ideal formula trimmed tt to code 10, left ss_cold without codes and
+       gave steps near 3% at ff.
      - medium
-     - Ib = Iu*(36 + code), with Iu set so that tt lands on code 7.
-     - Project rows ``trim_code_range`` (codes 7, 14 and 1 at tt, ss_cold and ff_hot) and
-       ``dac_law`` (0.157% at tt).
+     - Ib = Iu*(36 + code), with Iu = iref/99 so that the extracted core trims to code 7 at tt.
+     - Project rows ``trim_code_range`` (codes 7, 12 and 2 at tt, ss_cold and ff_hot) and
+       ``dac_law`` (0.189% worst).
    * - R6
-     - With regular-Vt input pairs the cascoded tail had 0.18 V at a 0.75 V input at ss_cold,
-       below what the cascode sink needs.
+     - With regular-Vt input pairs the cascoded tail had 0.18 V at a 0.75 V input at ss_cold, below
+       what the cascode sink needs.
      - medium
-     - nfet_01v8_lvt input pairs in both OTAs and the buffer. The input range is stated as what
-       the DC sweep shows.
-     - headroom bench at ss_cold, 0 and 70 C, with each tail's, sink's and pair's saturation
-       margin at 0.75 and 1.15 V (least 0.093 V). Project rows ``headroom_f0`` (0.55%) and
-       ``headroom_offset`` (16.4 mV).
+     - Tail cascodes narrowed so that the sinks hold their current to within 1% down to 0.125 V at
+       ss_cold and code 15. The input range is stated as what the sweep shows (0.75 to 1.20 V
+       including the tone).
+     - dac bench ``knee_v`` at code 15. headroom bench at ss_cold, codes 7 and 15, 0 and 70 C,
+       printing each tail's and sink's saturation margin. Project rows ``headroom_f0`` (1.90%) and
+       ``headroom_offset`` (1.80 mV).
    * - R7
-     - A configuration of kind models never runs DRC, LVS or extraction, so a drawn core would
-       never be checked against its schematic.
+     - A configuration of kind models never runs DRC, LVS or extraction, so a drawn core would never
+       be checked against its schematic.
      - medium
-     - A second configuration of kind analog for the drawn core, repeating the locked corners.
-     - Open. The core layout is not drawn yet, and its configuration is pending.
+     - A second configuration of kind analog for the drawn core, repeating the locked corners, and
+       the models configuration simulates the extracted core.
+     - ``signoff run signoff/pemgmc_core.toml``: zero DRC errors, LVS match, C-only extraction and
+       row ``core_q`` (0.700 to 0.712). The planted fault ``core_c2_unit_off_fout`` is caught by
+       LVS.
    * - R8
-     - A 19-bit frame could match a key with a leading zero, and a load held over two edges
-       cleared every route.
+     - A 19-bit frame could match a key with a leading zero, and a load held over two edges cleared
+       every route.
      - low
-     - A bit counter that must read exactly 20, evaluation on the first edge of a load only, and
-       a key whose most significant bit is 1.
+     - A bit counter that must read exactly 20, evaluation on the first edge of a load only, and a
+       key whose most significant bit is 1.
      - Open. The decoder is not built yet and its rows are pending.
    * - R9
-     - .ac benches froze the sampler in whatever state its clock had at the operating point,
-       a 1.6% spread of the crossing.
+     - .ac benches froze the sampler in whatever state its clock had at the operating point, a 1.6%
+       spread of the crossing.
      - low
-     - Every .ac bench holds the sampler in track.
-     - Each .ac and .noise bench prints ``sampler_track`` (1 in every run so far).
+     - Every .ac bench holds the sampler in a fixed state and prints it.
+     - Each .ac and .noise bench prints ``sampler_track``. The trim bench measures both states (V4).
    * - S1
-     - A test path lag of 0.6 degrees lowers the tester's reading by about 0.74%, enough to pick
-       the code above the in/out choice and spend 2.06% of the 4% budget on trim.
+     - A test path lag of 0.6 degrees lowers the tester's reading by about 0.74%, enough to pick the
+       code above the in/out choice and spend 2.06% of the 4% budget on trim.
      - high
-     - The tester searches for -90 degrees less the nominal lag of its own path, 0.48 degrees
-       from the trim bench at tt, so only the spread of that lag is budgeted.
-     - trim bench prints ``test_lag_deg`` (0.476, 0.469 and 0.488 degrees at tt, ss_cold and
-       ff_hot) and ``code_difference``. Project rows ``trim_test_lag`` and
-       ``trim_tester_agrees``.
+     - The tester searches for -90 degrees less the nominal lag of its own path, 0.48 degrees, so
+       only the spread of that lag is budgeted.
+     - trim bench prints ``test_lag_deg`` (0.393 to 0.422 degrees) and ``code_difference``. Project
+       rows ``trim_test_lag`` and ``trim_tester_agrees``.
    * - S2
-     - No cell joins the decoder to the transistor test paths, so swapped route_out and
-       route_tune ports at that joint would pass every row.
+     - No cell joins the decoder to the transistor test paths, so swapped route_out and route_tune
+       ports at that joint would pass every row.
      - high
-     - A top cell with the macro's pins, in which a transient clocks key frames through the
-       decoder (d_cosim) and checks the filter output and the tuning current at test_out.
+     - A top cell with the macro's pins, in which a transient clocks key frames through the decoder
+       (d_cosim) and checks the filter output and the tuning current at test_out.
      - Open. The top cell and the decoder are not built yet, and the case is pending.
+   * - V1
+     - The OTA mirrors' channel-length modulation made f0 follow the supply (-2.98/+2.97% from 1.8 V
+       to 1.62 and 1.98 V), so ss_cold trimmed at 1.8 V ran at 94.76 kHz at 1.62 V.
+     - high
+     - Low-voltage cascoded pmos and nmos mirrors, with their cascode bias from diodes fed by DAC
+       units. The pmos mirrors are 3/2 um so that the mirrors and their cascodes both keep about 0.1
+       V at ff_hot.
+     - Project row ``supply_slope`` in the tempco bench (0.13 to 0.22%), the f0 row (98.30 to 101.32
+       kHz) and the yield row (0.995).
+   * - V2
+     - The lvt pair's gm*UT/Ib rose about 2.4% from 27 to 70 C, all of f0's temperature slope
+       (tempco 4.83% at tt).
+     - high
+     - An nfet_01v8 input pair in both OTAs.
+     - Project row ``tempco`` (1.61 to 1.92%) and the f0 row. The pair's body effect moves f0 with
+       the input level, which the headroom rows cover (see P2).
+   * - V3
+     - The path lost 3.1 to 3.6% of DC gain and its offset moved with the supply, from the mirrors'
+       gain error and a buffer gain near 55.
+     - medium
+     - The OTA cascodes of V1, and a buffer with cascoded pair and mirror (loop gain near 1,000) and
+       no more gate area on fout.
+     - Project row ``dc_gain`` in the trim bench (0.112 to 0.167%) and ``headroom_offset``. buffer
+       bench prints ``loop_gain`` and the offset at 1.62 and 1.98 V.
+   * - V4
+     - f0 read 100.34 kHz with the sampler held in track and 101.01 kHz in hold.
+     - medium
+     - The trim bench measures both states, and f0_khz and q are the worse of the two. The spread
+       was left at 0.67%, because a faster buffer costs supply current.
+     - trim bench ``f0_track_khz`` and ``f0_hold_khz`` (100.00 and 100.68 kHz at tt) and the f0 and
+       q rows.
+   * - V5
+     - The THD figure left out the sampler kick's upper sideband at fs + f (h11).
+     - low
+     - thd_db counts harmonics 2 to 15, prints h11_db beside h9_db, and integrates the record
+       exactly instead of resampling it, which had folded the kicks onto low harmonics.
+     - The thd row (-46.7 dB worst) and the measurement tests of harmonics above the ninth.
+   * - V6
+     - benches/test_buffer.sp measured a regular-Vt pad switch that the mux does not use.
+     - low
+     - The bench instantiates pemgmc_test_mux itself.
+     - Project rows ``test_buffer_bw`` and ``test_buffer_peaking``.
+   * - P1
+     - A longer buffer pair would put about 1.7 pF more on fout and push Q past 0.80.
+     - medium-high
+     - The pair keeps its length, and the gain comes from cascodes; the buffer's input capacitance
+       fell from 171 to 115 fF.
+     - The q row (0.727 worst), ``buffer_gm`` and ``dc_gain``.
+   * - P2
+     - With nfet_01v8 pairs the tail sits near 0.17 V at a 0.75 V input at ss, 0 C, and the headroom
+       rows ran at code 7 only.
+     - medium
+     - The headroom rows run at codes 7 and 15 with the input at 0.75 and 1.20 V, the ends of a 100
+       mVpp tone centred from 0.80 to 1.15 V, which is the stated range. At 0.70 V the body effect
+       of the pair moved f0 2.2%, over the 2% row.
+     - Project rows ``headroom_f0`` (1.83 to 1.90%) and ``headroom_offset`` at ss_cold, 0 and 70 C.
+   * - P3
+     - The two sidebands of the sampler's kick add to about -48.2 dB, not the -50 dB budgeted.
+     - low
+     - The kick is budgeted at -48 dB, and the THD figure counts both sidebands.
+     - The thd row (-46.7 dB at tt, -48.0 dB at ss_cold).
+   * - P4
+     - With nfet_01v8 pairs, start-up at ss_cold takes near 55 us after the ramp.
+     - low
+     - Budget of about 60 us.
+     - The startup row (47.6 us at ss_cold).

@@ -24,49 +24,86 @@ the tuning current at test_out, so that the trim code can be chosen on the teste
 ```
 
 The corner is f0 = gm/(2*pi*sqrt(C1*C2)) with gm = kappa*Ib/(2*UT), and Q = sqrt(C2/C1) before the
-OTAs' excess phase, which brings Q from 0.667 to about 0.71. The trim law is Ib = Iu*(36 + code)
-with the typical corner on code 7.
+OTAs' excess phase, which brings Q from 0.667 to about 0.72. The trim law is Ib = Iu*(36 + code),
+with Iu = iref/99 so that the typical corner trims to code 7.
+
+Each OTA is a wide-output-range amplifier with an nfet_01v8 input pair in weak inversion and
+low-voltage cascoded pmos and nmos mirrors. The cascodes hold both halves of every mirror at the
+same drain voltage, so the mirror gain no longer follows the supply, and the regular-Vt pair keeps
+gm*UT/Ib nearly flat from 0 to 70 C, so the PTAT tail current holds tau steady. The cascode gates
+(vcp, vcn) come from two diodes in the trim DAC fed by its own units. The output buffer is a
+cascoded follower with a loop gain near 1,000, which keeps the path's DC gain within 0.2% of unity.
 
 ## Results
 
-Figures come from the schematic netlists (no layout is extracted yet), in one whole
-`signoff run signoff/pemgmc.toml` of this revision, without mismatch except the yield row.
+The figures below come from one whole `signoff run` of each configuration on this revision. The
+filter core (`pemgmc_core`) is simulated as drawn and extracted by Magic (capacitance only); the
+trim DAC, both buffers and the test mux are simulated from their schematics. Rows without mismatch
+except the yield row.
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| f0 after trim (kHz) | 96 to 104 | 100.34 | **94.76** | **105.96** | trim |
-| Q | 0.62 to 0.80 | 0.704 | 0.697 | 0.710 | trim |
-| trim code (tester, in/out) | 1 to 14 | 7, 7 | 14, 14 | 1, 1 | trim |
-| tester path lag at 100 kHz (deg) | 0.6 | 0.476 | 0.469 | 0.488 | trim |
-| yield at 1.62 V, 200 samples | 0.97 | **0.965** | | | trim |
-| THD, 100 mVpp at 20 kHz (dB) | -40 | -48.17 | -48.74 | -48.81 | thd |
-| output noise, 10 Hz to 1 MHz (uVrms) | 400 | 112.4 | 101.4 | 127.6 | noise |
-| supply current (uA) | 20 at tt | 11.79 | | | idd |
-| PSRR at 1 MHz (dB, stretch) | 30 | 33.2 | 33.5 | 32.6 | psrr |
-| gain at 10 kHz into the sampler (dB) | -0.5 to 0.5 | -0.305 | -0.335 | -0.289 | top |
-| gain at 1 MHz into the sampler (dB) | -30 | -47.1 | -53.4 | -41.9 | top |
-| output buffer phase margin (deg) | 60 | 74.4 | 75.6 | 73.2 | stab |
-| test buffer phase margin (deg) | 60 | 102.9 | 103.7 | 102.0 | stab |
-| start-up settling (us) | 100 | 36.7 | 45.1 | 29.1 | startup |
-| OTA gm lag at 100 kHz (deg) | 1.2 | 1.00 | 1.04 | 0.97 | ota |
-| f0 spread over 0 to 70 C at code 7 (%) | 3 | **4.83** | **5.97** | **3.93** | tempco |
+| figure | limit | tt | ss_cold | ff_hot | bench | source |
+|---|---|---|---|---|---|---|
+| f0 after trim (kHz), worse of track and hold | 96 to 104 | 100.68 | 98.30 | 101.32 | trim | extracted core |
+| f0 with the sampler in track, in hold (kHz) | | 100.00, 100.68 | 98.30, 98.97 | 100.67, 101.32 | trim | extracted core |
+| Q, worse of track and hold | 0.62 to 0.80 | 0.721 | 0.715 | 0.727 | trim | extracted core |
+| trim code (tester, in/out) | 1 to 14 | 7, 7 | 12, 12 | 2, 2 | trim | extracted core |
+| tester path lag at 100 kHz (deg) | 0.6 | 0.406 | 0.393 | 0.422 | trim | extracted core |
+| DC gain error out/in at 1 kHz (%) | 1 | 0.128 | 0.167 | 0.112 | trim | extracted core |
+| yield at 1.62 V, 200 samples | 0.97 | 0.995 | | | trim | extracted core, schematic mismatch |
+| THD, 100 mVpp at 20 kHz, harmonics 2 to 15 (dB) | -40 | -46.70 | -48.03 | -47.14 | thd | extracted core |
+| sampler kick at fs - f, fs + f (dBc) | | -50.5, -49.3 | -52.0, -51.1 | -50.9, -49.7 | thd | extracted core |
+| output noise, 10 Hz to 1 MHz (uVrms) | 400 | 117.0 | 107.6 | 131.0 | noise | extracted core |
+| supply current (uA) | 20 at tt | 12.40 | | | idd | extracted core |
+| PSRR at 1 MHz (dB, stretch) | 30 | 51.7 | 52.5 | 50.6 | psrr | extracted core |
+| gain at 10 kHz into the sampler (dB) | -0.5 to 0.5 | -0.042 | -0.042 | -0.038 | top | extracted core |
+| gain at 1 MHz into the sampler (dB) | -30 | -46.5 | -49.8 | -43.0 | top | extracted core |
+| output buffer phase margin, worse of track and hold (deg) | 60 | 66.5 | 68.1 | 64.5 | stab | extracted core |
+| test buffer phase margin (deg) | 60 | 102.9 | 103.6 | 102.0 | stab | extracted core |
+| start-up settling (us) | 100 | 39.1 | 47.6 | 31.4 | startup | extracted core |
+| f0 spread over 0 to 70 C at code 7 (%) | 3 | 1.80 | 1.92 | 1.61 | tempco | extracted core |
+| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.18 | 0.22 | 0.13 | tempco | extracted core |
+| f0 shift over the input range, codes 7 and 15, 0 and 70 C (%) | 2 | | 1.90 | | headroom | extracted core |
+| output offset over the input range (mV) | 20 | | 1.80 | | headroom | extracted core |
+| OTA gm lag at 100 kHz (deg) | 1.2 | 1.08 | 1.08 | 1.11 | ota | schematic |
+| output buffer transconductance (uS) | 130 | 135.0 | 133.6 | 136.2 | buffer | schematic |
+| test path bandwidth into 10 pF (MHz) | 10 | 16.70 | 16.36 | 16.67 | test_buffer | schematic |
+| largest error of the trim law (%) | 0.3 | 0.189 | 0.187 | 0.180 | dac | schematic |
+| input switch on-resistance (kohm) | 10 | 2.88 | 6.63 | 1.39 | test_mux | schematic |
+| core Q at code 7, tails from the DAC | 0.62 to 0.80 | 0.705 | 0.700 | 0.712 | core | extracted core |
 
-Bold figures miss their limit and stand in `signoff/pending` with their cause. The model, the
-test-mode decoder, its flow and the drawn core are not built yet.
+The drawn core measures 156 x 115 um (18,045 um2), with zero DRC errors in the KLayout deck and in
+Magic, and its extracted netlist matches the schematic in netgen. The sixteen MIM units sit in a
+4 x 4 array with C2 in the middle four, and the centroid of C1 lies 2.1 um from that of C2.
+
+![drawn core](doc/pemgmc_core_layout.png)
+
+The yield run also gives the spread of the trimmed part at 1.62 V and 27 C (`make spread`, or
+`tclsh scripts/spread.tcl` on the yield row's run folder; extracted core, schematic mismatch):
+
+| figure | mean | sigma | min | max |
+|---|---|---|---|---|
+| f0 after trim (kHz) | 100.10 | 0.93 | 98.61 | 101.75 |
+| Q | 0.722 | 0.027 | 0.641 | 0.817 |
+| untrimmed output offset (mV) | -0.31 | 5.60 | -15.08 | 14.13 |
+
+199 of 200 samples pass. The one miss (sample 116) has Q = 0.817.
+
+The crossings of the specification's ranges that the three corners leave out are run outside CI
+by `make crossings`, and their table is kept in doc/crossings.rst.
 
 ## Temperature tracking
 
 The integrator time constant is tau = 2*C*UT/(kappa*Ib). Because the DAC copies a PTAT reference,
-Ib rises with UT and tau stays nearly flat. The tempco bench shows this at the tt code, typical
-process and 1.8 V, in one run that repeats the sweep with the reference held flat (schematic):
+Ib rises with UT and tau stays nearly flat. The tempco bench shows this at code 7, typical process
+and 1.8 V, in one run that repeats the sweep with the reference held flat (extracted core):
 
 | reference | f0 at 0 C (kHz) | f0 at 27 C (kHz) | f0 at 70 C (kHz) | spread (%) |
 |---|---|---|---|---|
-| 1 uA PTAT | 98.04 | 100.35 | 102.89 | 4.83 |
-| 1 uA flat | 106.32 | 100.35 | 91.47 | 14.8 |
+| 1 uA PTAT | 99.14 | 100.00 | 100.94 | 1.80 |
+| 1 uA flat | 108.37 | 100.00 | 88.88 | 19.5 |
 
-The remaining 4.83% comes from kappa of the lvt input pairs, which rises with temperature. It is
-still above the 3% project row.
+The remaining 1.8% comes from kappa of the input pairs and the mirrors' residual slope, within
+the 3% project row.
 
 ## Use
 
@@ -74,8 +111,13 @@ The kit is taken from `PDK_ROOT` (sky130A). ngspice, xschem and `signoff` must b
 
 ```
 make         # netlists from xschem, then the whole macro at tt, printing its figures
-make test    # what CI runs: netlists, measurement tests, then signoff run on each configuration
+make test    # what CI runs: netlists, layout, measurement tests, then signoff run on each configuration
 ```
+
+Longer records are `make` targets outside CI: `make layout_png` redraws the layout picture,
+`make spread` runs the 200 mismatch samples and prints their spread, and `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges. Magic, netgen and KLayout
+come with the machine, as the kit does.
 
 `make` took 1 minute 27 seconds on 8 cores. `make test` took 13 minutes 58 seconds of wall time
 on 8 cores, run through `.ci/run` on a clean clone with an empty HOME, most of it the 200-sample
@@ -91,9 +133,11 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 |---|---|
 | xschem/ | leaf cells: pemgmc_ota, pemgmc_trim_dac, pemgmc_buffer, pemgmc_test_buffer, pemgmc_test_mux |
 | spice/ | pemgmc_core and the analog macro pemgmc, hand-written SPICE |
-| scripts/trim_dac_schematic.tcl | generator of xschem/pemgmc_trim_dac.sch, which is committed beside it |
+| layout/ | Magic Tcl script that draws pemgmc_core |
+| scripts/spread.tcl | spread of f0, Q and offset over the yield row's samples |
+| crossings/ | configuration with the crossing corners, for `make crossings` |
 | benches/ | ngspice decks, the trim search and their post-processing |
 | lib/ | measurement code (wrdata reader, crossings, tone fits, THD) and the trim choice |
 | tests/ | tests of the measurement code and planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | sign-off configurations (the macro's models run and the drawn core's analog run), locked limits and the pending list |
+| doc/ | design review table, design failures, crossings and the layout picture |
