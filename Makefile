@@ -49,12 +49,12 @@ CROSSING_BENCHES := ota dac buffer test_buffer test_mux stab top trim
 CROSSING_CORNERS := ss_1v62_0c ff_1v62_70c ss_low_passives ff_high_passives
 
 .PHONY: crossings
-crossings: netlists layout
+crossings: $(patsubst %,build/crossings/%.txt,$(CROSSING_CORNERS))
+
+build/crossings/%.txt: netlists layout
 	@mkdir -p build/crossings
-	for corner in $(CROSSING_CORNERS); do \
-	    signoff sim crossings/pemgmc_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-	      --out build/crossings/$$corner | tee build/crossings/$$corner.txt; \
-	done
+	signoff sim crossings/pemgmc_crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
+	  --out build/crossings/$* > $@.part; mv $@.part $@
 
 clean:
 	rm -rf build

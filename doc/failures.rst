@@ -159,3 +159,7 @@ Layout script
   script's probe of a device's terminals found nothing. It expands the cell first.
 * Via2 (0.28 um) on 0.26 um metal2 tracks left notches that Magic reported as 544 via2.4a errors.
   The tracks are 0.3 um wide.
+* Under the sign-off tool's start-up file (HSPICE compatibility mode), every point of the trim
+  DAC bench's compliance sweeps falls back to gmin stepping, so the bench takes 5 to 9 minutes per
+  corner where the same deck without that mode runs in 13 seconds. Raising ngspice's iteration
+  limits did not help. The bench runs alongside the yield row, so it does not lengthen CI.
