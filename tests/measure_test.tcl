@@ -4,34 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 set cases [file join $root tests cases]
 
-# known misses by name, each with its reason, are printed but not counted
-set known_misses [dict create]
-
-set passed 0
-set failed 0
-
-proc case {name body} {
-    global passed failed known_misses
-    if {[catch {uplevel #0 $body} message]} {
-        if {[dict exists $known_misses $name]} {
-            puts "known miss $name: $message ([dict get $known_misses $name])"
-        } else {
-            puts "FAIL $name: $message"
-            incr failed
-        }
-    } else {
-        puts "ok $name"
-        incr passed
-    }
-}
-
-# checks
-
-proc near {actual expected tolerance what} {
-    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
-        error "$what is $actual, expected $expected within $tolerance"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc relative {actual expected fraction what} {
     near $actual $expected [expr {abs($expected) * $fraction}] $what
@@ -42,15 +15,6 @@ proc near_db {actual expected tolerance_db what} {
     set expected_db [expr {20.0 * log10($expected)}]
     if {abs($actual_db - $expected_db) > $tolerance_db} {
         error "$what is [format %.3f $actual_db] dB, expected [format %.3f $expected_db] dB within $tolerance_db dB"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "expected an error matching '$pattern', got result '$message'"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
     }
 }
 
@@ -548,5 +512,4 @@ case thd_db_zero_fundamental {
     fails {measure::thd_db {0 0.1 0.2}} "*zero fundamental*"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -5,51 +5,8 @@ set script [file join $root scripts spread.tcl]
 source $script
 set cases [file join $root tests cases spread_runs]
 
-# known misses by name, each with its reason, are printed but not counted
-set known_misses [dict create]
+source [file join $root tests harness.tcl]
 
-set passed 0
-set failed 0
-
-proc case {name body} {
-    global passed failed known_misses
-    if {[catch {uplevel #0 $body} message]} {
-        if {[dict exists $known_misses $name]} {
-            puts "known miss $name: $message ([dict get $known_misses $name])"
-        } else {
-            puts "FAIL $name: $message"
-            incr failed
-        }
-    } else {
-        puts "ok $name"
-        incr passed
-    }
-}
-
-# checks
-
-proc near {actual expected tolerance what} {
-    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
-        error "$what is $actual, expected $expected within $tolerance"
-    }
-}
-
-proc expect {actual expected what} {
-    if {$actual ne $expected} {
-        error "$what is '$actual', expected '$expected'"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "expected an error matching '$pattern', got result '$message'"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-}
-
-# count, mean, sigma, minimum and maximum of one figure
 proc expect_statistics {result name expected tolerance} {
     set actual [dict get $result $name]
     expect [lindex $actual 0] [lindex $expected 0] "$name count"
@@ -150,5 +107,4 @@ case spread_script_usage {
     fails {exec tclsh $script} "*usage*"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

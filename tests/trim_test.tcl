@@ -3,34 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib trim.tcl]
 
-set passed 0
-set failed 0
-
-proc case {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        puts "FAIL $name: $message"
-        incr failed
-    } else {
-        puts "ok $name"
-        incr passed
-    }
-}
-
-proc expect {actual expected what} {
-    if {$actual ne $expected} {
-        error "$what is '$actual', expected '$expected'"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "expected an error matching '$pattern', got '$message'"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # nearest
 
@@ -84,5 +57,4 @@ case farther_text_fails {
     fails {trim::farther {} 99.0 100.0} "*not a number*"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
