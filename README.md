@@ -49,7 +49,7 @@ except the yield row.
 | trim code (tester, in/out) | 1 to 14 | 7, 7 | 12, 12 | 2, 2 | trim | extracted core |
 | tester path lag at 100 kHz (deg) | 0.6 | 0.406 | 0.393 | 0.422 | trim | extracted core |
 | DC gain error out/in at 1 kHz (%) | 1 | 0.128 | 0.167 | 0.112 | trim | extracted core |
-| yield at 1.62 V, 200 samples | 0.97 | 0.995 | | | trim | extracted core, schematic mismatch |
+| yield at 1.62 V, 200 samples | 0.97 | 0.995 | | | trim | extracted core, with mismatch |
 | THD, 100 mVpp at 20 kHz, harmonics 2 to 15 (dB) | -40 | -46.70 | -48.03 | -47.14 | thd | extracted core |
 | sampler kick at fs - f, fs + f (dBc) | | -50.5, -49.3 | -52.0, -51.1 | -50.9, -49.7 | thd | extracted core |
 | output noise, 10 Hz to 1 MHz (uVrms) | 400 | 117.0 | 107.6 | 131.0 | noise | extracted core |
@@ -78,7 +78,7 @@ Magic, and its extracted netlist matches the schematic in netgen. The sixteen MI
 ![drawn core](doc/pemgmc_core_layout.png)
 
 The yield run also gives the spread of the trimmed part at 1.62 V and 27 C (`make spread`, or
-`tclsh scripts/spread.tcl` on the yield row's run folder; extracted core, schematic mismatch):
+`tclsh scripts/spread.tcl` on the yield row's run folder; extracted core, with mismatch):
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
