@@ -11,7 +11,7 @@ all: typical
 netlists: $(NETLISTS)
 
 # the whole macro at the typical corner, without mismatch
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/pemgmc.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical
 
 # the top of each leaf is written as a real .subckt so that decks can include it directly

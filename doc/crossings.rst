@@ -110,5 +110,5 @@ passives, then held at the crossing's own supply and temperature.
      - 0.0016
 
 Every block works and every row holds at the four crossings, so no case was added as a row. The
-block benches of the DAC, buffers and mux hold no MIM or poly resistor that the passives corner
-moves, so their figures repeat between the crossings that share process, supply and temperature.
+block benches of the DAC, buffers and mux measure nothing that the passives corner moves, so
+their figures repeat between the crossings that share process, supply and temperature.
