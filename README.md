@@ -119,9 +119,9 @@ Longer records are `make` targets outside CI: `make layout_png` redraws the layo
 block's shortest bench at the crossings of the specification's ranges. Magic, netgen and KLayout
 come with the machine, as the kit does.
 
-`make` took 1 minute 27 seconds on 8 cores. `make test` took 13 minutes 58 seconds of wall time
+`make` took 1 minute 20 seconds on 8 cores. `make test` took 18 minutes 1 second of wall time
 on 8 cores, run through `.ci/run` on a clean clone with an empty HOME, most of it the 200-sample
-yield row. `.ci/run` installs what the build needs and calls `make test`.
+yield row and the trim DAC bench. `.ci/run` installs what the build needs and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
 specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
