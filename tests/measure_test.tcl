@@ -457,13 +457,18 @@ case tone_post_thd_counts_to_fifteen {
     near [dict get $figures h11_db] [expr {20 * log10(1.4e-4 / 0.05)}] 0.05 h11_db
 }
 
-case tone_post_thd_missing_record {
-    set folder [scratch_folder]
+# tone_post.tcl on a folder that must fail with the pattern; the folder is removed either way
+proc tone_post_thd_fails {folder pattern what} {
     set status [catch {tone_post_thd $folder} message]
     file delete -force $folder
-    if {!$status || ![string match "*no such wrdata file*" $message]} {
-        error "expected a missing record to fail, got '$message'"
+    if {!$status || ![string match $pattern $message]} {
+        error "expected $what to fail, got '$message'"
     }
+}
+
+case tone_post_thd_missing_record {
+    set folder [scratch_folder]
+    tone_post_thd_fails $folder "*no such wrdata file*" "a missing record"
 }
 
 case tone_post_thd_garbled_record {
@@ -475,21 +480,13 @@ case tone_post_thd_garbled_record {
     close $channel
     lset lines 7000 [regsub {\S+$} [lindex $lines 7000] "-nan"]
     write_file $path [join $lines \n]
-    set status [catch {tone_post_thd $folder} message]
-    file delete -force $folder
-    if {!$status || ![string match "*line 7001 field 2 is not a finite number: '-nan'*" $message]} {
-        error "expected a garbled record to fail, got '$message'"
-    }
+    tone_post_thd_fails $folder "*line 7001 field 2 is not a finite number: '-nan'*" "a garbled record"
 }
 
 case tone_post_thd_short_record {
     set folder [scratch_folder]
     kicked_file [file join $folder thd.txt] 150000
-    set status [catch {tone_post_thd $folder} message]
-    file delete -force $folder
-    if {!$status || ![string match "*outside the record*" $message]} {
-        error "expected a record that stops at 150 us to fail, got '$message'"
-    }
+    tone_post_thd_fails $folder "*outside the record*" "a record that stops at 150 us"
 }
 
 # thd_db
