@@ -2,6 +2,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib measure.tcl]
 source [file join $root lib trim.tcl]
+source [file join $root lib bench.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set corner_vdd $env(SIGNOFF_VDD)
@@ -12,29 +13,8 @@ set target_khz 100.0
 # and 10 pF), so that only the spread of that lag remains; 0.48 degrees is test_lag_deg at tt
 set test_path_lag_deg 0.48
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# the corner's models and mismatch sample, less the temperature and supply that each step sets
-set header {}
-foreach line [split [slurp $env(SIGNOFF_HEADER)] \n] {
-    if {[regexp -nocase {^\s*\.temp\M} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
-        continue
-    }
-    lappend header $line
-}
-
-# the macro's own level, since the cells come from the netlist that signoff hands over
-set top {}
-foreach line [split [slurp [file join $root spice pemgmc.spice]] \n] {
-    if {![regexp -nocase {^\s*\.include\M} $line]} {
-        lappend top $line
-    }
-}
+set header [bench::corner_header $env(SIGNOFF_HEADER)]
+set top [bench::macro_lines $root]
 
 set deck [list "* pemgmc trim search" {*}$header \
     ".include \"$env(SIGNOFF_NETLIST)\"" {*}$top \
@@ -61,31 +41,6 @@ for {set code 0} {$code < 16} {incr code} {
 }
 lappend deck ".endc" ".end"
 
-proc simulate {name lines} {
-    set deck_path [file join $::folder $name.sp]
-    set channel [open $deck_path w]
-    puts $channel [join $lines \n]
-    close $channel
-    set log_path [file join $::folder $name.log]
-    # ngspice writes its records into the folder that it runs in
-    set here [pwd]
-    cd $::folder
-    set failed [catch {exec ngspice -b $deck_path >& $log_path} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name: $message (see $log_path)"
-    }
-    set log [slurp $log_path]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR)\M|simulation\(s\) aborted|Timestep too small} $line]} {
-            error "ngspice reported on $name: $line (see $log_path)"
-        }
-    }
-    if {[string match "*Transient op finished*" $log]} {
-        error "the operating point of $name converged only by the transient fallback (see $log_path)"
-    }
-}
-
 # frequencies and the response of one recorded vector over another
 proc response {file numerator denominator} {
     set data [measure::read_wrdata [file join $::folder $file]]
@@ -97,7 +52,7 @@ proc crossing_khz {file numerator denominator target_deg} {
     return [expr {[measure::crossing $freqs [measure::phase_deg $ratio] $target_deg] / 1e3}]
 }
 
-simulate search $deck
+bench::simulate $folder search $deck
 
 set tester {}
 set inout {}
@@ -123,7 +78,7 @@ lappend normal ".control" "set wr_singlescale" "set wr_vecnames" \
     "ac dec 40 1k 1meg" "wrdata normal_track.txt v(out) v(in)" \
     "alterparam track_state=0" "reset" \
     "ac dec 40 1k 1meg" "wrdata normal_hold.txt v(out) v(in)" ".endc" ".end"
-simulate normal $normal
+bench::simulate $folder normal $normal
 
 set dc [measure::read_wrdata [file join $folder normal_dc.txt]]
 set offset_mv [expr {1e3 * ([lindex [dict get $dc v(out)] 0] - [lindex [dict get $dc v(in)] 0])}]

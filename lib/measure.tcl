@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_wrdata ratio phase_deg magnitude crossing at db tone harmonics thd_db
+    namespace export read_wrdata ratio phase_deg magnitude crossing at db tone tone_phasor harmonics thd_db
 }
 
 # number checks
@@ -263,9 +263,10 @@ proc measure::db {x} {
 
 # spectra of transient records
 
-# each amplitude is taken at its exact bin of the window rather than at freq,
+# each phasor is the complex amplitude of a cosine with the window's start as time zero, and
+# each is taken at its exact bin of the window rather than at freq,
 # so a window that is off by up to 1% of a period leaks nothing from the dc level
-proc measure::window_spectrum {times values freq count from to} {
+proc measure::window_phasors {times values freq count from to} {
     set times [scale_checked $times $values "transient record" 0]
     set values [numbers $values "transient value"]
     set freq [number $freq "frequency"]
@@ -323,7 +324,7 @@ proc measure::window_spectrum {times values freq count from to} {
     # uniform grid aliases the sampler's nanosecond kicks onto the low harmonics
     # by parts, each segment adds dv*e(t)*(e(-j*theta) - 1)/theta, which keeps its precision as theta goes to zero
     set turn [expr {2.0 * acos(-1.0) / $length}]
-    set amplitudes {}
+    set phasors {}
     for {set harmonic 1} {$harmonic <= $count} {incr harmonic} {
         set omega [expr {$turn * $harmonic * $whole}]
         set re 0.0
@@ -357,13 +358,22 @@ proc measure::window_spectrum {times values freq count from to} {
         # the integral is (j*(v(end)*e(end) - v(start)*e(start)) + sum) / omega
         set re [expr {$re - ($sample * $s - $first_sample * $first_s)}]
         set im [expr {$im + ($sample * $c - $first_sample * $first_c)}]
-        lappend amplitudes [expr {2.0 * hypot($re, $im) / ($omega * $length)}]
+        set scale [expr {2.0 / ($omega * $length)}]
+        lappend phasors [list [expr {$scale * $re}] [expr {$scale * $im}]]
     }
-    return $amplitudes
+    return $phasors
+}
+
+proc measure::window_spectrum {times values freq count from to} {
+    return [magnitude [window_phasors $times $values $freq $count $from $to]]
 }
 
 proc measure::tone {times values freq {from {}} {to {}}} {
     return [lindex [window_spectrum $times $values $freq 1 $from $to] 0]
+}
+
+proc measure::tone_phasor {times values freq {from {}} {to {}}} {
+    return [lindex [window_phasors $times $values $freq 1 $from $to] 0]
 }
 
 proc measure::harmonics {times values f0 n {from {}} {to {}}} {

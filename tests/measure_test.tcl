@@ -324,6 +324,57 @@ case harmonics_thd {
     near [measure::thd_db $amplitudes] $expected 0.1 thd_db
 }
 
+# phasors, whose phase the model bench reads
+
+proc shifted {phase_deg t} {
+    global tone_f pi
+    return [expr {0.9 + 0.5 * cos(2 * $pi * $tone_f * $t + $phase_deg * $pi / 180.0)}]
+}
+
+proc phasor_phase_deg {phasor} {
+    lassign $phasor re im
+    return [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+}
+
+lassign [uneven_record 4 {shifted 30.0}] leading_times leading_values
+lassign [uneven_record 4 {shifted -120.0}] lagging_times lagging_values
+
+case tone_phasor_of_shifted_cosine {
+    set to [expr {4 * $tone_period}]
+    set phasor [measure::tone_phasor $leading_times $leading_values $tone_f 0 $to]
+    near [phasor_phase_deg $phasor] 30.0 0.05 "phase of a cosine leading by 30 degrees"
+    near_db [lindex [measure::magnitude [list $phasor]] 0] 0.5 0.05 amplitude
+}
+
+case tone_phasor_of_sine {
+    set to [expr {5 * $tone_period}]
+    near [phasor_phase_deg [measure::tone_phasor $stepped_times $stepped_values $tone_f 0 $to]] -90.0 0.05 "phase of a sine"
+}
+
+case tone_phasor_ratio_in_both_orders {
+    set to [expr {4 * $tone_period}]
+    set lead [measure::tone_phasor $leading_times $leading_values $tone_f 0 $to]
+    set lag [measure::tone_phasor $lagging_times $lagging_values $tone_f 0 $to]
+    near [lindex [measure::phase_deg [measure::ratio [list $lag] [list $lead]]] 0] -150.0 0.05 "lagging over leading"
+    near [lindex [measure::phase_deg [measure::ratio [list $lead] [list $lag]]] 0] 150.0 0.05 "leading over lagging"
+}
+
+case tone_phasor_window_start_is_time_zero {
+    set from $tone_period
+    set to [expr {3.25 * $tone_period}]
+    fails {measure::tone_phasor $leading_times $leading_values $tone_f $from $to} "*not a whole number*"
+    set quarter [expr {0.25 * $tone_period}]
+    set to [expr {$quarter + 3 * $tone_period}]
+    near [phasor_phase_deg [measure::tone_phasor $leading_times $leading_values $tone_f $quarter $to]] 120.0 0.05 \
+        "phase seen from a quarter period later"
+}
+
+case tone_phasor_garbled_record_fails {
+    set values [lreplace $leading_values 10 10 nan]
+    fails {measure::tone_phasor $leading_times $values $tone_f 0 [expr {4 * $tone_period}]} "*not a finite number*"
+    fails {measure::tone_phasor [lrange $leading_times 1 end] $leading_values $tone_f 0 [expr {4 * $tone_period}]} "*scale points*"
+}
+
 case harmonics_partial_period_fails {
     fails {measure::harmonics $distorted_times $distorted_values $tone_f 5 0 [expr {3.5 * $tone_period}]} "*not a whole number*"
 }

@@ -1,0 +1,93 @@
+namespace eval bench {}
+
+proc bench::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the corner's models and mismatch sample, less the temperature and supply that each deck sets
+proc bench::corner_header {path} {
+    set header {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp -nocase {^\s*\.temp\M} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        lappend header $line
+    }
+    return $header
+}
+
+# the macro's own level, since the cells come from the netlist that signoff hands over
+proc bench::macro_lines {root} {
+    set top {}
+    foreach line [split [slurp [file join $root spice pemgmc.spice]] \n] {
+        if {![regexp -nocase {^\s*\.include\M} $line]} {
+            lappend top $line
+        }
+    }
+    return $top
+}
+
+proc bench::simulate {folder name lines} {
+    set deck_path [file join $folder $name.sp]
+    set channel [open $deck_path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set log_path [file join $folder $name.log]
+    # ngspice writes its records into the folder that it runs in
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck_path >& $log_path} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name: $message (see $log_path)"
+    }
+    set log [slurp $log_path]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR)\M|simulation\(s\) aborted|Timestep too small} $line]} {
+            error "ngspice reported on $name: $line (see $log_path)"
+        }
+    }
+    if {[string match "*Transient op finished*" $log]} {
+        error "the operating point of $name converged only by the transient fallback (see $log_path)"
+    }
+    return $log
+}
+
+# figures that a log prints as "name = number", each of which must be there exactly once
+proc bench::figures {log names} {
+    set result [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $log]
+        if {[llength $found] != 2} {
+            error "the log prints '$name' [expr {[llength $found] / 2}] times, expected once"
+        }
+        set value [lindex $found 1]
+        if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
+            error "'$name' is not a number: '$value'"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+# the cells and nets inside pemgmc, for decks that reach its inner nodes with their own sources
+proc bench::macro_body {root} {
+    set body {}
+    set inside 0
+    foreach line [split [slurp [file join $root spice pemgmc.spice]] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+pemgmc\s} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set inside 0
+        } elseif {$inside && ![regexp {^\s*(\*|$)} $line]} {
+            lappend body $line
+        }
+    }
+    if {[llength $body] == 0} {
+        error "spice/pemgmc.spice holds no body of pemgmc"
+    }
+    return $body
+}

@@ -1,0 +1,166 @@
+namespace eval model {}
+
+# complex numbers as {re im}
+
+proc model::negate {z} {
+    lassign [measure::complex_parts $z "value"] re im
+    return [list [expr {-$re}] [expr {-$im}]]
+}
+
+proc model::subtract {a b} {
+    lassign [measure::complex_parts $a "minuend"] a_re a_im
+    lassign [measure::complex_parts $b "subtrahend"] b_re b_im
+    return [list [expr {$a_re - $b_re}] [expr {$a_im - $b_im}]]
+}
+
+proc model::lag_deg {z} {
+    lassign [measure::complex_parts $z "value"] re im
+    if {$re <= 0} {
+        error "a lag is read only from a value with a positive real part, got {$re $im}"
+    }
+    return [expr {-atan2($im, $re) * 180.0 / acos(-1.0)}]
+}
+
+# the low-frequency gain of a single pole that gives z at the frequency where z was taken
+proc model::pole_gain {z} {
+    lassign [measure::complex_parts $z "value"] re im
+    if {$re <= 0} {
+        error "a pole's gain is read only from a value with a positive real part, got {$re $im}"
+    }
+    return [expr {hypot($re, $im) * hypot($re, $im) / $re}]
+}
+
+# trim law Ib = Iu*(36 + code): least-squares unit over all sixteen codes, per ampere of iref
+proc model::unit_fit {currents iref} {
+    if {[llength $currents] != 16} {
+        error "the trim law needs 16 currents, got [llength $currents]"
+    }
+    set iref [measure::number $iref "reference current"]
+    if {$iref <= 0} {
+        error "reference current must be positive, got $iref"
+    }
+    set currents [measure::numbers $currents "tail current"]
+    set top 0.0
+    set bottom 0.0
+    set code 0
+    foreach current $currents {
+        set units [expr {36.0 + $code}]
+        set top [expr {$top + $current * $units}]
+        set bottom [expr {$bottom + $units * $units}]
+        incr code
+    }
+    set unit [expr {$top / ($bottom * $iref)}]
+    if {$unit <= 0} {
+        error "the fitted unit is not positive: $unit"
+    }
+    return $unit
+}
+
+proc model::unit_fit_error {currents iref} {
+    set unit [unit_fit $currents $iref]
+    set worst 0.0
+    set code 0
+    foreach current $currents {
+        set law [expr {$unit * $iref * (36.0 + $code)}]
+        set worst [expr {max($worst, abs($current / $law - 1.0))}]
+        incr code
+    }
+    return [expr {100.0 * $worst}]
+}
+
+# the error farthest from zero, with its sign
+proc model::worst_error {errors} {
+    set errors [measure::numbers $errors "error"]
+    if {[llength $errors] == 0} {
+        error "no errors to choose from"
+    }
+    set worst [lindex $errors 0]
+    foreach value $errors {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# -90 degree crossing and |H(f0)| over the low-frequency gain
+proc model::f0_and_q {freqs response low_gain} {
+    set low_gain [measure::number $low_gain "low-frequency gain"]
+    if {$low_gain <= 0} {
+        error "low-frequency gain must be positive, got $low_gain"
+    }
+    set f0 [measure::crossing $freqs [measure::phase_deg $response] -90.0]
+    set q [expr {[measure::at $freqs [measure::magnitude $response] $f0] / $low_gain}]
+    return [list $f0 $q]
+}
+
+# the model's testbench at one code, in a folder of the run
+proc model::run {root folder name parameters code iref vdd} {
+    set overrides {}
+    dict for {parameter value} $parameters {
+        lappend overrides [format ".%s(%.9e)" $parameter [measure::number $value $parameter]]
+    }
+    set image [file join $folder $name.vvp]
+    set log_path [file join $folder $name.log]
+    set sources [list [file join $root benches model_tb.sv] [file join $root model pemgmc_model.sv] \
+        [file join $root rtl pemgmc_test_decoder.sv]]
+    if {[catch {exec iverilog -g2012 -s model_tb -o $image -DMODEL_PARAMETERS=[join $overrides ,] \
+            -Pmodel_tb.CODE=$code -Pmodel_tb.IREF=$iref -Pmodel_tb.VDD=$vdd {*}$sources >& $log_path} message]} {
+        error "iverilog failed on $name: $message (see $log_path)"
+    }
+
+    # the testbench writes its record into the folder that it runs in
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec vvp -n $image >>& $log_path} message]
+    cd $here
+    if {$failed} {
+        error "vvp failed on $name: $message (see $log_path)"
+    }
+    file rename -force [file join $folder model_tb.txt] [file join $folder $name.txt]
+
+    set log [bench::slurp $log_path]
+    set count [llength [regexp -all -inline -line {^freq_\d+ = } $log]]
+    if {$count < 2} {
+        error "the model's testbench printed $count frequencies (see $log_path)"
+    }
+    set names [list settle_s dc_gain dc_offset_v]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend names freq_$k
+    }
+    set figures [bench::figures $log $names]
+    set freqs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend freqs [dict get $figures freq_$k]
+    }
+    return [dict create freqs $freqs dc_gain [dict get $figures dc_gain] \
+        dc_offset_v [dict get $figures dc_offset_v]]
+}
+
+# out over in at each tone, over the most whole periods that the record holds
+proc model::response_of_record {path run} {
+    set data [measure::read_wrdata $path]
+    set times [dict get $data scale]
+    set start [lindex $times 0]
+    set length [expr {[lindex $times end] - $start}]
+    set freqs [dict get $run freqs]
+    set response {}
+    set k 0
+    foreach freq $freqs {
+        foreach vector [list in_$k out_$k] {
+            if {![dict exists $data $vector]} {
+                error "record $path has no vector $vector"
+            }
+        }
+        set periods [expr {floor($length * $freq * (1.0 + 1e-9))}]
+        if {$periods < 2} {
+            error "record $path holds fewer than two periods of $freq Hz"
+        }
+        set stop [expr {min($start + $periods / $freq, [lindex $times end])}]
+        set out [measure::tone_phasor $times [dict get $data out_$k] $freq $start $stop]
+        set in [measure::tone_phasor $times [dict get $data in_$k] $freq $start $stop]
+        lappend response [lindex [measure::ratio [list $out] [list $in]] 0]
+        incr k
+    }
+    return [list $freqs $response]
+}

@@ -1,0 +1,113 @@
+`timescale 1ns / 1ps
+
+// defaults are the model bench's figures at tt (schematic cells, extracted core), code 7
+module pemgmc_model #(
+    parameter real TAIL1_UNIT     = 1.0 / 99.0,  // tail current per code unit, per ampere of iref
+    parameter real TAIL2_UNIT     = 1.0 / 99.0,
+    parameter real TUNE_UNIT      = 1.0 / 99.0,
+    parameter real GM_PER_AMP1    = 13.1,        // |gm| / Ib at 100 kHz, 1/V
+    parameter real GM_PER_AMP2    = 13.1,
+    parameter real LAG1_DEG       = 1.08,        // gm phase lag at 100 kHz
+    parameter real LAG2_DEG       = 1.08,
+    parameter real GAIN1          = 2000.0,      // gm over output conductance
+    parameter real GAIN2          = 2000.0,
+    parameter real C_MID          = 11.9e-12,    // node capacitance, C1 with its wiring and devices
+    parameter real C_FOUT         = 5.6e-12,
+    parameter real BUFFER_GAIN    = 0.999,
+    parameter real BUFFER_LAG_DEG = 0.6,         // at 100 kHz, sampler in track
+    parameter real TEST_LAG_DEG   = 0.41,        // test buffer, pad switch and 10 pF at 100 kHz
+    parameter real OFFSET         = 0.0,         // out - in at DC, volts
+    parameter real VCM            = 0.9,
+    parameter real STEP_NS        = 2.0
+) (
+    input  real        vdd,
+    input  real        vss,
+    input  real        in,
+    output real        out,
+    input  real        iref,
+    input  logic [3:0] trim,
+    input  logic       test_clk,
+    input  logic       test_data,
+    input  logic       test_load,
+    input  logic       rst_n,
+    input  real        test_in,
+    output real        test_out
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam real F_REF = 100e3;
+    localparam real DT = STEP_NS * 1e-9;
+
+    // each lag becomes one pole that has the measured phase at 100 kHz
+    localparam real TAU_OTA1 = $tan(LAG1_DEG * PI / 180.0) / (2.0 * PI * F_REF);
+    localparam real TAU_OTA2 = $tan(LAG2_DEG * PI / 180.0) / (2.0 * PI * F_REF);
+    localparam real TAU_BUFFER = $tan(BUFFER_LAG_DEG * PI / 180.0) / (2.0 * PI * F_REF);
+    localparam real TAU_TEST = $tan(TEST_LAG_DEG * PI / 180.0) / (2.0 * PI * F_REF);
+
+    logic route_in, route_out, route_tune;
+
+    pemgmc_test_decoder decoder (
+        .test_clk  (test_clk),
+        .test_data (test_data),
+        .test_load (test_load),
+        .rst_n     (rst_n),
+        .route_in  (route_in),
+        .route_out (route_out),
+        .route_tune(route_tune)
+    );
+
+    // each step moves a lag by this share of its distance to the target
+    localparam real ALPHA_OTA1 = 1.0 - $exp(-DT / TAU_OTA1);
+    localparam real ALPHA_OTA2 = 1.0 - $exp(-DT / TAU_OTA2);
+    localparam real ALPHA_BUFFER = 1.0 - $exp(-DT / TAU_BUFFER);
+    localparam real ALPHA_TEST = 1.0 - $exp(-DT / TAU_TEST);
+
+    real fin, mid, fout, buffered, tested;
+    real ib1, ib2, itune;
+    real i1, i2;
+    real code;
+
+    initial begin
+        mid = 0.0;
+        fout = 0.0;
+        buffered = 0.0;
+        tested = 0.0;
+        i1 = 0.0;
+        i2 = 0.0;
+    end
+
+    always #(STEP_NS) begin
+        // an unknown trim code or a missing reference leaves the filter without tail current
+        code = $isunknown(trim) ? -36.0 : real'(trim);
+        ib1 = TAIL1_UNIT * iref * (36.0 + code);
+        ib2 = TAIL2_UNIT * iref * (36.0 + code);
+        itune = TUNE_UNIT * iref * (36.0 + code);
+
+        fin = route_in ? test_in : in;
+
+        // follower-integrators, Ib*tanh(kappa*dv/(2*UT)) into each node
+        i1 = i1 + ALPHA_OTA1 * (ib1 * $tanh(GM_PER_AMP1 * (fin - fout)) - i1);
+        i2 = i2 + ALPHA_OTA2 * (ib2 * $tanh(GM_PER_AMP2 * (mid - fout)) - i2);
+        mid = mid + DT / C_MID * (i1 - ib1 * GM_PER_AMP1 / GAIN1 * (mid - VCM));
+        fout = fout + DT / C_FOUT * (i2 - ib2 * GM_PER_AMP2 / GAIN2 * (fout - VCM));
+        if (mid > vdd) mid = vdd;
+        if (mid < vss) mid = vss;
+        if (fout > vdd) fout = vdd;
+        if (fout < vss) fout = vss;
+
+        buffered = buffered + ALPHA_BUFFER * (VCM + BUFFER_GAIN * (fout - VCM) - buffered);
+        out = buffered + OFFSET;
+        if (out > vdd) out = vdd;
+        if (out < vss) out = vss;
+
+        // test_out carries volts under route_out and the sunk tuning current in amperes under route_tune
+        tested = tested + ALPHA_TEST * (out - tested);
+        if (route_out)
+            test_out = tested;
+        else if (route_tune)
+            test_out = itune;
+        else
+            test_out = 0.0;
+    end
+
+endmodule

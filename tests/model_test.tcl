@@ -1,0 +1,205 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+source [file join $root lib bench.tcl]
+source [file join $root lib model.tcl]
+source [file join $root tests harness.tcl]
+
+set pi [expr {acos(-1.0)}]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
+file mkdir $scratch
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# complex helpers
+
+case lag_of_a_lagging_value {
+    set z [list [expr {cos(1.5 * $pi / 180)}] [expr {-sin(1.5 * $pi / 180)}]]
+    near [model::lag_deg $z] 1.5 1e-9 "lag of 1.5 degrees"
+    near [model::lag_deg [list 1.0 0.05]] [expr {-atan(0.05) * 180 / $pi}] 1e-9 "a lead reads as a negative lag"
+}
+
+case pole_gain_of_a_single_pole {
+    # 2/(1 + j*0.3)
+    set z [list [expr {2.0 / 1.09}] [expr {-0.6 / 1.09}]]
+    near [model::pole_gain $z] 2.0 1e-9 "pole gain"
+}
+
+case lag_of_an_inverted_value_fails {
+    fails {model::lag_deg {-1.0 0.01}} "*positive real part*"
+    fails {model::pole_gain {-0.5 -0.01}} "*positive real part*"
+    fails {model::lag_deg {abc 0.1}} "*not a finite number*"
+}
+
+case negate_and_subtract {
+    expect [model::negate {1.5 -2.0}] {-1.5 2.0} negate
+    expect [model::subtract {1.0 2.0} {0.25 3.0}] {0.75 -1.0} "a minus b"
+    expect [model::subtract {0.25 3.0} {1.0 2.0}] {-0.75 1.0} "b minus a"
+}
+
+# trim law fit
+
+proc law_currents {unit iref {bend 0.0}} {
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        set units [expr {36.0 + $code}]
+        lappend currents [expr {$unit * $iref * $units * (1.0 + $bend * ($code - 7.5))}]
+    }
+    return $currents
+}
+
+case unit_fit_exact_law {
+    near [model::unit_fit [law_currents [expr {1.0 / 99}] 1.1e-6] 1.1e-6] [expr {1.0 / 99}] 1e-12 unit
+    near [model::unit_fit_error [law_currents [expr {1.0 / 99}] 1.1e-6] 1.1e-6] 0.0 1e-9 "fit error"
+}
+
+case unit_fit_error_of_a_bent_law {
+    # 0.1% per code about the middle gives at most about 0.75% at the ends
+    set error [model::unit_fit_error [law_currents 0.01 1e-6 0.001] 1e-6]
+    if {$error < 0.6 || $error > 0.9} {
+        error "fit error of a bent law is $error%, expected about 0.75%"
+    }
+}
+
+case unit_fit_bad_input_fails {
+    fails {model::unit_fit [lrange [law_currents 0.01 1e-6] 0 14] 1e-6} "*16 currents*"
+    fails {model::unit_fit [lreplace [law_currents 0.01 1e-6] 3 3 nan] 1e-6} "*not a finite number*"
+    fails {model::unit_fit [law_currents 0.01 1e-6] 0} "*must be positive*"
+}
+
+# worst error
+
+case worst_error_in_both_orders {
+    expect [model::worst_error {0.2 -0.7 0.5}] -0.7 "negative worst"
+    expect [model::worst_error {0.7 -0.2 0.5}] 0.7 "positive worst"
+    expect [model::worst_error {0.5 -0.2 0.7}] 0.7 "worst last"
+    fails {model::worst_error {}} "*no errors*"
+    fails {model::worst_error {0.1 x}} "*not a finite number*"
+}
+
+# second-order response with a known corner and q
+
+proc lowpass {f0 q freqs} {
+    set response {}
+    foreach f $freqs {
+        set x [expr {$f / $f0}]
+        set re [expr {1.0 - $x * $x}]
+        set im [expr {$x / $q}]
+        set d [expr {$re * $re + $im * $im}]
+        lappend response [list [expr {$re / $d}] [expr {-$im / $d}]]
+    }
+    return $response
+}
+
+set grid {}
+for {set k 0} {$k <= 120} {incr k} {
+    lappend grid [expr {1e3 * 10 ** ($k / 40.0)}]
+}
+
+case f0_and_q_of_a_lowpass {
+    lassign [model::f0_and_q $grid [lowpass 93e3 0.62 $grid] 1.0] f0 q
+    near [expr {$f0 / 93e3}] 1.0 0.002 "f0 over 93 kHz"
+    near $q 0.62 0.003 q
+    lassign [model::f0_and_q $grid [lowpass 107e3 0.80 $grid] 1.0] f0 q
+    near [expr {$f0 / 107e3}] 1.0 0.002 "f0 over 107 kHz"
+    near $q 0.80 0.004 q
+}
+
+case f0_and_q_low_gain_scales_q {
+    set response [lmap z [lowpass 100e3 0.7 $grid] {lmap part $z {expr {0.5 * $part}}}]
+    lassign [model::f0_and_q $grid $response 0.5] f0 q
+    near $q 0.7 0.003 "q against a gain of 0.5"
+    fails {model::f0_and_q $grid $response 0} "*must be positive*"
+}
+
+# a record of two tones with a known phase between them
+
+proc tone_record {path freqs lags_deg {periods 4}} {
+    global pi
+    set length [expr {$periods / [lindex $freqs 0]}]
+    set header "time"
+    set k 0
+    foreach freq $freqs {
+        append header " in_$k out_$k"
+        incr k
+    }
+    set lines [list $header]
+    set steps 4000
+    for {set n 0} {$n <= $steps} {incr n} {
+        set t [expr {1e-4 + $length * $n / $steps}]
+        set line [format %.12e $t]
+        foreach freq $freqs lag $lags_deg {
+            set angle [expr {2 * $pi * $freq * $t}]
+            append line [format " %.12e %.12e" [expr {0.9 + 1e-3 * sin($angle)}] \
+                [expr {0.9 + 0.7e-3 * sin($angle - $lag * $pi / 180)}]]
+        }
+        lappend lines $line
+    }
+    write_file $path "[join $lines \n]\n"
+}
+
+case response_of_record_reads_each_tone {
+    set path [file join $scratch tones.txt]
+    tone_record $path {90e3 110e3} {60.0 120.0}
+    lassign [model::response_of_record $path [dict create freqs {90e3 110e3}]] freqs response
+    set phases [measure::phase_deg $response]
+    near [lindex $phases 0] -60.0 0.05 "phase at 90 kHz"
+    near [lindex $phases 1] -120.0 0.05 "phase at 110 kHz"
+    near [lindex [measure::magnitude $response] 1] 0.7 0.001 "gain at 110 kHz"
+}
+
+case response_of_record_bad_input_fails {
+    set path [file join $scratch tones.txt]
+    tone_record $path {90e3 110e3} {60.0 120.0}
+    fails {model::response_of_record $path [dict create freqs {90e3 110e3 130e3}]} "*no vector in_2*"
+    tone_record $path {90e3} {60.0} 1
+    fails {model::response_of_record $path [dict create freqs {90e3}]} "*fewer than two periods*"
+    fails {model::response_of_record [file join $scratch missing.txt] [dict create freqs {90e3}]} "*no such wrdata file*"
+}
+
+# the model itself: an ideal Butterworth, then 2 degrees of excess phase in each OTA, which must lower
+# the -90 degree crossing by 2.3% (a factor of 2 in the lag would show 4.6%)
+
+set ideal [dict create TAIL1_UNIT [expr {1.0 / 99}] TAIL2_UNIT [expr {1.0 / 99}] \
+    GM_PER_AMP1 13.0 GM_PER_AMP2 13.0 LAG1_DEG 0.0 LAG2_DEG 0.0 GAIN1 1e12 GAIN2 1e12 \
+    BUFFER_GAIN 1.0 BUFFER_LAG_DEG 0.0 OFFSET 0.0]
+set gm [expr {13.0 * 43.0 / 99 * 1e-6}]
+set geometric [expr {$gm / (2 * $pi * 100e3)}]
+dict set ideal C_MID [expr {$geometric * sqrt(2.0)}]
+dict set ideal C_FOUT [expr {$geometric / sqrt(2.0)}]
+
+proc model_f0_and_q {name parameters} {
+    global root scratch
+    set run [model::run $root $scratch $name $parameters 7 1e-6 1.8]
+    lassign [model::response_of_record [file join $scratch $name.txt] $run] freqs response
+    return [model::f0_and_q $freqs $response [dict get $run dc_gain]]
+}
+
+case model_ideal_butterworth {
+    lassign [model_f0_and_q ideal $ideal] f0 q
+    near [expr {$f0 / 100e3}] 1.0 0.003 "f0 over 100 kHz"
+    near $q [expr {sqrt(0.5)}] 0.004 q
+}
+
+case model_excess_phase_moves_the_crossing {
+    lassign [model_f0_and_q ideal $ideal] f0_ideal
+    set lagging $ideal
+    dict set lagging LAG1_DEG 2.0
+    dict set lagging LAG2_DEG 2.0
+    lassign [model_f0_and_q lagging $lagging] f0_lagging
+    near [expr {100.0 * (1.0 - $f0_lagging / $f0_ideal)}] 2.31 0.15 "crossing shift in percent"
+}
+
+case model_garbled_parameter_fails {
+    set broken $ideal
+    dict set broken C_MID nan
+    fails {model::run $root $scratch broken $broken 7 1e-6 1.8} "*not a finite number*"
+}
+
+file delete -force $scratch
+finish
