@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/pemgmc_*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 
-.PHONY: all netlists typical test clean layout layout_png
+.PHONY: all netlists rtl typical test clean layout layout_png
 
 TYPICAL_BENCHES := top trim thd noise idd psrr stab startup
 
@@ -10,8 +10,15 @@ all: typical
 
 netlists: $(NETLISTS)
 
+# the decoder compiled for the d_cosim instance in spice/pemgmc_top.spice
+rtl: build/rtl/pemgmc_test_decoder.vvp
+
+build/rtl/pemgmc_test_decoder.vvp: rtl/pemgmc_test_decoder.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s pemgmc_test_decoder -o $@ $<
+
 # the whole macro at the typical corner, without mismatch
-typical: netlists layout
+typical: netlists rtl layout
 	signoff sim signoff/pemgmc.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical
 
 # the top of each leaf is written as a real .subckt so that decks can include it directly
@@ -63,7 +70,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # unit tests of the measurement code, then the whole sign-off on each configuration
-test: netlists layout
+test: netlists rtl layout
 	tclsh tests/run.tcl
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
@@ -71,3 +78,9 @@ test: netlists layout
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# the decoder through the stock flow, kept in build/flow for inspection
+.PHONY: flow
+flow:
+	@mkdir -p build/flow
+	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
