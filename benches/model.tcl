@@ -136,9 +136,8 @@ set parameters [dict create \
 # the model at each compared code, against the transistors at the same code
 set errors {}
 foreach code $compared_codes {
-    set model_run [model::run $root $folder model_$code $parameters $code $iref $corner_vdd]
-    lassign [model::response_of_record [file join $folder model_$code.txt] $model_run] freqs response
-    lassign [model::f0_and_q $freqs $response [dict get $model_run dc_gain]] model_f0 model_q
+    lassign [model::f0_and_q_of_model $root $folder model_$code $parameters $code $iref $corner_vdd] \
+        model_f0 model_q model_offset_v
 
     set data [measure::read_wrdata [file join $folder macro_$code.txt]]
     set response [measure::ratio [dict get $data v(out)] [dict get $data v(in)]]
@@ -155,7 +154,7 @@ foreach code $compared_codes {
     if {$code == $model_code} {
         set q $model_q
         set q_transistor $transistor_q
-        set offset_model_mv [expr {1e3 * [dict get $model_run dc_offset_v]}]
+        set offset_model_mv [expr {1e3 * $model_offset_v}]
     }
 }
 

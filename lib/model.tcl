@@ -94,18 +94,31 @@ proc model::f0_and_q {freqs response low_gain} {
     return [list $f0 $q]
 }
 
-# the model's testbench at one code, in a folder of the run
-proc model::run {root folder name parameters code iref vdd} {
+# the model's testbench at one code, in a folder of the run, over tones from low to high
+proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e3} {points 25}} {
     set overrides {}
     dict for {parameter value} $parameters {
         lappend overrides [format ".%s(%.9e)" $parameter [measure::number $value $parameter]]
     }
+    foreach value [list $low $high] what {"lowest tone" "highest tone"} {
+        measure::number $value $what
+    }
+    if {$low <= 0 || $high <= $low} {
+        error "tones must run upwards from a positive frequency, got $low to $high"
+    }
+    if {![string is integer -strict $points] || $points < 2} {
+        error "the model needs at least two tones, got '$points'"
+    }
+    # three periods of the lowest tone
+    set record_us [expr {3e6 / $low}]
     set image [file join $folder $name.vvp]
     set log_path [file join $folder $name.log]
     set sources [list [file join $root benches model_tb.sv] [file join $root model pemgmc_model.sv] \
         [file join $root rtl pemgmc_test_decoder.sv]]
     if {[catch {exec iverilog -g2012 -s model_tb -o $image -DMODEL_PARAMETERS=[join $overrides ,] \
-            -Pmodel_tb.CODE=$code -Pmodel_tb.IREF=$iref -Pmodel_tb.VDD=$vdd {*}$sources >& $log_path} message]} {
+            -Pmodel_tb.CODE=$code -Pmodel_tb.IREF=$iref -Pmodel_tb.VDD=$vdd \
+            -Pmodel_tb.F_LOW=$low -Pmodel_tb.F_HIGH=$high -Pmodel_tb.POINTS=$points \
+            -Pmodel_tb.RECORD_US=$record_us {*}$sources >& $log_path} message]} {
         error "iverilog failed on $name: $message (see $log_path)"
     }
 
@@ -121,8 +134,8 @@ proc model::run {root folder name parameters code iref vdd} {
 
     set log [bench::slurp $log_path]
     set count [llength [regexp -all -inline -line {^freq_\d+ = } $log]]
-    if {$count < 2} {
-        error "the model's testbench printed $count frequencies (see $log_path)"
+    if {$count != $points} {
+        error "the model's testbench printed $count frequencies in place of $points (see $log_path)"
     }
     set names [list settle_s dc_gain dc_offset_v]
     for {set k 0} {$k < $count} {incr k} {
@@ -135,6 +148,16 @@ proc model::run {root folder name parameters code iref vdd} {
     }
     return [dict create freqs $freqs dc_gain [dict get $figures dc_gain] \
         dc_offset_v [dict get $figures dc_offset_v]]
+}
+
+# the crossing from a coarse sweep, then from a fine one about it
+proc model::f0_and_q_of_model {root folder name parameters code iref vdd} {
+    set coarse [run $root $folder ${name}_coarse $parameters $code $iref $vdd 25e3 400e3 9]
+    lassign [response_of_record [file join $folder ${name}_coarse.txt] $coarse] freqs response
+    lassign [f0_and_q $freqs $response [dict get $coarse dc_gain]] estimate
+    set fine [run $root $folder $name $parameters $code $iref $vdd [expr {0.85 * $estimate}] [expr {1.15 * $estimate}] 17]
+    lassign [response_of_record [file join $folder $name.txt] $fine] freqs response
+    return [list {*}[f0_and_q $freqs $response [dict get $fine dc_gain]] [dict get $fine dc_offset_v]]
 }
 
 # out over in at each tone, over the most whole periods that the record holds

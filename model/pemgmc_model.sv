@@ -1,22 +1,23 @@
 `timescale 1ns / 1ps
 
-// defaults are the model bench's figures at tt (schematic cells, extracted core), code 7
+// defaults are the tt set of the model bench (signoff sim, extracted core, other cells schematic)
 module pemgmc_model #(
-    parameter real TAIL1_UNIT     = 1.0 / 99.0,  // tail current per code unit, per ampere of iref
-    parameter real TAIL2_UNIT     = 1.0 / 99.0,
-    parameter real TUNE_UNIT      = 1.0 / 99.0,
-    parameter real GM_PER_AMP1    = 13.1,        // |gm| / Ib at 100 kHz, 1/V
-    parameter real GM_PER_AMP2    = 13.1,
-    parameter real LAG1_DEG       = 1.08,        // gm phase lag at 100 kHz
-    parameter real LAG2_DEG       = 1.08,
-    parameter real GAIN1          = 2000.0,      // gm over output conductance
-    parameter real GAIN2          = 2000.0,
-    parameter real C_MID          = 11.9e-12,    // node capacitance, C1 with its wiring and devices
-    parameter real C_FOUT         = 5.6e-12,
-    parameter real BUFFER_GAIN    = 0.999,
-    parameter real BUFFER_LAG_DEG = 0.6,         // at 100 kHz, sampler in track
-    parameter real TEST_LAG_DEG   = 0.41,        // test buffer, pad switch and 10 pF at 100 kHz
-    parameter real OFFSET         = 0.0,         // out - in at DC, volts
+    parameter real TAIL1_UNIT     = 1.007678e-2,  // tail current per code unit, per ampere of iref
+    parameter real TAIL2_UNIT     = 1.007678e-2,
+    parameter real TUNE_UNIT      = 1.010419e-2,
+    parameter real GM_PER_AMP1    = 12.24669,     // gm / Ib below the lag's pole, 1/V
+    parameter real GM_PER_AMP2    = 12.24289,
+    parameter real LAG1_DEG       = 1.47336,      // gm phase lag at 100 kHz
+    parameter real LAG2_DEG       = 1.05549,
+    // gm over the node's own conductance; negative where the inverting input has the larger gm
+    parameter real GAIN1          = 2180.8,
+    parameter real GAIN2          = -4291.8,
+    parameter real C_MID          = 12.06893e-12, // node capacitance, C1 with its wiring and devices
+    parameter real C_FOUT         = 5.563506e-12,
+    parameter real BUFFER_GAIN    = 0.9991887,
+    parameter real BUFFER_LAG_DEG = 0.95215,      // at 100 kHz, sampler in track
+    parameter real TEST_LAG_DEG   = 0.41,         // test buffer, pad switch and 10 pF at 100 kHz
+    parameter real OFFSET         = 10.6e-6,      // out - in at dc, volts
     parameter real VCM            = 0.9,
     parameter real STEP_NS        = 2.0
 ) (

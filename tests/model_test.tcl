@@ -175,9 +175,7 @@ dict set ideal C_FOUT [expr {$geometric / sqrt(2.0)}]
 
 proc model_f0_and_q {name parameters} {
     global root scratch
-    set run [model::run $root $scratch $name $parameters 7 1e-6 1.8]
-    lassign [model::response_of_record [file join $scratch $name.txt] $run] freqs response
-    return [model::f0_and_q $freqs $response [dict get $run dc_gain]]
+    return [lrange [model::f0_and_q_of_model $root $scratch $name $parameters 7 1e-6 1.8] 0 1]
 }
 
 case model_ideal_butterworth {
@@ -199,6 +197,17 @@ case model_garbled_parameter_fails {
     set broken $ideal
     dict set broken C_MID nan
     fails {model::run $root $scratch broken $broken 7 1e-6 1.8} "*not a finite number*"
+    fails {model::run $root $scratch broken $ideal 7 1e-6 1.8 150e3 70e3} "*run upwards*"
+    fails {model::run $root $scratch broken $ideal 7 1e-6 1.8 70e3 150e3 1} "*at least two tones*"
+}
+
+case model_far_corner_is_found {
+    # half of the ideal capacitance puts the corner at 200 kHz, far outside the fine sweep about 100 kHz
+    set small $ideal
+    dict set small C_MID [expr {[dict get $ideal C_MID] / 2}]
+    dict set small C_FOUT [expr {[dict get $ideal C_FOUT] / 2}]
+    lassign [model_f0_and_q small $small] f0
+    near [expr {$f0 / 200e3}] 1.0 0.005 "f0 over 200 kHz"
 }
 
 file delete -force $scratch
