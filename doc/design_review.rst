@@ -47,7 +47,10 @@ their schematics, without mismatch unless the yield row is named.
      - high
      - The model takes each OTA's gm in magnitude and phase at 100 kHz, the node capacitance and the
        buffer pole from block runs, and uses the same -90 degree rule.
-     - Open. The model is not built yet and the model row is pending.
+     - model bench: f0 within 0.10 to 0.12% of the transistors at code 7 and within 0.84% at codes 0
+       and 15 (``signoff sim`` of the model bench at each corner, extracted core). The model test
+       ``model_excess_phase_moves_the_crossing`` lowers the crossing of an ideal Butterworth by
+       2.31 +- 0.15% with 2 degrees of lag in each OTA. Project row ``model_q``.
    * - R5
      - A trim law centred on the ideal formula trimmed tt to code 10, left ss_cold without codes and
        gave steps near 3% at ff.
@@ -80,7 +83,11 @@ their schematics, without mismatch unless the yield row is named.
      - low
      - A bit counter that must read exactly 20, evaluation on the first edge of a load only, and a
        key whose most significant bit is 1.
-     - Open. The decoder is not built yet and its rows are pending.
+     - decoder bench: the 19-bit frame (checked against a second decoder whose key has its MSB
+       cleared, so that the count alone refuses it), the 21-bit frame, a load held over four edges,
+       rst_n after 10 bits then 10 more and a load, route_out with route_tune, and every legal frame.
+       Reset test in Icarus. Rows ``logic_bench`` and ``logic_reset``, planted fault
+       ``decoder_counts_21_bits``.
    * - R9
      - .ac benches froze the sampler in whatever state its clock had at the operating point, a 1.6%
        spread of the crossing.
@@ -101,7 +108,10 @@ their schematics, without mismatch unless the yield row is named.
      - high
      - A top cell with the macro's pins, in which a transient clocks key frames through the decoder
        (d_cosim) and checks the filter output and the tuning current at test_out.
-     - Open. The top cell and the decoder are not built yet, and the case is pending.
+     - routes bench: one transient of pemgmc_top clocks a route_in and route_out frame and then a
+       route_tune frame through the decoder in d_cosim, and checks the test_in step at out, its copy
+       at test_out, and the tuning current against iref. Project row ``routes`` at every corner,
+       planted fault ``top_routes_swapped``.
    * - V1
      - The OTA mirrors' channel-length modulation made f0 follow the supply (-2.98/+2.97% from 1.8 V
        to 1.62 and 1.98 V), so ss_cold trimmed at 1.8 V ran at 94.76 kHz at 1.62 V.

@@ -131,6 +131,46 @@ At ss the DAC's wide-swing bias could settle with every sink off, because the si
 derived from a node that itself needed current to start. The cascode gate is now taken from the
 iref diode, so the bias starts whenever iref flows.
 
+Model sweep lost the corner under a fault
+-----------------------------------------
+
+The first model bench swept its tones over a fixed 70 to 150 kHz. With the tail2 array of the trim
+DAC cut short (the planted fault of the model's Q), the transistors' corner at code 0 fell to 62
+kHz, the model's crossing left the sweep, and the bench stopped with "values never cross". A bench
+that stops is no catch. The bench now finds the crossing in a coarse sweep of nine tones from 25 to
+400 kHz and then in a fine sweep of seventeen tones within 15% of it, and the fault reads Q 0.92
+and an f0 error of 6.9% (``signoff sim`` of the model bench at tt on the patched copy).
+
+Decoder reset from time zero
+----------------------------
+
+The first model testbench declared rst_n with an initial value of 0. A declaration's initial value
+makes no event, so the asynchronous reset never ran and every route stayed unknown, which took the
+filter input from neither in nor test_in. Testbenches now assign rst_n at time zero. Under d_cosim
+the Icarus shim passes only changes from an all-zero start, so a pin already low at time zero never
+reaches the decoder either, and the routes bench drives rst_n high at time zero and pulses it low
+from 0.1 to 0.3 us.
+
+Route check read before the routes settled
+------------------------------------------
+
+The first routes bench took its baseline 1.85 us after the routes switched and read an out gain of
+1.033 and a test_out gain of 1.134. Switching the routes kicks out by about 60 mV, which rings for
+several microseconds, while the test buffer is still slewing its 10 pF down from the level that
+test_out floated to. The bench now takes out's gain against the normal-mode reading at 1.9 us and
+reads test_out first 4.5 us after the load.
+
+Decoder through the flow
+------------------------
+
+* ``set_placement_padding -masters`` given the Liberty cell object of conb_1 stopped detailed
+  placement with DPL-0039, because the option takes master names. The script passes the name.
+* The first core area (10 10 60 60 um) was snapped to the site and row grid with IFP-0028, and its
+  56% utilisation sat close to the 0.60 placement density. The core corners now lie on the 0.46 by
+  2.72 um grid, and the die grew to 80 by 80 um (about 40% utilisation).
+* Icarus 13 stops with an internal error ("Empty NexusSet from wait expression") on
+  ``wait ($realtime >= T)``, so the decoder testbench waits by fixed delays.
+
 Bench faults
 ------------
 
