@@ -54,11 +54,12 @@ foreach flat 0 1
 end
 
 * f0 over the supply range at 27 c, ptat reference, code held
+* reset returns the circuit to the deck's temperature, so 27 c is set again after each one
 alterparam ptat=1
-option temp=27
 foreach supply 1.62 1.8 1.98
   alterparam vdd=$supply
   reset
+  option temp=27
   ac dec 40 10k 1meg
   let phase = 180/pi*cph(v(out)/v(in))
   meas ac f0_supply when phase=-90

@@ -184,6 +184,11 @@ Bench faults
   nanosecond kicks folded onto the low harmonics: h5 and h15 read near -56 dBc at tt where the
   converged values are below -100 dBc, and thd_db read 1.5 dB high. The spectrum now integrates
   the piecewise-linear record exactly.
+* The tempco bench's supply sweep set 27 C before each ``reset``, which returns the circuit to the
+  deck's temperature, so the supply slope was taken at the corner's own 0 or 70 C (f0 at 1.62 V
+  equalled f0 at 0 C at ss_cold). The sweep now sets 27 C after each reset, and the supply slope
+  reads 0.19% at ss_cold and 0.18% at ff_hot (``signoff sim`` of the tempco bench), against 0.22 and
+  0.13% before.
 * ``signoff sim --at vdd=1.62,temp=27`` is read as a sweep of one name. The spread target gives one
   ``--at`` for each name.
 * The spread tests keep ngspice logs as cases, which the project's ``*.log`` rule hid from git. The
