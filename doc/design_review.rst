@@ -98,7 +98,7 @@ their schematics, without mismatch unless the yield row is named.
      - A test path lag of 0.6 degrees lowers the tester's reading by about 0.74%, enough to pick the
        code above the in/out choice and spend 2.06% of the 4% budget on trim.
      - high
-     - The tester searches for -90 degrees less the nominal lag of its own path, 0.48 degrees, so
+     - The tester searches for -90 degrees less the nominal lag of its own path, 0.41 degrees, so
        only the spread of that lag is budgeted.
      - trim bench prints ``test_lag_deg`` (0.393 to 0.422 degrees) and ``code_difference``. Project
        rows ``trim_test_lag`` and ``trim_tester_agrees``.
