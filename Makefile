@@ -84,3 +84,19 @@ test: netlists rtl layout
 flow:
 	@mkdir -p build/flow
 	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
+
+# long records through the model, written into doc/model_records.rst, outside ci
+.PHONY: model_thd model_step model_search plots
+model_thd: netlists layout
+	tclsh scripts/model_records.tcl thd
+
+model_step:
+	tclsh scripts/model_records.tcl step
+
+model_search:
+	tclsh scripts/model_records.tcl search
+
+# the datasheet's curves, from a whole sign-off run's records and the model's thd record
+PLOT_RECORDS := build/signoff/pemgmc/spec
+plots: netlists layout
+	tclsh scripts/plots.tcl $(PLOT_RECORDS)

@@ -95,7 +95,7 @@ proc model::f0_and_q {freqs response low_gain} {
 }
 
 # the model's testbench at one code, in a folder of the run, over tones from low to high
-proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e3} {points 25}} {
+proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e3} {points 25} {amplitude 1e-3}} {
     set overrides {}
     dict for {parameter value} $parameters {
         lappend overrides [format ".%s(%.9e)" $parameter [measure::number $value $parameter]]
@@ -118,7 +118,8 @@ proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e
     if {[catch {exec iverilog -g2012 -s model_tb -o $image -DMODEL_PARAMETERS=[join $overrides ,] \
             -Pmodel_tb.CODE=$code -Pmodel_tb.IREF=$iref -Pmodel_tb.VDD=$vdd \
             -Pmodel_tb.F_LOW=$low -Pmodel_tb.F_HIGH=$high -Pmodel_tb.POINTS=$points \
-            -Pmodel_tb.RECORD_US=$record_us {*}$sources >& $log_path} message]} {
+            -Pmodel_tb.RECORD_US=$record_us -Pmodel_tb.AMPLITUDE=[measure::number $amplitude "tone amplitude"] \
+            {*}$sources >& $log_path} message]} {
         error "iverilog failed on $name: $message (see $log_path)"
     }
 
