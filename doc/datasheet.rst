@@ -1,0 +1,667 @@
+pemgmc datasheet
+================
+
+pemgmc is a second-order gm-C low-pass filter hard macro in SKY130 1.8 V devices. It holds a
+100 kHz Butterworth corner after a one-time trim, and cleans the current-sense and rail-monitor
+signals of a power-management chip ahead of the 2 pF, 200 kS/s sampler of its housekeeping ADC.
+
+Description
+-----------
+
+The filter core contains two follower-integrators. The first OTA integrates fin - fout onto C1
+(node mid, nine 1.25 pF MIM units) and the second integrates mid - fout onto C2 (node fout, four
+units)::
+
+    H(s) = 1 / (1 + s*tau1 + s^2*tau1*tau2),   tau_i = C_i/gm,   gm = kappa*Ib/(2*UT)
+
+The corner is therefore f0 = gm/(2*pi*sqrt(C1*C2)), and Q = sqrt(C2/C1) is 0.667 from the
+capacitor ratio alone. The excess phase of the OTAs raises Q to about 0.72. Each OTA is a
+wide-output-range amplifier with an nfet_01v8 input pair in weak inversion and low-voltage
+cascoded mirrors, which keep its current gain independent of the supply.
+
+The trim DAC copies the 1 uA PTAT reference into both tails as Ib = Iu*(36 + code), with
+Iu = iref/99, so that a typical part trims to code 7 and one code moves f0 by 2.0 to 2.8%.
+Because Ib rises with UT, tau and f0 stay nearly flat over temperature. A cascoded follower with a
+loop gain near 1,000 buffers fout onto out. For production test, the test-mode decoder sets a mux
+that feeds the filter from test_in in place of in, and that routes either the output (through the
+test buffer) or the DAC's tuning current to test_out.
+
+::
+
+                      +----------+  fin   +----------------------+  fout  +--------+
+     in ------------->|          |------->| pemgmc_core          |------->| buffer |---+---> out
+     test_in -------->| test mux |        |  ota1 + C1 (9 units) |        +--------+   |   (ADC sampler,
+     test_out <-------|          |        |  ota2 + C2 (4 units) |            ^        |    2 pF, 200 kS/s)
+                      +----------+        +----------------------+            |        |
+                        ^  ^   ^              ^ tail1      ^ tail2            | bias   |
+                        |  |   |          +---+------------+------------------+        |
+                        |  |   +----------|      trim DAC       |<-- iref, trim[3:0]   |
+                        |  |   itune      +---------------------+                      |
+                        |  |              +-------------+                              |
+                        |  +--------------| test buffer |<-----------------------------+
+                        |   tbuf          +-------------+
+                        +-- route_in, route_out, route_tune (from the test-mode decoder)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 46 30
+
+   * - pin
+     - direction
+     - description
+     - levels
+   * - vdd
+     - supply
+     - positive supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+     - 0 V
+   * - in
+     - input
+     - filter input in normal mode
+     - 0.9 V common mode, 0.75 to 1.20 V including the signal
+   * - out
+     - output
+     - buffered filter output to the ADC sampler
+     - follows in, 0.9 V common mode
+   * - iref
+     - input
+     - PTAT reference current, sunk by the macro
+     - 1 uA at 27 C
+   * - trim0 to trim3
+     - input
+     - static trim code from the chip's trim register (trim0 is the LSB)
+     - CMOS, vss to vdd
+   * - test_clk
+     - input
+     - serial test clock
+     - CMOS, 20 MHz at most
+   * - test_data
+     - input
+     - serial frame data, sampled on rising test_clk
+     - CMOS
+   * - test_load
+     - input
+     - evaluates the frame on the first rising test_clk while high
+     - CMOS
+   * - rst_n
+     - input
+     - asynchronous reset of the decoder to normal mode, active low
+     - CMOS
+   * - test_in
+     - input
+     - tester input, replaces in under route_in
+     - as in
+   * - test_out
+     - output
+     - out through the test buffer under route_out, the tuning current under route_tune, high
+       impedance otherwise
+     - out less about 0.53 V (source follower, small-signal gain 0.86) under route_out, held at
+       0.9 V by the tester under route_tune
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - condition
+   * - supply
+     - 1.62 to 1.98 V, 1.8 V nominal
+   * - temperature
+     - 0 to 70 C
+   * - reference current
+     - 1 uA at 27 C, proportional to absolute temperature, sunk by iref from a source on a separate
+       supply
+   * - input common mode
+     - 0.9 V
+   * - input range
+     - 0.75 to 1.20 V including the swing (a 100 mVpp tone centred from 0.80 to 1.15 V)
+   * - source impedance of in and test_in
+     - 1 kohm in the testbenches
+   * - load on out
+     - the ADC sampler, a kit transmission gate into 2 pF at 200 kS/s, tracking for 1 us of every
+       5 us and precharged to 0.9 V before each track
+   * - load on test_out
+     - 10 pF (pad and probe)
+   * - trim code
+     - static, chosen once at 27 C and 1.8 V and then held over supply and temperature
+
+Electrical characteristics
+--------------------------
+
+The figures come from the last whole ``signoff run`` of the models configuration
+(signoff/pemgmc.toml), and the core Q row from that of the drawn core (signoff/pemgmc_core.toml).
+In both, the filter core is simulated as drawn and extracted by Magic (capacitance only), and the
+trim DAC, both buffers and the test mux from their schematics. The model rows compare the model,
+with its parameters from block runs at the corner, against the transistors at the same code. No
+row includes mismatch except the yield row.
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, 0 C, high resistors and
+capacitors) and ff_hot (ff devices, 1.98 V, 70 C, low resistors and capacitors). At each corner the
+trim code is chosen at 27 C and 1.8 V and then held at the corner's supply and temperature.
+Limits hold at all three corners unless the row names one, and "not run" marks a corner at which the
+row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 11 11 11 9 18
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+     - source
+   * - f0 after trim, worse of track and hold (kHz)
+     - 96 to 104
+     - 100.68
+     - 98.30
+     - 101.32
+     - trim
+     - extracted core
+   * - f0 with the sampler in track, in hold (kHz)
+     -
+     - 100.00, 100.68
+     - 98.30, 98.97
+     - 100.67, 101.32
+     - trim
+     - extracted core
+   * - Q, worse of track and hold
+     - 0.62 to 0.80
+     - 0.721
+     - 0.715
+     - 0.727
+     - trim
+     - extracted core
+   * - trim code, tester and in/out
+     - 1 to 14
+     - 7, 7
+     - 12, 12
+     - 2, 2
+     - trim
+     - extracted core
+   * - tester path lag at 100 kHz (deg)
+     - 0.6 max
+     - 0.406
+     - 0.393
+     - 0.422
+     - trim
+     - extracted core
+   * - DC gain error out/in at 1 kHz (%)
+     - 1 max
+     - 0.128
+     - 0.167
+     - 0.112
+     - trim
+     - extracted core
+   * - yield at 1.62 V and 27 C, 200 samples
+     - 0.97 min
+     - 0.995
+     - not run
+     - not run
+     - trim
+     - extracted core, with mismatch
+   * - THD, 100 mVpp at 20 kHz, harmonics 2 to 15, sampler clocked (dB)
+     - -40 max
+     - -46.70
+     - -48.03
+     - -47.14
+     - thd
+     - extracted core
+   * - sampler kick at fs - f, fs + f (dBc)
+     -
+     - -50.5, -49.3
+     - -52.0, -51.1
+     - -50.9, -49.7
+     - thd
+     - extracted core
+   * - output noise, 10 Hz to 1 MHz, estimated by .noise with the sampler in track (uVrms)
+     - 400 max
+     - 117.0
+     - 107.6
+     - 131.0
+     - noise
+     - extracted core
+   * - supply current, iref excluded (uA)
+     - 20 max at tt
+     - 12.40
+     - not run
+     - not run
+     - idd
+     - extracted core
+   * - PSRR at 1 MHz, stretch row (dB)
+     - 30 min
+     - 51.7
+     - 52.5
+     - 50.6
+     - psrr
+     - extracted core
+   * - gain at 10 kHz into the sampler (dB)
+     - -0.5 to 0.5
+     - -0.042
+     - -0.042
+     - -0.038
+     - top
+     - extracted core
+   * - gain at 1 MHz into the sampler (dB)
+     - -30 max
+     - -46.5
+     - -49.8
+     - -43.0
+     - top
+     - extracted core
+   * - output buffer phase margin, worse of track and hold (deg)
+     - 60 min
+     - 66.5
+     - 68.1
+     - 64.5
+     - stab
+     - extracted core
+   * - test buffer phase margin (deg)
+     - 60 min
+     - 102.9
+     - 103.6
+     - 102.0
+     - stab
+     - extracted core
+   * - start-up settling after a 10 us supply ramp (us)
+     - 100 max
+     - 39.1
+     - 47.6
+     - 31.4
+     - startup
+     - extracted core
+   * - f0 spread over 0 to 70 C at code 7 (%)
+     - 3 max
+     - 1.80
+     - 1.92
+     - 1.61
+     - tempco
+     - extracted core
+   * - f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%)
+     - 1 max
+     - 0.18
+     - 0.22
+     - 0.13
+     - tempco
+     - extracted core
+   * - f0 shift over the input range, codes 7 and 15, 0 and 70 C (%)
+     - 2 max
+     - not run
+     - 1.90
+     - not run
+     - headroom
+     - extracted core
+   * - output offset over the input range (mV)
+     - 20 max
+     - not run
+     - 1.80
+     - not run
+     - headroom
+     - extracted core
+   * - OTA gm lag at 100 kHz (deg)
+     - 1.2 max
+     - 1.08
+     - 1.08
+     - 1.11
+     - ota
+     - schematic
+   * - output buffer transconductance (uS)
+     - 130 min
+     - 135.0
+     - 133.6
+     - 136.2
+     - buffer
+     - schematic
+   * - test path bandwidth into 10 pF (MHz)
+     - 10 min
+     - 16.70
+     - 16.36
+     - 16.67
+     - test_buffer
+     - schematic
+   * - largest error of the trim law (%)
+     - 0.3 max
+     - 0.189
+     - 0.187
+     - 0.180
+     - dac
+     - schematic
+   * - input switch on-resistance (kohm)
+     - 10 max
+     - 2.88
+     - 6.63
+     - 1.39
+     - test_mux
+     - schematic
+   * - core Q at code 7, tails from the DAC
+     - 0.62 to 0.80
+     - 0.705
+     - 0.700
+     - 0.712
+     - core
+     - extracted core
+   * - model f0 against the transistors, worst of codes 0, 7 and 15, code 7 in brackets (%)
+     - 3 max
+     - 0.71 (0.10)
+     - 0.84 (0.10)
+     - 0.50 (0.12)
+     - model
+     - model against extracted core
+   * - model Q at code 7, transistors in brackets
+     - 0.62 to 0.80
+     - 0.720 (0.721)
+     - 0.714 (0.714)
+     - 0.728 (0.729)
+     - model
+     - model against extracted core
+   * - test routes through the co-simulated decoder, failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - routes
+     - extracted core, decoder RTL in d_cosim
+
+Test-mode interface
+-------------------
+
+Frame
+~~~~~
+
+The decoder shifts test_data into a 20-bit register on each rising test_clk while test_load is
+low, most significant bit first, and counts the bits. The first rising test_clk with test_load
+high evaluates the frame. A legal frame sets the three routes from its low bits, and any other
+frame turns all routes off. Register and count then clear. A load held high over further edges is
+not evaluated again, and no data is shifted while it is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - bits
+     - name
+     - function
+   * - 19:4
+     - key
+     - must equal 0xB62D
+   * - 3
+     -
+     - must be 0
+   * - 2
+     - route_tune
+     - tuning current to test_out
+   * - 1
+     - route_out
+     - out to test_out through the test buffer, which is powered only under this route
+   * - 0
+     - route_in
+     - test_in to the filter in place of in
+
+A frame is refused when the count since the last evaluation or reset is not exactly 20, when the
+key differs, when bit 3 is set, or when route_out and route_tune are both set. The count saturates
+above 20, so a stray rising edge with test_load low spoils the next frame. A tester that must keep
+test_clk running between frames should therefore hold test_load high.
+
+rst_n is asynchronous and active low. It turns all routes off and clears the register and the
+count. The registers are unknown until the first reset, so the chip must hold rst_n low at power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - frame
+     - routes
+     - use
+   * - 0xB62D3
+     - route_in, route_out
+     - trim search from test_in to test_out
+   * - 0xB62D4
+     - route_tune
+     - tuning current at test_out
+   * - 0xB62D0
+     - none
+     - normal mode
+
+Timing
+~~~~~~
+
+test_clk runs at 20 MHz at most, the 50 ns period at which the decoder is timed. The constraints
+assume that the tester changes test_data and test_load 1 to 5 ns after the falling edge of
+test_clk, half a period ahead of the rising edge that samples them. rst_n may be asserted at any
+time, but it must be released only while test_clk is stopped, because the decoder is timed with
+no recovery or removal check on rst_n.
+
+The decoder's figures below come from the same whole sign-off run. The flow
+times the routed sky130hd netlist at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries
+with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - figure
+     - limit
+     - value
+     - bench
+     - source
+   * - self-checking bench around the model, failures
+     - 0
+     - 0
+     - decoder
+     - RTL in Icarus
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - decoder
+     - RTL in Icarus
+   * - worst setup slack (ns)
+     - 0 min
+     - 9.15
+     - flow
+     - routed netlist
+   * - worst hold slack (ns)
+     - 0 min
+     - 0.19
+     - flow
+     - routed netlist
+   * - routing and antenna violations
+     - 0
+     - 0
+     - flow
+     - routed netlist
+
+Trim procedure
+--------------
+
+The code is chosen once for each part at 27 C and 1.8 V, with iref at 1 uA, and the tester
+repeats the search of the trim bench:
+
+1. Power the part and allow 100 us for start-up. Hold the ADC sampler in track for the whole
+   search (see below).
+2. Pulse rst_n low, and release it with test_clk stopped.
+3. Send 0xB62D3 (route_in and route_out). test_out slews its 10 pF from the level at which it
+   floated, and the routes bench reads it 4.5 us after the load.
+4. For each code from 0 to 15, write the code to the trim register, drive test_in with a tone of
+   20 mVpp or less centred on 0.9 V, and find the frequency at which test_out lags test_in by 90.41 degrees. This is
+   90 degrees plus 0.41 degrees, the nominal lag of the test path (test buffer, pad switch and
+   10 pF), so that only the spread of that lag enters the trim. Both phases are taken at the pins.
+5. Keep the code whose crossing lies nearest 100 kHz, and on a tie the lower code.
+6. Write that code to the trim register.
+7. Send 0xB62D0, or pulse rst_n, to return to normal mode.
+
+The trim bench finds each crossing in a small-signal analysis. A larger tone compresses the first
+OTA near the corner, where its input swing is about 1.2 times the tone, and lowers the crossing.
+Through the model at the tt set, the crossing falls by 0.31% with a 20 mVpp tone, 1.9% with
+50 mVpp and 6.6% with 100 mVpp (``make model_search``, recorded in the model records).
+
+ADC sampler during the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench runs the tester's search as an ``.ac`` analysis from 10 kHz to 1 MHz, 40 points a
+decade, at 27 C and 1.8 V with the corner's process and passives. For each code it takes the phase
+of v(test_out)/v(test_in) and interpolates the frequency at which it crosses -90.41 degrees. It
+repeats the search from in to out in normal mode at -90 degrees, and the two codes agree at all
+three corners. The tester's code is then held, and f0, Q and the offset are measured in normal
+mode at the corner's supply and temperature with the sampler in track and in hold.
+
+Throughout the search the sampler's track switch is held on by DC levels and its precharge switch
+is off, so its 2 pF stays on out. The tester's path takes out through the test buffer and does not
+pass the sampler, which is only a load on the output buffer. That load moves the buffer's
+lag, and at tt the normal path crosses -90 degrees at 100.00 kHz with the sampler in track and
+100.68 kHz in hold. The ADC must therefore hold its sampler in track during the search, the only
+state in which the codes have been verified. A search with the sampler in hold or clocking has not
+been simulated. A clocking sampler would also put its kick at fs - f, close to a tone near
+100 kHz.
+
+Tuning current
+~~~~~~~~~~~~~~
+
+0xB62D4 (route_tune alone) turns the test buffer off and connects the trim DAC's replica sink to
+test_out. The tester holds test_out at 0.9 V and measures the current that it sources into the
+pin. The current is 36 + code units of iref/99, about 0.43 of iref (0.43 uA at 27 C) at code 7.
+The routes bench checks it within 10% at code 7 at tt, ss_cold and ff_hot. This measurement checks
+the reference and the DAC, and plays no part in choosing the code.
+
+Real-number model
+-----------------
+
+``pemgmc_model`` (model/pemgmc_model.sv) is a real-number SystemVerilog model of the macro for chip
+simulations. It has the macro's pins, with vdd, vss, in, out and test_in as real volts, iref as
+real amperes, trim as ``logic [3:0]`` and the four test pins as logic. test_out carries volts
+under route_out, the sunk tuning current in amperes under route_tune, and 0 otherwise. The model
+instantiates the decoder RTL, so rtl/pemgmc_test_decoder.sv is compiled with it.
+
+Each OTA is Ib*tanh(GM_PER_AMP*dv) with Ib = TAILn_UNIT*iref*(36 + code), lagged by one pole that
+gives the OTA's measured phase at 100 kHz, into its node capacitance. The buffer is a gain and a
+pole, OFFSET is added at out, and each node is clipped to vss and vdd. An unknown trim code leaves
+the filter without tail current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - parameter
+     - meaning
+   * - TAIL1_UNIT, TAIL2_UNIT
+     - tail current per code unit, per ampere of iref
+   * - TUNE_UNIT
+     - tuning current per code unit, per ampere of iref
+   * - GM_PER_AMP1, GM_PER_AMP2
+     - gm/Ib below the lag's pole (1/V)
+   * - LAG1_DEG, LAG2_DEG
+     - phase lag of each OTA's gm at 100 kHz
+   * - GAIN1, GAIN2
+     - gm over the conductance of the node, negative where the inverting input has the larger gm
+   * - C_MID, C_FOUT
+     - node capacitance of mid and fout
+   * - BUFFER_GAIN, BUFFER_LAG_DEG
+     - output buffer gain, and its lag at 100 kHz with the sampler in track
+   * - TEST_LAG_DEG
+     - test path lag at 100 kHz, which the model bench does not set
+   * - OFFSET
+     - out - in at DC (V)
+   * - VCM
+     - common mode, 0.9 V
+   * - STEP_NS
+     - time step, 2 ns
+
+The defaults are the tt set. The model bench takes each parameter except TEST_LAG_DEG, VCM and
+STEP_NS from block runs at a corner, and writes the set to model_parameters.txt in its run folder,
+one override a line (for example ``.C_MID(1.206900e-11)``). A chip simulation joins the lines with
+commas into the instance's parameter list, as benches/model_tb.sv does with a macro::
+
+    signoff sim signoff/pemgmc.toml model --corner ss_cold --samples 0 --out build/model
+    parameters=build/model/spec/model/ss_cold/model_parameters.txt
+    iverilog -g2012 -DMODEL_PARAMETERS=$(paste -sd, $parameters) \
+        chip_tb.sv model/pemgmc_model.sv rtl/pemgmc_test_decoder.sv
+
+    pemgmc_model #(`MODEL_PARAMETERS) filter (...);
+
+The model steps every STEP_NS and reads its inputs at each step. An input that changes at the
+same instant as a step races with it, so benches/model_tb.sv moves its tones half a step off the
+model's steps. The model starts with all nodes at 0 V, and out needs about 60 us to settle.
+rst_n must be driven low from time zero (``initial rst_n = 0;``) so that the decoder's reset sees
+an edge.
+
+The model has no sampler kick, no noise and no supply dependence, since vdd and vss only clip its
+nodes. It has no temperature input, because each corner's set carries its own temperature, and its
+buffer lag is the track value. At tt its f0 lies 0.10% from the transistors' at code 7 and 0.71%
+at worst over codes 0, 7 and 15, and at the other corners within 0.12% at code 7 and 0.84% over the
+three codes (model rows above). The error grows towards the ends of the trim range because the
+model holds gm/Ib and the lag of code 7 while the transistors' gm/Ib falls slightly as the tail
+current rises.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - view
+     - files
+     - contents
+   * - xschem
+     - xschem/pemgmc_ota, pemgmc_trim_dac, pemgmc_buffer, pemgmc_test_buffer and pemgmc_test_mux
+       (.sch and .sym)
+     - leaf cells, netlisted into build/xschem/ by ``make netlists``
+   * - SPICE
+     - spice/pemgmc_core.spice, spice/pemgmc.spice, spice/pemgmc_top.spice
+     - filter core, analog macro, and top cell with the decoder in d_cosim
+   * - layout script
+     - layout/pemgmc_core.tcl
+     - Magic script that draws pemgmc_core (``make layout`` writes build/layout/pemgmc_core.gds)
+   * - RTL
+     - rtl/pemgmc_test_decoder.sv
+     - test-mode decoder
+   * - model
+     - model/pemgmc_model.sv
+     - real-number model
+   * - flow
+     - flow/config.mk, flow/flow.tcl, flow/pemgmc_test_decoder.sdc, flow/io.tcl, flow/padding.tcl
+     - the decoder through the stock sky130hd OpenROAD flow
+   * - benches
+     - benches/\*.sp, benches/trim.tcl, benches/model.tcl, benches/decoder.tcl with its
+       testbenches, benches/lib/
+     - testbench decks and command benches, with the sampler and chip fixture that they share
+   * - sign-off
+     - signoff/pemgmc.toml, signoff/pemgmc_core.toml, crossings/pemgmc_crossings.toml
+     - models configuration, drawn core configuration, crossings of the operating ranges
+
+Curves
+------
+
+.. figure:: plots/response.png
+
+   Response out/in after trim at tt, ss_cold and ff_hot, sampler in track, from the trim bench's
+   records of the whole sign-off run (extracted core, other cells schematic).
+
+.. figure:: plots/f0_temperature.png
+
+   f0 over 0 to 70 C at each corner's trimmed code and supply, from the tempco bench run at that
+   code by ``make plots`` (extracted core, other cells schematic).
+
+.. figure:: plots/f0_code.png
+
+   f0 against trim code at 27 C and 1.8 V at each corner, from the -90 degree crossings of the trim
+   bench's in/out records (extracted core, other cells schematic).
+
+.. figure:: plots/thd_amplitude.png
+
+   THD against input amplitude, from the model. The model has no sampler kick, so the curve
+   leaves out the kick that the thd bench's transistor figures include.
+
+.. figure:: pemgmc_core_layout.png
+
+   The drawn core, 156 x 115 um, with C2 in the middle four MIM units of the 4 x 4 array
+   (``make layout_png``).

@@ -70,6 +70,13 @@ except the yield row.
 | largest error of the trim law (%) | 0.3 | 0.189 | 0.187 | 0.180 | dac | schematic |
 | input switch on-resistance (kohm) | 10 | 2.88 | 6.63 | 1.39 | test_mux | schematic |
 | core Q at code 7, tails from the DAC | 0.62 to 0.80 | 0.705 | 0.700 | 0.712 | core | extracted core |
+| model f0 against the transistors, worst of codes 0, 7 and 15 (%) | 3 | 0.71 | 0.84 | 0.50 | model | model against extracted core |
+| model f0 against the transistors at code 7 (%) | | 0.10 | 0.10 | 0.12 | model | model against extracted core |
+| model Q at code 7 (transistors) | 0.62 to 0.80 | 0.720 (0.721) | 0.714 (0.714) | 0.728 (0.729) | model | model against extracted core |
+| test routes through the co-simulated decoder, failed checks | 0 | 0 | 0 | 0 | routes | extracted core, decoder RTL |
+| decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder | RTL in Icarus |
+| decoder setup and hold slack at slow and fast, 5% derate (ns) | 0 | 9.15, 0.19 | | | flow | routed sky130hd netlist |
+| decoder routing and antenna violations | 0 | 0 | | | flow | routed sky130hd netlist |
 
 The drawn core measures 156 x 115 um (18,045 um2), with zero DRC errors in the KLayout deck and in
 Magic, and its extracted netlist matches the schematic in netgen. The sixteen MIM units sit in a
@@ -88,6 +95,17 @@ The yield run also gives the spread of the trimmed part at 1.62 V and 27 C (`mak
 
 199 of 200 samples pass. The one miss (sample 116) has Q = 0.817.
 
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must
+turn its row from met to missed:
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/ota_long_mirror.patch | OTA mirrors four times longer | ota_lag |
+| tests/faults/dac_tail2_short_array.patch | trim DAC's tail2 array indexed [18:2] in place of [36:2] | model_q (the model's Q) |
+| tests/faults/core_c2_unit_off_fout.patch | one C2 unit of the drawn core not joined to fout | lvs of the core configuration |
+| tests/faults/decoder_counts_21_bits.patch | decoder accepting a count of 20 or more | logic_bench |
+| tests/faults/top_routes_swapped.patch | route_out and route_tune swapped in the top cell | routes |
+
 The crossings of the specification's ranges that the three corners leave out are run outside CI
 by `make crossings`, and their table is kept in doc/crossings.rst.
 
@@ -105,9 +123,28 @@ and 1.8 V, in one run that repeats the sweep with the reference held flat (extra
 The remaining 1.8% comes from kappa of the input pairs and the mirrors' residual slope, within
 the 3% project row.
 
+## Test mode and model
+
+The test-mode decoder (rtl/pemgmc_test_decoder.sv) takes a 20-bit frame on test_data, MSB first on
+rising test_clk: the 16-bit key 0xB62D, then bit 3 at 0 and the routes route_tune, route_out and
+route_in. The first rising test_clk with test_load high evaluates a frame of exactly 20 bits, and
+any other frame, or rst_n low, returns to normal mode. The top cell spice/pemgmc_top.spice has the
+macro's pins and runs the decoder RTL in d_cosim beside the transistors. The trim procedure, the
+frames and the timing are in doc/datasheet.rst.
+
+The real-number model (model/pemgmc_model.sv) has the same pins. Each OTA is Ib*tanh(gm/Ib*dv) with
+Ib = Iu*(36 + code), lagged by one pole that gives its measured phase at 100 kHz, into its node
+capacitance, and the buffer is a gain and a pole. The model bench sets every parameter from block
+runs at the corner (each OTA's gm in magnitude and phase, the node capacitance of the extracted
+core, the tail current of each code, the buffer's lag and the offset) and writes the set to its run
+folder. Its defaults are the tt set. Records too long for CI go through the model and are kept in
+doc/model_records.rst.
+
 ## Use
 
-The kit is taken from `PDK_ROOT` (sky130A). ngspice, xschem and `signoff` must be on `PATH`.
+The kit is taken from `PDK_ROOT` (sky130A) and OpenROAD-flow-scripts from `FLOW_HOME`. ngspice,
+xschem, Magic, netgen, KLayout, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD and `signoff` must
+be on `PATH`. They come with the machine, as the kit does.
 
 ```
 make         # netlists from xschem, then the whole macro at tt, printing its figures
@@ -115,9 +152,11 @@ make test    # what CI runs: netlists, layout, measurement tests, then signoff r
 ```
 
 Longer records are `make` targets outside CI: `make layout_png` redraws the layout picture,
-`make spread` runs the 200 mismatch samples and prints their spread, and `make crossings` runs each
-block's shortest bench at the crossings of the specification's ranges. Magic, netgen and KLayout
-come with the machine, as the kit does.
+`make spread` runs the 200 mismatch samples and prints their spread, `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, `make model_thd`,
+`make model_step` and `make model_search` write the model's records into doc/model_records.rst,
+`make plots` draws the datasheet's curves under doc/plots/ from a whole sign-off run's records
+(with Debian's gnuplot), and `make flow` takes the decoder through the flow into build/flow.
 
 `make` took 1 minute 20 seconds on 8 cores. `make test` took 18 minutes 1 second of wall time
 on 8 cores, run through `.ci/run` on a clean clone with an empty HOME, most of it the 200-sample
@@ -132,12 +171,15 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | path | contents |
 |---|---|
 | xschem/ | leaf cells: pemgmc_ota, pemgmc_trim_dac, pemgmc_buffer, pemgmc_test_buffer, pemgmc_test_mux |
-| spice/ | pemgmc_core and the analog macro pemgmc, hand-written SPICE |
+| spice/ | pemgmc_core, the analog macro pemgmc and the top cell pemgmc_top, hand-written SPICE |
 | layout/ | Magic Tcl script that draws pemgmc_core |
-| scripts/spread.tcl | spread of f0, Q and offset over the yield row's samples |
+| rtl/ | the test-mode decoder, SystemVerilog |
+| model/ | the real-number model of the macro, SystemVerilog |
+| flow/ | the decoder's configuration, constraints and script for the stock sky130hd flow |
+| scripts/ | spread of the yield row's samples, the model's records and the datasheet's curves |
 | crossings/ | configuration with the crossing corners, for `make crossings` |
-| benches/ | ngspice decks, the trim search and their post-processing |
-| lib/ | measurement code (wrdata reader, crossings, tone fits, THD) and the trim choice |
+| benches/ | ngspice decks, the trim search, the model bench, the decoder's testbenches and their post-processing |
+| lib/ | measurement code (wrdata reader, crossings, tone fits and phasors, THD, step response), the trim choice and the model's parameter fits |
 | tests/ | tests of the measurement code and planted faults |
 | signoff/ | sign-off configurations (the macro's models run and the drawn core's analog run), locked limits and the pending list |
-| doc/ | design review table, design failures, crossings and the layout picture |
+| doc/ | datasheet, model records, design review table, design failures, crossings, curves and the layout picture |
