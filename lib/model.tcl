@@ -94,32 +94,23 @@ proc model::f0_and_q {freqs response low_gain} {
     return [list $f0 $q]
 }
 
-# the model's testbench at one code, in a folder of the run, over tones from low to high
-proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e3} {points 25} {amplitude 1e-3}} {
-    set overrides {}
+# a testbench around the model, compiled and run in the folder, which keeps its record as NAME.txt
+proc model::simulate {root folder name top parameters overrides} {
+    set macro {}
     dict for {parameter value} $parameters {
-        lappend overrides [format ".%s(%.9e)" $parameter [measure::number $value $parameter]]
+        lappend macro [format ".%s(%.9e)" $parameter [measure::number $value $parameter]]
     }
-    foreach value [list $low $high] what {"lowest tone" "highest tone"} {
-        measure::number $value $what
+    set options {}
+    dict for {parameter value} $overrides {
+        lappend options -P$top.$parameter=$value
     }
-    if {$low <= 0 || $high <= $low} {
-        error "tones must run upwards from a positive frequency, got $low to $high"
-    }
-    if {![string is integer -strict $points] || $points < 2} {
-        error "the model needs at least two tones, got '$points'"
-    }
-    # three periods of the lowest tone
-    set record_us [expr {3e6 / $low}]
     set image [file join $folder $name.vvp]
     set log_path [file join $folder $name.log]
-    set sources [list [file join $root benches model_tb.sv] [file join $root model pemgmc_model.sv] \
+    set sources [list [file join $root benches $top.sv] [file join $root model pemgmc_model.sv] \
         [file join $root rtl pemgmc_test_decoder.sv]]
-    if {[catch {exec iverilog -g2012 -s model_tb -o $image -DMODEL_PARAMETERS=[join $overrides ,] \
-            -Pmodel_tb.CODE=$code -Pmodel_tb.IREF=$iref -Pmodel_tb.VDD=$vdd \
-            -Pmodel_tb.F_LOW=$low -Pmodel_tb.F_HIGH=$high -Pmodel_tb.POINTS=$points \
-            -Pmodel_tb.RECORD_US=$record_us -Pmodel_tb.AMPLITUDE=[measure::number $amplitude "tone amplitude"] \
-            {*}$sources >& $log_path} message]} {
+    file mkdir $folder
+    if {[catch {exec iverilog -g2012 -s $top -o $image -DMODEL_PARAMETERS=[join $macro ,] \
+            {*}$options {*}$sources >& $log_path} message]} {
         error "iverilog failed on $name: $message (see $log_path)"
     }
 
@@ -131,12 +122,33 @@ proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e
     if {$failed} {
         error "vvp failed on $name: $message (see $log_path)"
     }
-    file rename -force [file join $folder model_tb.txt] [file join $folder $name.txt]
+    set record [file join $folder $top.txt]
+    if {![file exists $record]} {
+        error "$name wrote no record (see $log_path)"
+    }
+    file rename -force $record [file join $folder $name.txt]
+    return [bench::slurp $log_path]
+}
 
-    set log [bench::slurp $log_path]
+# the model's testbench at one code, in a folder of the run, over tones from low to high
+proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e3} {points 25} {amplitude 1e-3}} {
+    foreach value [list $low $high] what {"lowest tone" "highest tone"} {
+        measure::number $value $what
+    }
+    if {$low <= 0 || $high <= $low} {
+        error "tones must run upwards from a positive frequency, got $low to $high"
+    }
+    if {![string is integer -strict $points] || $points < 2} {
+        error "the model needs at least two tones, got '$points'"
+    }
+    # three periods of the lowest tone
+    set record_us [expr {3e6 / $low}]
+    set log [simulate $root $folder $name model_tb $parameters [dict create CODE $code IREF $iref VDD $vdd \
+        F_LOW $low F_HIGH $high POINTS $points RECORD_US $record_us \
+        AMPLITUDE [measure::number $amplitude "tone amplitude"]]]
     set count [llength [regexp -all -inline -line {^freq_\d+ = } $log]]
     if {$count != $points} {
-        error "the model's testbench printed $count frequencies in place of $points (see $log_path)"
+        error "the model's testbench printed $count frequencies in place of $points (see [file join $folder $name.log])"
     }
     set names [list settle_s dc_gain dc_offset_v]
     for {set k 0} {$k < $count} {incr k} {

@@ -31,42 +31,6 @@ proc records::parameter_set {path} {
     return $parameters
 }
 
-# a testbench around the model, compiled and run in the folder, which keeps its record under NAME.txt
-proc records::simulate {root folder name top parameters overrides} {
-    set macro {}
-    dict for {parameter value} $parameters {
-        lappend macro [format ".%s(%.9e)" $parameter [measure::number $value $parameter]]
-    }
-    set options {}
-    dict for {parameter value} $overrides {
-        lappend options -P$top.$parameter=$value
-    }
-    set image [file join $folder $name.vvp]
-    set log_path [file join $folder $name.log]
-    set sources [list [file join $root benches $top.sv] [file join $root model pemgmc_model.sv] \
-        [file join $root rtl pemgmc_test_decoder.sv]]
-    file mkdir $folder
-    if {[catch {exec iverilog -g2012 -s $top -o $image -DMODEL_PARAMETERS=[join $macro ,] \
-            {*}$options {*}$sources >& $log_path} message]} {
-        error "iverilog failed on $name: $message (see $log_path)"
-    }
-
-    # the testbench writes its record into the folder that it runs in
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec vvp -n $image >>& $log_path} message]
-    cd $here
-    if {$failed} {
-        error "vvp failed on $name: $message (see $log_path)"
-    }
-    set record [file join $folder $top.txt]
-    if {![file exists $record]} {
-        error "$name wrote no record (see $log_path)"
-    }
-    file rename -force $record [file join $folder $name.txt]
-    return [bench::slurp $log_path]
-}
-
 # step responses
 
 proc records::checked_step {times values start initial final} {

@@ -118,7 +118,7 @@ proc thd_records {} {
 
         foreach amplitude $amplitudes_mvpp {
             set name thd_$amplitude
-            records::simulate $root $folder $name model_thd_tb [dict get $set parameters] \
+            model::simulate $root $folder $name model_thd_tb [dict get $set parameters] \
                 [dict create CODE $code IREF $iref VDD [dict get $set vdd] FREQ $frequency \
                     AMPLITUDE_VPP [expr {$amplitude / 1e3}]]
             set data [measure::read_wrdata [file join $folder $name.txt]]
@@ -198,7 +198,7 @@ proc step_records {} {
     set rows {}
     foreach step_mv {10 100 500} {
         set name step_$step_mv
-        set log [records::simulate $root $folder $name model_step_tb {} \
+        set log [model::simulate $root $folder $name model_step_tb {} \
             [dict create CODE $code IREF $iref VDD 1.8 STEP_V [expr {$step_mv / 1e3}] \
                 BEFORE_US $before_us AFTER_US $after_us]]
         set start [dict get [bench::figures $log step_s] step_s]
