@@ -29,6 +29,10 @@ the other cells from their schematics. The model's supply and reference follow t
      - ``benches/model_step_tb.sv``
      - step response of out, tt set
      - under a minute
+   * - ``make model_search``
+     - ``benches/model_tb.sv``
+     - the trim search's crossing against tone amplitude, tt set
+     - about a minute
    * - ``make plots``
      - none (trim and tempco benches through ``signoff sim``)
      - the PNG curves under ``doc/plots/``
