@@ -101,46 +101,47 @@ echo "tail1_code0_na = $&code0_na"
 echo "tail1_code15_na = $&code15_na"
 
 * tail knee at code 15, the largest tail current: lowest voltage above which tail1 stays within 1% of its value at 0.6 V
-dc vload1 0.1 0.6 0.0025
+dc vload1 0.1 0.6 0.005
 let il = i(vam1)
-let i06 = il[200]
+let i06 = il[100]
 let dev = abs(il/i06 - 1)
 let lowbad = (dev gt 0.01) * v(load1)
-let knee_v = vecmax(lowbad) + 0.0025
+let knee_v = vecmax(lowbad) + 0.005
 echo "knee_v = $&knee_v"
 alter vtrim0 dc = vdd
 alter vtrim1 dc = vdd
 alter vtrim2 dc = vdd
 alter vtrim3 dc = 0
 
-* compliance sweeps
-dc vload1 0.1 1.2 0.005
+* compliance sweeps, 20 mv steps because every point falls back to gmin stepping under the
+* sign-off tool's start-up
+dc vload1 0.1 1.2 0.02
 let il = i(vam1)
-let i06 = il[100]
+let i06 = il[25]
 let dev = abs(il/i06 - 1)
 let win = (v(load1) ge 0.2499) * (v(load1) le 1.0001)
 let tail1_dev_pct = 100*vecmax(dev*win)
 echo "tail1_dev_pct = $&tail1_dev_pct"
 
-dc vloadb 0.1 1.2 0.005
+dc vloadb 0.1 1.2 0.02
 let il = i(vamb)
-let i06 = il[100]
+let i06 = il[25]
 let dev = abs(il/i06 - 1)
 let win = (v(loadb) ge 0.2499) * (v(loadb) le 0.8001)
 let btail_dev_pct = 100*vecmax(dev*win)
 echo "btail_dev_pct = $&btail_dev_pct"
 
-dc vloadt 0.1 1.3 0.005
+dc vloadt 0.1 1.3 0.02
 let il = i(vamt)
-let i09 = il[160]
+let i09 = il[40]
 let dev = abs(il/i09 - 1)
 let win = (v(loadt) ge 0.2999) * (v(loadt) le 1.2001)
 let ttail_dev_pct = 100*vecmax(dev*win)
 echo "ttail_dev_pct = $&ttail_dev_pct"
 
-dc vloadu 0.1 1.3 0.005
+dc vloadu 0.1 1.3 0.02
 let il = i(vamu)
-let i09 = il[160]
+let i09 = il[40]
 let dev = abs(il/i09 - 1)
 let win = (v(loadu) ge 0.2999) * (v(loadu) le 1.2001)
 let itune_dev_pct = 100*vecmax(dev*win)

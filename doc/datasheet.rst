@@ -290,8 +290,8 @@ row is not judged.
    * - f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%)
      - 1 max
      - 0.18
-     - 0.22
-     - 0.13
+     - 0.19
+     - 0.18
      - tempco
      - extracted core
    * - f0 shift over the input range, codes 7 and 15, 0 and 70 C (%)

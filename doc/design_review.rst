@@ -119,8 +119,8 @@ their schematics, without mismatch unless the yield row is named.
      - Low-voltage cascoded pmos and nmos mirrors, with their cascode bias from diodes fed by DAC
        units. The pmos mirrors are 3/2 um so that the mirrors and their cascodes both keep about 0.1
        V at ff_hot.
-     - Project row ``supply_slope`` in the tempco bench (0.13 to 0.22%), the f0 row (98.30 to 101.32
-       kHz) and the yield row (0.995).
+     - Project row ``supply_slope`` in the tempco bench (0.18 to 0.19% at 27 C), the f0 row
+       (98.30 to 101.32 kHz) and the yield row (0.995).
    * - V2
      - The lvt pair's gm*UT/Ib rose about 2.4% from 27 to 70 C, all of f0's temperature slope
        (tempco 4.83% at tt).

@@ -207,4 +207,8 @@ Layout script
 * Under the sign-off tool's start-up file (HSPICE compatibility mode), every point of the trim
   DAC bench's compliance sweeps falls back to gmin stepping, so the bench takes 5 to 9 minutes per
   corner where the same deck without that mode runs in 13 seconds. Raising ngspice's iteration
-  limits did not help. The bench runs alongside the yield row, so it does not lengthen CI.
+  limits did not help. Once the model, decoder and flow benches were added, it started after the
+  yield row's samples and ended the spec stage 8 minutes later (CI took 26 minutes 53 seconds). Its
+  compliance sweeps now step by 20 mV and its knee sweep by 5 mV, which takes the bench to
+  2 minutes 20 seconds at ss_cold with the same figures within 0.04 points (tail1 0.19 against
+  0.20%, btail 0.85 against 0.89%), and it is listed first in the configuration.

@@ -61,7 +61,7 @@ except the yield row.
 | test buffer phase margin (deg) | 60 | 102.9 | 103.6 | 102.0 | stab | extracted core |
 | start-up settling (us) | 100 | 39.1 | 47.6 | 31.4 | startup | extracted core |
 | f0 spread over 0 to 70 C at code 7 (%) | 3 | 1.80 | 1.92 | 1.61 | tempco | extracted core |
-| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.18 | 0.22 | 0.13 | tempco | extracted core |
+| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.18 | 0.19 | 0.18 | tempco | extracted core |
 | f0 shift over the input range, codes 7 and 15, 0 and 70 C (%) | 2 | | 1.90 | | headroom | extracted core |
 | output offset over the input range (mV) | 20 | | 1.80 | | headroom | extracted core |
 | OTA gm lag at 100 kHz (deg) | 1.2 | 1.08 | 1.08 | 1.11 | ota | schematic |
