@@ -211,4 +211,5 @@ Layout script
   yield row's samples and ended the spec stage 8 minutes later (CI took 26 minutes 53 seconds). Its
   compliance sweeps now step by 20 mV and its knee sweep by 5 mV, which takes the bench to
   2 minutes 20 seconds at ss_cold with the same figures within 0.04 points (tail1 0.19 against
-  0.20%, btail 0.85 against 0.89%), and it is listed first in the configuration.
+  0.20%, btail 0.85 against 0.89%). Listing it first in the configuration did not move its start,
+  and it still runs last, now for about 2 minutes (CI took 22 minutes 18 seconds).
