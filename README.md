@@ -160,7 +160,8 @@ block's shortest bench at the crossings of the specification's ranges, `make mod
 
 `make` took 1 minute 46 seconds on 8 cores. `make test` took 22 minutes 18 seconds of wall time
 on 8 cores, run through `.ci/run` on a clean clone with an empty HOME, most of it the 200-sample
-yield row, the trim DAC bench and the five planted faults. `.ci/run` installs what the build needs and calls `make test`.
+yield row, the trim DAC bench and the five planted faults. `.ci/run` installs what the build needs
+and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
 specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
