@@ -22,11 +22,11 @@ the other cells from their schematics. The model's supply and reference follow t
      - record
      - run time
    * - ``make model_thd``
-     - ``benches/model_thd_tb.sv``
+     - ``benches/model_record_tb.sv``
      - THD of out against input amplitude at 20 kHz, three parameter sets
      - about 2 minutes, most of it the two model bench runs
    * - ``make model_step``
-     - ``benches/model_step_tb.sv``
+     - ``benches/model_record_tb.sv``
      - step response of out, tt set
      - under a minute
    * - ``make model_search``

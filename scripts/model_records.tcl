@@ -118,7 +118,7 @@ proc thd_records {} {
 
         foreach amplitude $amplitudes_mvpp {
             set name thd_$amplitude
-            model::simulate $root $folder $name model_thd_tb [dict get $set parameters] \
+            model::simulate $root $folder $name model_record_tb [dict get $set parameters] \
                 [dict create CODE $code IREF $iref VDD [dict get $set vdd] FREQ $frequency \
                     AMPLITUDE_VPP [expr {$amplitude / 1e3}]]
             set data [measure::read_wrdata [file join $folder $name.txt]]
@@ -185,6 +185,7 @@ proc step_records {} {
     file delete -force $folder
     file mkdir $folder
     set iref [reference_current 27]
+    set step_us 100.0
     set before_us 10.0
     set after_us 80.0
 
@@ -198,9 +199,10 @@ proc step_records {} {
     set rows {}
     foreach step_mv {10 100 500} {
         set name step_$step_mv
-        set log [model::simulate $root $folder $name model_step_tb {} \
-            [dict create CODE $code IREF $iref VDD 1.8 STEP_V [expr {$step_mv / 1e3}] \
-                BEFORE_US $before_us AFTER_US $after_us]]
+        set log [model::simulate $root $folder $name model_record_tb {} \
+            [dict create CODE $code IREF $iref VDD 1.8 STEP_INPUT 1 STEP_V [expr {$step_mv / 1e3}] \
+                STEP_US $step_us START_US [expr {$step_us - $before_us}] \
+                RECORD_US [expr {$before_us + $after_us}] SAMPLE_NS 5.0]]
         set start [dict get [bench::figures $log step_s] step_s]
         set data [measure::read_wrdata [file join $folder $name.txt]]
         set times [dict get $data scale]
