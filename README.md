@@ -158,9 +158,9 @@ block's shortest bench at the crossings of the specification's ranges, `make mod
 `make plots` draws the datasheet's curves under doc/plots/ from a whole sign-off run's records
 (with Debian's gnuplot), and `make flow` takes the decoder through the flow into build/flow.
 
-`make` took 1 minute 46 seconds on 8 cores. `make test` took 22 minutes 18 seconds and 23 minutes
-57 seconds of wall time in two runs on 8 cores, each through `.ci/run` on a clean clone with an
-empty HOME, most of it the 200-sample yield row, the trim DAC bench and the five planted faults.
+`make` took 1 minute 46 seconds on 8 cores. `make test` took 22 minutes 18 seconds, 23 minutes
+57 seconds and 19 minutes 19 seconds of wall time in three runs on 8 cores, each through `.ci/run`
+on a clean clone with an empty HOME, most of it the 200-sample yield row, the trim DAC bench and the five planted faults.
 `.ci/run` installs what the build needs and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
