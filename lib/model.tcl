@@ -163,14 +163,17 @@ proc model::run {root folder name parameters code iref vdd {low 70e3} {high 150e
         dc_offset_v [dict get $figures dc_offset_v]]
 }
 
+# f0, q and the dc offset of one run of the model's testbench over its tones (arguments of run)
+proc model::sweep {root folder name parameters code iref vdd args} {
+    set swept [run $root $folder $name $parameters $code $iref $vdd {*}$args]
+    lassign [response_of_record [file join $folder $name.txt] $swept] freqs response
+    return [list {*}[f0_and_q $freqs $response [dict get $swept dc_gain]] [dict get $swept dc_offset_v]]
+}
+
 # the crossing from a coarse sweep, then from a fine one about it
 proc model::f0_and_q_of_model {root folder name parameters code iref vdd} {
-    set coarse [run $root $folder ${name}_coarse $parameters $code $iref $vdd 25e3 400e3 9]
-    lassign [response_of_record [file join $folder ${name}_coarse.txt] $coarse] freqs response
-    lassign [f0_and_q $freqs $response [dict get $coarse dc_gain]] estimate
-    set fine [run $root $folder $name $parameters $code $iref $vdd [expr {0.85 * $estimate}] [expr {1.15 * $estimate}] 17]
-    lassign [response_of_record [file join $folder $name.txt] $fine] freqs response
-    return [list {*}[f0_and_q $freqs $response [dict get $fine dc_gain]] [dict get $fine dc_offset_v]]
+    set estimate [lindex [sweep $root $folder ${name}_coarse $parameters $code $iref $vdd 25e3 400e3 9] 0]
+    return [sweep $root $folder $name $parameters $code $iref $vdd [expr {0.85 * $estimate}] [expr {1.15 * $estimate}] 17]
 }
 
 # out over in at each tone, over the most whole periods that the record holds

@@ -110,9 +110,7 @@ proc thd_records {} {
         set iref [reference_current [dict get $set temp]]
 
         # the sets are untrimmed at code 7, and the first OTA's input swing grows as f/f0
-        set run [model::run $root $folder ac_$code [dict get $set parameters] $code $iref [dict get $set vdd]]
-        lassign [model::response_of_record [file join $folder ac_$code.txt] $run] freqs response
-        set f0 [lindex [model::f0_and_q $freqs $response [dict get $run dc_gain]] 0]
+        set f0 [lindex [model::sweep $root $folder ac_$code [dict get $set parameters] $code $iref [dict get $set vdd]] 0]
         lappend f0_row [format %.1f [expr {$f0 / 1e3}]]
         puts [format "model_f0_khz %s = %.3f" $corner [expr {$f0 / 1e3}]]
 
@@ -190,9 +188,7 @@ proc step_records {} {
     set after_us 80.0
 
     # the model's own f0 and q at the code, from its ac testbench
-    set run [model::run $root $folder ac_$code {} $code $iref 1.8]
-    lassign [model::response_of_record [file join $folder ac_$code.txt] $run] freqs response
-    lassign [model::f0_and_q $freqs $response [dict get $run dc_gain]] model_f0 model_q
+    lassign [model::sweep $root $folder ac_$code {} $code $iref 1.8] model_f0 model_q
     puts [format "model_f0_khz = %.3f" [expr {$model_f0 / 1e3}]]
     puts [format "model_q = %.4f" $model_q]
 
@@ -255,10 +251,8 @@ proc search_records {} {
     set iref [reference_current 27]
     set rows {}
     foreach amplitude_mvpp {2 20 50 100 150 200} {
-        set run [model::run $root $folder search_$amplitude_mvpp {} $code $iref 1.8 70e3 150e3 25 \
-            [expr {$amplitude_mvpp / 2e3}]]
-        lassign [model::response_of_record [file join $folder search_$amplitude_mvpp.txt] $run] freqs response
-        set f0 [lindex [model::f0_and_q $freqs $response [dict get $run dc_gain]] 0]
+        set f0 [lindex [model::sweep $root $folder search_$amplitude_mvpp {} $code $iref 1.8 70e3 150e3 25 \
+            [expr {$amplitude_mvpp / 2e3}]] 0]
         if {$amplitude_mvpp == 2} {
             set small $f0
         }
