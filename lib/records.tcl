@@ -7,9 +7,7 @@ proc records::parameter_set {path} {
     if {![file exists $path]} {
         error "no such parameter set: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [bench::slurp $path]
     set parameters [dict create]
     set line_number 0
     foreach line [split $text \n] {

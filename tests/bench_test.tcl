@@ -4,14 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib bench.tcl]
 source [file join $root tests harness.tcl]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench_test_[pid]]
-file mkdir $scratch
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set scratch [scratch_folder bench_test]
 
 # figures printed as name = number
 

@@ -33,6 +33,10 @@ proc expect {actual expected what} {
     }
 }
 
+proc relative {actual expected fraction what} {
+    near $actual $expected [expr {abs($expected) * $fraction}] $what
+}
+
 proc fails {script pattern} {
     if {![catch {uplevel 1 $script} message]} {
         error "expected an error matching '$pattern', got result '$message'"
@@ -40,6 +44,23 @@ proc fails {script pattern} {
     if {![string match -nocase $pattern $message]} {
         error "error '$message' does not match '$pattern'"
     }
+}
+
+# files for the cases
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# a new empty folder under the temporary directory
+proc scratch_folder {prefix} {
+    set channel [file tempfile path $prefix]
+    close $channel
+    file delete $path
+    file mkdir $path
+    return $path
 }
 
 proc finish {} {

@@ -6,10 +6,6 @@ set cases [file join $root tests cases]
 
 source [file join $root tests harness.tcl]
 
-proc relative {actual expected fraction what} {
-    near $actual $expected [expr {abs($expected) * $fraction}] $what
-}
-
 proc near_db {actual expected tolerance_db what} {
     set actual_db [expr {20.0 * log10($actual)}]
     set expected_db [expr {20.0 * log10($expected)}]
@@ -25,12 +21,6 @@ proc same_list {actual expected tolerance what} {
     foreach a $actual e $expected {
         near $a $e $tolerance $what
     }
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 set pi [expr {acos(-1.0)}]
@@ -483,16 +473,8 @@ proc tone_post_thd {folder} {
     return $figures
 }
 
-proc scratch_folder {} {
-    set channel [file tempfile path measure_thd]
-    close $channel
-    file delete $path
-    file mkdir $path
-    return $path
-}
-
 case tone_post_thd_counts_to_fifteen {
-    set folder [scratch_folder]
+    set folder [scratch_folder measure_thd]
     kicked_file [file join $folder thd.txt] 200000
     set figures [tone_post_thd $folder]
     file delete -force $folder
@@ -518,12 +500,12 @@ proc tone_post_thd_fails {folder pattern what} {
 }
 
 case tone_post_thd_missing_record {
-    set folder [scratch_folder]
+    set folder [scratch_folder measure_thd]
     tone_post_thd_fails $folder "*no such wrdata file*" "a missing record"
 }
 
 case tone_post_thd_garbled_record {
-    set folder [scratch_folder]
+    set folder [scratch_folder measure_thd]
     set path [file join $folder thd.txt]
     kicked_file $path 200000
     set channel [open $path r]
@@ -535,7 +517,7 @@ case tone_post_thd_garbled_record {
 }
 
 case tone_post_thd_short_record {
-    set folder [scratch_folder]
+    set folder [scratch_folder measure_thd]
     kicked_file [file join $folder thd.txt] 150000
     tone_post_thd_fails $folder "*outside the record*" "a record that stops at 150 us"
 }

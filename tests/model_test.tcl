@@ -7,14 +7,7 @@ source [file join $root lib model.tcl]
 source [file join $root tests harness.tcl]
 
 set pi [expr {acos(-1.0)}]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
-file mkdir $scratch
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set scratch [scratch_folder model_test]
 
 # complex helpers
 

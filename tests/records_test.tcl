@@ -7,10 +7,6 @@ source [file join $root lib records.tcl]
 
 source [file join $root tests harness.tcl]
 
-proc relative {actual expected fraction what} {
-    near $actual $expected [expr {abs($expected) * $fraction}] $what
-}
-
 # first-order step, tau 1 us, at 1 us, sampled every 1 ns for 20 us
 proc exponential_step {initial final} {
     set times {}
