@@ -1,10 +1,10 @@
 * pemgmc filter core: two follower-integrators on 1.25 pF MIM units
 .include ../build/xschem/pemgmc_ota.spice
 
-.subckt pemgmc_core vdd vss fin fout mid tail1 tail2 vcp vcn
+.subckt pemgmc_core vdd vss fin fout mid tail1 tail2 vcp vcn en en_b
 * integrators: both inverting inputs on fout
-xota1 vdd vss fin fout mid tail1 vcp vcn pemgmc_ota
-xota2 vdd vss mid fout fout tail2 vcp vcn pemgmc_ota
+xota1 vdd vss fin fout mid tail1 vcp vcn en en_b pemgmc_ota
+xota2 vdd vss mid fout fout tail2 vcp vcn en en_b pemgmc_ota
 
 * c1 = 9 units on mid
 xc1_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1

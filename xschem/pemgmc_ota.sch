@@ -29,8 +29,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 370 0 1 {name=l_M1_0 lab=d1}
 C {lab_pin.sym} -20 400 0 0 {name=l_M1_1 lab=inp}
 C {lab_pin.sym} 20 430 0 1 {name=l_M1_2 lab=tail}
-C {lab_pin.sym} 20 400 0 1 {name=l_M1_3 lab=vss}
-T {pair: regular vt, gm*UT/Ib flat over temperature} 60 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 400 0 1 {name=l_M1_3 lab=tail}
+T {pair: regular vt, gm*UT/Ib flat over temperature; body on the tail in its own p-well, so kappa ignores the input level} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2
 W=10
 L=2
@@ -48,7 +48,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 370 0 1 {name=l_M2_0 lab=d2}
 C {lab_pin.sym} 380 400 0 0 {name=l_M2_1 lab=inn}
 C {lab_pin.sym} 420 430 0 1 {name=l_M2_2 lab=tail}
-C {lab_pin.sym} 420 400 0 1 {name=l_M2_3 lab=vss}
+C {lab_pin.sym} 420 400 0 1 {name=l_M2_3 lab=tail}
 T {pair: two fingers each for the ABBA row} 460 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
 W=3
@@ -270,3 +270,61 @@ C {lab_pin.sym} 220 570 0 1 {name=l_M8_0 lab=x6}
 C {lab_pin.sym} 180 600 0 0 {name=l_M8_1 lab=d3}
 C {lab_pin.sym} 220 630 0 1 {name=l_M8_2 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l_M8_3 lab=vss}
+C {ipin.sym} -400 20 0 0 {name=p9 lab=en}
+C {ipin.sym} -400 60 0 0 {name=p10 lab=en_b}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPD1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -230 0 1 {name=l_MPD1_0 lab=vdd}
+C {lab_pin.sym} 780 -200 0 0 {name=l_MPD1_1 lab=en}
+C {lab_pin.sym} 820 -170 0 1 {name=l_MPD1_2 lab=d1}
+C {lab_pin.sym} 820 -200 0 1 {name=l_MPD1_3 lab=vdd}
+T {power-down: mirror gates to vdd, long l for leakage} 860 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPD2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -230 0 1 {name=l_MPD2_0 lab=vdd}
+C {lab_pin.sym} 980 -200 0 0 {name=l_MPD2_1 lab=en}
+C {lab_pin.sym} 1020 -170 0 1 {name=l_MPD2_2 lab=d2}
+C {lab_pin.sym} 1020 -200 0 1 {name=l_MPD2_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MND3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 570 0 1 {name=l_MND3_0 lab=d3}
+C {lab_pin.sym} 780 600 0 0 {name=l_MND3_1 lab=en_b}
+C {lab_pin.sym} 820 630 0 1 {name=l_MND3_2 lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=l_MND3_3 lab=vss}
+T {power-down: nmos mirror gate to vss} 860 590 0 0 0.2 0.2 {}
