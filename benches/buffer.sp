@@ -1,6 +1,7 @@
 pemgmc_buffer testbench
-.param vdd=1.8
+.param vdd=1.8 ptat=1
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/pemgmc_trim_dac.spice
 .include ../build/xschem/pemgmc_buffer.spice
 .include lib/adc_sampler.spice
 .options sparse
@@ -12,11 +13,31 @@ vsamp vsamp 0 {vdd}
 vcm vcm 0 0.9
 vin inp 0 dc 0.9
 
-* stand-ins for the trim dac btail, 10 ua ptat, and bcasc, 9 of its 106 units
-btail tail vss i = 10u*(temper+273.15)/300.15
-bcasc casc vss i = 9u/106*(temper+273.15)/300.15
+* bias from the trim dac at code 7, with the fixture's ptat reference
+vrefsup refsup 0 {vdd}
+biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)*(1 - exp(-max(v(refsup) - v(iref), 0)/0.01))}
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+vroute route 0 0
+ven en 0 {vdd}
+vtail1 tail1 0 0.3
+vtail2 tail2 0 0.3
+vttail ttail 0 0.9
+vitune itune 0 0.9
+xdac vdd vss iref trim0 trim1 trim2 trim3 route route tail1 tail2 tail ttail itune vcp vcn casc en en_b pemgmc_trim_dac
 
-xbuf vdd vss inp inn out tail casc pemgmc_buffer
+xbuf vdd vss inp inn out tail casc en en_b pemgmc_buffer
+
+* transconductance: a second buffer and dac on their own supply, output held at 0.9 V, so the ac
+* current into vgmout is gm
+vddgm vddgm 0 {vdd}
+vgmin gminp 0 dc 0.9 ac 1
+vgmout gmout 0 0.9
+xdacgm vddgm vss iref_gm trim0 trim1 trim2 trim3 route route tail1 tail2 gmtail ttail itune vcpgm vcngm gmcasc en en_bgm pemgmc_trim_dac
+xbufgm vddgm vss gminp vcm gmout gmtail gmcasc en en_bgm pemgmc_buffer
+biref_gm refsup iref_gm i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)*(1 - exp(-max(v(refsup) - v(iref_gm), 0)/0.01))}
 
 * loop break at inn
 lbreak out inn 1g
@@ -35,7 +56,6 @@ xs out vcm track track_b pre vsamp 0 adc_sampler
 .control
 set noaskquit
 let vsup = 0
-let sat_mv = 1e3
 let pm_track_deg = 0
 let pm_hold_deg = 0
 let vn_hold_uvrms = 0
@@ -47,36 +67,21 @@ let vos_high = 0
 echo "op: sampler in hold, inp 0.9 V"
 op
 let const.vsup = v(vsamp)
-let gm1 = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm2 = @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_us = 1e6*min(gm1, gm2)
 let idd_ua = -1e6*i(vdd)
 let vos_mv = 1e3*(v(out)-v(inp))
-echo "gm_us = $&gm_us"
 echo "idd_ua = $&idd_ua"
 echo "vos_mv = $&vos_mv"
 
-* headroom over the input range
+* headroom over the input range, from node voltages
 echo "op sweep: sampler in hold, inp 0.75 to 1.15 V"
 foreach vin_dc 0.75 0.9 1.15
   alter vin dc = $vin_dc
   op
-  let m1 = @m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let m2 = @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let m3 = @m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let m4 = @m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let c1 = @m.xbuf.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let c2 = @m.xbuf.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let c4 = @m.xbuf.xm4c.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbuf.xm4c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let pair = min(m1, m2)
-  let mirror = min(m3, m4)
-  let cascode = min(c2, c4)
   let err = 1e3*(v(out)-v(inp))
-  echo "inp $vin_dc V: out minus inp $&err mV, vds-vdsat pair $&pair, mirror $&mirror, output cascodes $&cascode, input cascode $&c1 V"
-  let worst = 1e3*min(min(pair, mirror), cascode)
-  let const.sat_mv = min(sat_mv, worst)
+  let tail_v = v(tail)
+  let sink_vds = v(xdac.btmid)
+  echo "inp $vin_dc V: out minus inp $&err mV, tail $&tail_v V, tail sink vds $&sink_vds V"
 end
-echo "sat_margin_mv = $&sat_mv"
 alter vin dc = 0.9
 
 * loop gain, sampler in track
@@ -89,6 +94,10 @@ let loop = -v(out)/v(inn)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac a0_track find loop_db at=10
+let gm_ac = mag(i(vgmout))
+meas ac gm_100k find gm_ac at=100k
+let gm_us = 1e6*gm_100k
+echo "gm_us = $&gm_us"
 meas ac ugf_track when loop_db=0
 meas ac ph_track find loop_ph when loop_db=0
 let const.pm_track_deg = 180 + ph_track

@@ -8,20 +8,21 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 
 * 1 uA ptat reference and static code 7, as in lib/fixture.spice
-biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)}
+biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)*(1 - exp(-max(v(refsup) - v(iref), 0)/0.01))}
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*floor(code/8)}
 vroute_out route_out 0 0
 vroute_tune route_tune 0 0
+ven en 0 {vdd}
 
 * input through the chip's source impedance
 vsig sig 0 dc 0.9 ac 1
 rsig sig fin 1k
 
-xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
-xcore vdd 0 fin fout mid tail1 tail2 vcp vcn pemgmc_core
+xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
+xcore vdd 0 fin fout mid tail1 tail2 vcp vcn en en_b pemgmc_core
 
 * buffer, test buffer and tuning outputs of the dac, held near their usual levels
 vbtail btail_load 0 0.5

@@ -18,6 +18,7 @@ vtrim2 trim2 0 dc {vdd} pwl(0 0 10u {vdd})
 vtrim3 trim3 0 dc 0
 vrout route_out 0 dc {vdd} pwl(0 0 10u {vdd})
 vrtune route_tune 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * loads
 vload1 load1 0 0.5
@@ -33,7 +34,7 @@ vamt loadt ttail 0
 vamu loadu itune 0
 vamc loadc bcasc 0
 
-xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
+xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
 
 .csparam vdd={vdd}
 

@@ -1,21 +1,35 @@
-* pemgmc_ota transconductance and its phase at 100 kHz, output held at the common mode
+* pemgmc_ota transconductance and its phase at 100 kHz, output held at the common mode, tail and cascode bias from the trim DAC
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/pemgmc_trim_dac.spice
 .include ../build/xschem/pemgmc_ota.spice
-.param vdd=1.8
+.param vdd=1.8 code=7 ptat=1
 
 vdd vdd 0 {vdd}
 vinp inp 0 dc 0.9 ac 1
 vinn inn 0 0.9
 vout out 0 0.9
-bitail tail 0 i={0.338u*(temper+273.15)/300.15}
 
-* cascode bias as the trim dac makes it, diodes fed with 85 na ptat
-xbiasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-bbiasp vcp 0 i={85n*(temper+273.15)/300.15}
-xbiasn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-bbiasn vdd vcn i={85n*(temper+273.15)/300.15}
+* 1 uA ptat reference and static code 7, as in lib/fixture.spice
+vrefsup refsup 0 {vdd}
+biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)*(1 - exp(-max(v(refsup) - v(iref), 0)/0.01))}
+vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*floor(code/8)}
+vroute_out route_out 0 0
+vroute_tune route_tune 0 0
+ven en 0 {vdd}
 
-xota vdd 0 inp inn out tail vcp vcn pemgmc_ota
+xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail ota2_tail btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
+xota vdd 0 inp inn out tail vcp vcn en en_b pemgmc_ota
+
+* the dac's other outputs, held near their usual levels
+vtail2 ota2_tail 0 0.3
+vbtail btail_load 0 0.5
+rbtail btail btail_load 1k
+vttail ttail 0 0.9
+vitune itune 0 0.9
+vbcasc bcasc 0 1.2
 
 .control
 op

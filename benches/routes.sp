@@ -14,7 +14,7 @@ vtest test_sig 0 pwl(0 0.9 7.2u 0.9 7.3u 1.0)
 
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
-xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_clk test_data test_load rst_n test_in test_out pemgmc_top
+xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_clk test_data test_load rst_n test_in test_out en pemgmc_top
 
 * reset pulse, which must start high because d_cosim never passes Icarus an input that is already low at time 0
 vrst rst_n 0 pwl(0 {vdd} 0.1u {vdd} 0.102u 0 0.3u 0 0.302u {vdd})

@@ -12,11 +12,11 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 
 * the macro as in pemgmc, with the buffer's feedback opened
-xmux vdd 0 in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
-xcore vdd 0 fin fout mid tail1 tail2 vcp vcn pemgmc_core
-xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
-xbuf vdd 0 fout inn out btail bcasc pemgmc_buffer
-xtbuf vdd 0 out tbuf ttail route_out pemgmc_test_buffer
+xmux vdd 0 in test_in fin tbuf itune test_out route_in route_out route_tune en out_on tune_on pemgmc_test_mux
+xcore vdd 0 fin fout mid tail1 tail2 vcp vcn en en_b pemgmc_core
+xdac vdd 0 iref trim0 trim1 trim2 trim3 out_on tune_on tail1 tail2 btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
+xbuf vdd 0 fout inn out btail bcasc en en_b pemgmc_buffer
+xtbuf vdd 0 out tbuf ttail out_on pemgmc_test_buffer
 
 * closed for dc, open for ac
 lbreak out inn 1g

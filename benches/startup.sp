@@ -10,7 +10,7 @@ vtest test_sig 0 0.9
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrefsup refsup 0 pwl(0 0 10u {vdd})
-xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
+xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc
 
 .control
 tran 50n 200u uic

@@ -10,7 +10,7 @@ vss vss 0 0
 vmux vmux 0 {vdd}
 vin inp 0 dc 0.9 ac 1
 
-* routes as the decoder sets them in test mode, route_out also enables the buffer as in the macro
+* routes as the decoder sets them in test mode, the mux's gated route_out also enables the buffer as in the macro
 vroute_in route_in 0 0
 vroute_out route_out 0 {vdd}
 vroute_tune route_tune 0 0
@@ -19,14 +19,14 @@ vroute_tune route_tune 0 0
 vton ton 0 dc 1
 btail tail vss i = 40u*v(ton)*(temper+273.15)/300.15
 
-xtb vdd vss inp tbuf tail route_out pemgmc_test_buffer
+xtb vdd vss inp tbuf tail out_on pemgmc_test_buffer
 
 * test mux on its own supply so that idd is the buffer alone
 vsig sig 0 0.9
 rsig sig in 1k
 vtest test_sig 0 0.9
 rtest test_sig test_in 1k
-xmux vmux vss in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
+xmux vmux vss in test_in fin tbuf itune test_out route_in route_out route_tune vmux out_on tune_on pemgmc_test_mux
 
 * itune sees the drain of the dac's tune cascode, whose gate the dac grounds while route_tune is low
 xtune itune vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,7 +40,7 @@ let shift_mv = 0
 let bw_mhz = 1e6
 let lag_deg = 0
 let peak_db = -100
-let sat_mv = 1e4
+let vds_mv = 1e4
 let tail_min_mv = 1e4
 let cin_ff = 0
 
@@ -57,11 +57,11 @@ foreach vin_dc 0.75 0.9 1.15
   echo "op and ac: test mode, inp $vin_dc V"
   alter vin dc = $vin_dc
   op
-  let follower = @m.xtb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let follower = v(vdd) - v(tbuf)
   let drop = 1e3*(v(tbuf) - v(tail))
   let switch_drop = 1e3*(v(tbuf) - v(test_out))
   let level_shift = 1e3*(v(test_out) - v(inp))
-  let const.sat_mv = min(sat_mv, 1e3*follower)
+  let const.vds_mv = min(vds_mv, 1e3*follower)
   let const.tail_min_mv = min(tail_min_mv, 1e3*v(tail))
   echo "inp $vin_dc V: shift $&level_shift mV, tail $&v(tail) V, enable switch drop $&drop mV, pad switch drop $&switch_drop mV"
   ac dec 50 1k 1g
@@ -84,7 +84,7 @@ echo "bw_mhz = $&bw_mhz"
 echo "lag_deg = $&lag_deg"
 echo "peak_db = $&peak_db"
 echo "cin_ff = $&cin_ff"
-echo "sat_margin_mv = $&sat_mv"
+echo "follower_vds_mv = $&vds_mv"
 echo "tail_min_mv = $&tail_min_mv"
 
 * off: route_out low, ttail at zero

@@ -14,13 +14,13 @@ eshift shift 0 sig 0 1
 vsupa vdda 0 {vdd}
 vfina fina shift 0.01
 vouta outa shift 0.01
-xa vdda 0 sig sig fina sig sig outa lo hi lo pemgmc_test_mux
+xa vdda 0 sig sig fina sig sig outa lo hi lo hi xa_out_on xa_tune_on pemgmc_test_mux
 
 * test_in and itune on
 vsupb vddb 0 {vdd}
 vfinb finb shift 0.01
 voutb outb shift 0.01
-xb vddb 0 sig sig finb sig sig outb hi lo hi pemgmc_test_mux
+xb vddb 0 sig sig finb sig sig outb hi lo hi hi xb_out_on xb_tune_on pemgmc_test_mux
 
 * off leakage, every off path across its widest signal span in both directions
 vsupl1 vddl1 0 {vdd}
@@ -29,7 +29,7 @@ vltin1 ltin1 0 1.2
 vltb1 ltb1 0 0.4
 vlit1 lit1 0 0.5
 vlout1 lout1 0 1.2
-xl1 vddl1 0 lin1 ltin1 lfin1 ltb1 lit1 lout1 hi lo lo pemgmc_test_mux
+xl1 vddl1 0 lin1 ltin1 lfin1 ltb1 lit1 lout1 hi lo lo hi xl1_out_on xl1_tune_on pemgmc_test_mux
 
 vsupl2 vddl2 0 {vdd}
 vlin2 lin2 0 1.2
@@ -37,63 +37,63 @@ vltin2 ltin2 0 0.7
 vltb2 ltb2 0 1.2
 vlit2 lit2 0 1.2
 vlout2 lout2 0 0.4
-xl2 vddl2 0 lin2 ltin2 lfin2 ltb2 lit2 lout2 hi lo lo pemgmc_test_mux
+xl2 vddl2 0 lin2 ltin2 lfin2 ltb2 lit2 lout2 hi lo lo hi xl2_out_on xl2_tune_on pemgmc_test_mux
 
 vsupl3 vddl3 0 {vdd}
 vlin3 lin3 0 1.2
 vltin3 ltin3 0 0.7
-xl3 vddl3 0 lin3 ltin3 lfin3 mid mid mid lo lo lo pemgmc_test_mux
+xl3 vddl3 0 lin3 ltin3 lfin3 mid mid mid lo lo lo hi xl3_out_on xl3_tune_on pemgmc_test_mux
 
 vsupl4 vddl4 0 {vdd}
 vlin4 lin4 0 0.7
 vltin4 ltin4 0 1.2
-xl4 vddl4 0 lin4 ltin4 lfin4 mid mid mid lo lo lo pemgmc_test_mux
+xl4 vddl4 0 lin4 ltin4 lfin4 mid mid mid lo lo lo hi xl4_out_on xl4_tune_on pemgmc_test_mux
 
 * static supply current in the three routing states
 vsupi1 vddi1 0 {vdd}
 vmid mid 0 0.9
-xi1 vddi1 0 mid mid fini1 mid mid outi1 lo lo lo pemgmc_test_mux
+xi1 vddi1 0 mid mid fini1 mid mid outi1 lo lo lo hi xi1_out_on xi1_tune_on pemgmc_test_mux
 vsupi2 vddi2 0 {vdd}
-xi2 vddi2 0 mid mid fini2 mid mid outi2 lo hi lo pemgmc_test_mux
+xi2 vddi2 0 mid mid fini2 mid mid outi2 lo hi lo hi xi2_out_on xi2_tune_on pemgmc_test_mux
 vsupi3 vddi3 0 {vdd}
-xi3 vddi3 0 mid mid fini3 mid mid outi3 hi lo hi pemgmc_test_mux
+xi3 vddi3 0 mid mid fini3 mid mid outi3 hi lo hi hi xi3_out_on xi3_tune_on pemgmc_test_mux
 
 * isolation at fin, chip source through 1 kohm, tester drives test_in directly
 vsupe vdde 0 {vdd}
 vine1 ine1s 0 dc 0.9 ac 1
 rine1 ine1s ine1 1k
 vtine1 tine1 0 dc 0.9 ac 0
-xe1 vdde 0 ine1 tine1 fine1 mid mid oute1 lo lo lo pemgmc_test_mux
+xe1 vdde 0 ine1 tine1 fine1 mid mid oute1 lo lo lo hi xe1_out_on xe1_tune_on pemgmc_test_mux
 cfine1 fine1 0 30f
 
 vine2 ine2s 0 dc 0.9 ac 0
 rine2 ine2s ine2 1k
 vtine2 tine2 0 dc 0.9 ac 1
-xe2 vdde 0 ine2 tine2 fine2 mid mid oute2 lo lo lo pemgmc_test_mux
+xe2 vdde 0 ine2 tine2 fine2 mid mid oute2 lo lo lo hi xe2_out_on xe2_tune_on pemgmc_test_mux
 cfine2 fine2 0 30f
 
 vine3 ine3s 0 dc 0.9 ac 0
 rine3 ine3s ine3 1k
 vtine3 tine3 0 dc 0.9 ac 1
-xe3 vdde 0 ine3 tine3 fine3 mid mid oute3 hi lo lo pemgmc_test_mux
+xe3 vdde 0 ine3 tine3 fine3 mid mid oute3 hi lo lo hi xe3_out_on xe3_tune_on pemgmc_test_mux
 cfine3 fine3 0 30f
 
 vine4 ine4s 0 dc 0.9 ac 1
 rine4 ine4s ine4 1k
 vtine4 tine4 0 dc 0.9 ac 0
-xe4 vdde 0 ine4 tine4 fine4 mid mid oute4 hi lo lo pemgmc_test_mux
+xe4 vdde 0 ine4 tine4 fine4 mid mid oute4 hi lo lo hi xe4_out_on xe4_tune_on pemgmc_test_mux
 cfine4 fine4 0 30f
 
 * test buffer into the pad
 vtbw tbw 0 dc 0.9 ac 1
-xw vdde 0 mid mid finw tbw mid outw lo hi lo pemgmc_test_mux
+xw vdde 0 mid mid finw tbw mid outw lo hi lo hi xw_out_on xw_tune_on pemgmc_test_mux
 coutw outw 0 10p
 
 * kick into fin when route_in toggles
 vsupk vddk 0 {vdd}
 vroutek routek 0 pulse(0 {vdd} 20n 1n 1n 100n 200n)
 rink mid inks 1k
-xk vddk 0 inks mid fink mid mid outk routek lo lo pemgmc_test_mux
+xk vddk 0 inks mid fink mid mid outk routek lo lo hi xk_out_on xk_tune_on pemgmc_test_mux
 cfink fink 0 30f
 
 .control

@@ -26,7 +26,7 @@ set deck [list "* pemgmc trim search" {*}$header \
     ".include \"[file join $root benches lib fixture.spice]\"" \
     "vdd vdd 0 {vdd}" \
     "vrefsup refsup 0 {vdd}" \
-    "xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc" \
+    "xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc" \
     ".control" "set wr_singlescale" "set wr_vecnames"]
 
 # tester: route_in and route_out as the decoder sets them, all codes

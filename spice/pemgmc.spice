@@ -5,12 +5,13 @@
 .include ../build/xschem/pemgmc_test_mux.spice
 .include pemgmc_core.spice
 
-.subckt pemgmc vdd vss in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune
-xmux vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune pemgmc_test_mux
-xcore vdd vss fin fout mid tail1 tail2 vcp vcn pemgmc_core
-xdac vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc pemgmc_trim_dac
+.subckt pemgmc vdd vss in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en
+* routes to test_out pass only while en is high
+xmux vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune en out_on tune_on pemgmc_test_mux
+xcore vdd vss fin fout mid tail1 tail2 vcp vcn en en_b pemgmc_core
+xdac vdd vss iref trim0 trim1 trim2 trim3 out_on tune_on tail1 tail2 btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
 
 * output buffer in unity gain
-xbuf vdd vss fout out out btail bcasc pemgmc_buffer
-xtbuf vdd vss out tbuf ttail route_out pemgmc_test_buffer
+xbuf vdd vss fout out out btail bcasc en en_b pemgmc_buffer
+xtbuf vdd vss out tbuf ttail out_on pemgmc_test_buffer
 .ends pemgmc

@@ -1,7 +1,7 @@
 * pemgmc macro with its test-mode decoder
 .include pemgmc.spice
 
-.subckt pemgmc_top vdd vss in out iref trim0 trim1 trim2 trim3 test_clk test_data test_load rst_n test_in test_out
+.subckt pemgmc_top vdd vss in out iref trim0 trim1 trim2 trim3 test_clk test_data test_load rst_n test_in test_out en
 
 * test interface
 atest_pins [test_clk test_data test_load rst_n] [test_clk_d test_data_d test_load_d rst_n_d] top_pin_in
@@ -12,7 +12,7 @@ adecoder [test_clk_d test_data_d test_load_d rst_n_d] [route_in_d route_out_d ro
 * routes at the supply's levels
 aroutes [route_in_d route_out_d route_tune_d] [route_in route_out route_tune] top_route_out
 
-xanalog vdd vss in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc
+xanalog vdd vss in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc
 
 * one threshold at mid-supply, so that a 2 ns edge never reads as unknown and clocks the decoder twice
 .model top_pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}

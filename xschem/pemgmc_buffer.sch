@@ -11,6 +11,8 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=tail}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=casc}
+C {ipin.sym} -400 -20 0 0 {name=p8 lab=en}
+C {ipin.sym} -400 20 0 0 {name=p9 lab=en_b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3
 W=8
 L=2
@@ -164,9 +166,9 @@ C {lab_pin.sym} 720 230 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 720 200 0 1 {name=l32 lab=vss}
 T {pair: same as m1} 760 180 0 0 0.2 0.2 {}
 T {cascode bias} 1400 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPB
-W=2
-L=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MPB
+W=0.42
+L=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,17 +177,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 -430 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l34 lab=casc}
 C {lab_pin.sym} 1420 -370 0 1 {name=l35 lab=casc}
 C {lab_pin.sym} 1420 -400 0 1 {name=l36 lab=vdd}
-T {pmos cascode bias: regular vt over the lvt cascode leaves the mirror 0.13 v over vdsat} 1460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPM
-W=2
-L=1
+T {pmos cascode bias: lvt like the cascodes, long and narrow so the mirrors keep 0.09 v over vdsat at every corner} 1460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=MPM
+W=0.42
+L=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -194,16 +196,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 -230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1380 -200 0 0 {name=l38 lab=casc}
 C {lab_pin.sym} 1420 -170 0 1 {name=l39 lab=vcb}
 C {lab_pin.sym} 1420 -200 0 1 {name=l40 lab=vdd}
-T {copies the dac current into mb} 1460 -220 0 0 0.2 0.2 {}
+T {copies the dac current into mb, sized as mpb} 1460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MB
-W=0.42
+W=0.55
 L=10
 nf=1
 mult=1
@@ -220,7 +222,7 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l41 lab=vcb}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=vcb}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=vss}
-T {pair cascode bias: rides on the tail, so the pair keeps 0.08 v over the input range} 1460 -20 0 0 0.2 0.2 {}
+T {pair cascode bias: rides on the tail, width splits the headroom between pair and cascode} 1460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 420 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 800 480 0 1 {name=l46 lab=vss}
@@ -241,3 +243,59 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 400 420 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 400 480 0 1 {name=l50 lab=vss}
 T {wire estimate, cascode drain to mim} 420 490 0 0 0.2 0.2 {}
+T {power-down} 1400 300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=Mcasc_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 370 0 1 {name=l_Mcasc_off_0 lab=vdd}
+C {lab_pin.sym} 1380 400 0 0 {name=l_Mcasc_off_1 lab=en}
+C {lab_pin.sym} 1420 430 0 1 {name=l_Mcasc_off_2 lab=casc}
+C {lab_pin.sym} 1420 400 0 1 {name=l_Mcasc_off_3 lab=vdd}
+T {gate lines to their off rails} 1460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 520 0 0 {name=Md1_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 490 0 1 {name=l_Md1_off_0 lab=vdd}
+C {lab_pin.sym} 1380 520 0 0 {name=l_Md1_off_1 lab=en}
+C {lab_pin.sym} 1420 550 0 1 {name=l_Md1_off_2 lab=d1}
+C {lab_pin.sym} 1420 520 0 1 {name=l_Md1_off_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=Mvcb_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 610 0 1 {name=l_Mvcb_off_0 lab=vcb}
+C {lab_pin.sym} 1380 640 0 0 {name=l_Mvcb_off_1 lab=en_b}
+C {lab_pin.sym} 1420 670 0 1 {name=l_Mvcb_off_2 lab=vss}
+C {lab_pin.sym} 1420 640 0 1 {name=l_Mvcb_off_3 lab=vss}

@@ -15,6 +15,9 @@ C {iopin.sym} -400 -120 0 0 {name=p8 lab=test_out}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=route_in}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=route_out}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=route_tune}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=en}
+C {opin.sym} -400 80 0 0 {name=p13 lab=out_on}
+C {opin.sym} -400 120 0 0 {name=p14 lab=tune_on}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 W=2
 L=0.15
@@ -106,7 +109,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 -30 0 1 {name=l17 lab=tbuf}
-C {lab_pin.sym} 1380 0 0 0 {name=l18 lab=route_out}
+C {lab_pin.sym} 1380 0 0 0 {name=l18 lab=out_on}
 C {lab_pin.sym} 1420 30 0 1 {name=l19 lab=test_out}
 C {lab_pin.sym} 1420 0 0 1 {name=l20 lab=vss}
 T {pad switch: 230 ohm worst near 0.9 v at ss_cold} 1510 -20 0 0 0.2 0.2 {}
@@ -144,7 +147,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 -30 0 1 {name=l25 lab=itune}
-C {lab_pin.sym} 2080 0 0 0 {name=l26 lab=route_tune}
+C {lab_pin.sym} 2080 0 0 0 {name=l26 lab=tune_on}
 C {lab_pin.sym} 2120 30 0 1 {name=l27 lab=test_out}
 C {lab_pin.sym} 2120 0 0 1 {name=l28 lab=vss}
 T {tune switch: 3.7 kohm worst at ss_cold} 2210 -20 0 0 0.2 0.2 {}
@@ -221,7 +224,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 720 410 0 1 {name=l41 lab=route_out_b}
 C {lab_pin.sym} 680 440 0 0 {name=l42 lab=route_out}
-C {lab_pin.sym} 720 470 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 720 470 0 1 {name=l43 lab=out_stack}
 C {lab_pin.sym} 720 440 0 1 {name=l44 lab=vss}
 T {inverter: minimum, control is static} 810 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=M12
@@ -259,7 +262,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 410 0 1 {name=l49 lab=route_tune_b}
 C {lab_pin.sym} 1380 440 0 0 {name=l50 lab=route_tune}
-C {lab_pin.sym} 1420 470 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1420 470 0 1 {name=l51 lab=tune_stack}
 C {lab_pin.sym} 1420 440 0 1 {name=l52 lab=vss}
 T {inverter: minimum, control is static} 1510 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=M14
@@ -305,3 +308,165 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1400 770 0 1 {name=l61 lab=route_tune_b}
 C {lab_pin.sym} 1400 830 0 1 {name=l62 lab=vss}
 T {wire estimate, gate runs to the switches} 1430 790 0 0 0.2 0.2 {}
+T {power-down gating} 0 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=Mout_en_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1070 0 1 {name=l_Mout_en_n_0 lab=out_stack}
+C {lab_pin.sym} 680 1100 0 0 {name=l_Mout_en_n_1 lab=en}
+C {lab_pin.sym} 720 1130 0 1 {name=l_Mout_en_n_2 lab=vss}
+C {lab_pin.sym} 720 1100 0 1 {name=l_Mout_en_n_3 lab=vss}
+T {nand with en: no route reaches test_out while powered down} 760 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1220 0 0 {name=Mout_en_p
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1190 0 1 {name=l_Mout_en_p_0 lab=vdd}
+C {lab_pin.sym} 680 1220 0 0 {name=l_Mout_en_p_1 lab=en}
+C {lab_pin.sym} 720 1250 0 1 {name=l_Mout_en_p_2 lab=route_out_b}
+C {lab_pin.sym} 720 1220 0 1 {name=l_Mout_en_p_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1340 0 0 {name=Mout_on_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1310 0 1 {name=l_Mout_on_n_0 lab=out_on}
+C {lab_pin.sym} 680 1340 0 0 {name=l_Mout_on_n_1 lab=route_out_b}
+C {lab_pin.sym} 720 1370 0 1 {name=l_Mout_on_n_2 lab=vss}
+C {lab_pin.sym} 720 1340 0 1 {name=l_Mout_on_n_3 lab=vss}
+T {inverter: gated route for the switch, the dac and the test buffer} 760 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1460 0 0 {name=Mout_on_p
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1430 0 1 {name=l_Mout_on_p_0 lab=vdd}
+C {lab_pin.sym} 680 1460 0 0 {name=l_Mout_on_p_1 lab=route_out_b}
+C {lab_pin.sym} 720 1490 0 1 {name=l_Mout_on_p_2 lab=out_on}
+C {lab_pin.sym} 720 1460 0 1 {name=l_Mout_on_p_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=Mtune_en_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1070 0 1 {name=l_Mtune_en_n_0 lab=tune_stack}
+C {lab_pin.sym} 1380 1100 0 0 {name=l_Mtune_en_n_1 lab=en}
+C {lab_pin.sym} 1420 1130 0 1 {name=l_Mtune_en_n_2 lab=vss}
+C {lab_pin.sym} 1420 1100 0 1 {name=l_Mtune_en_n_3 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1220 0 0 {name=Mtune_en_p
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1190 0 1 {name=l_Mtune_en_p_0 lab=vdd}
+C {lab_pin.sym} 1380 1220 0 0 {name=l_Mtune_en_p_1 lab=en}
+C {lab_pin.sym} 1420 1250 0 1 {name=l_Mtune_en_p_2 lab=route_tune_b}
+C {lab_pin.sym} 1420 1220 0 1 {name=l_Mtune_en_p_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1340 0 0 {name=Mtune_on_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1310 0 1 {name=l_Mtune_on_n_0 lab=tune_on}
+C {lab_pin.sym} 1380 1340 0 0 {name=l_Mtune_on_n_1 lab=route_tune_b}
+C {lab_pin.sym} 1420 1370 0 1 {name=l_Mtune_on_n_2 lab=vss}
+C {lab_pin.sym} 1420 1340 0 1 {name=l_Mtune_on_n_3 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1460 0 0 {name=Mtune_on_p
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1430 0 1 {name=l_Mtune_on_p_0 lab=vdd}
+C {lab_pin.sym} 1380 1460 0 0 {name=l_Mtune_on_p_1 lab=route_tune_b}
+C {lab_pin.sym} 1420 1490 0 1 {name=l_Mtune_on_p_2 lab=tune_on}
+C {lab_pin.sym} 1420 1460 0 1 {name=l_Mtune_on_p_3 lab=vdd}
+C {capa.sym} 2100 800 0 0 {name=Cw4
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2100 770 0 1 {name=l_cw4_0 lab=out_on}
+C {lab_pin.sym} 2100 830 0 1 {name=l_cw4_1 lab=vss}
+T {wire estimate, gated routes run to the dac and the test buffer} 2130 790 0 0 0.2 0.2 {}
+C {capa.sym} 2300 800 0 0 {name=Cw5
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2300 770 0 1 {name=l_cw5_0 lab=tune_on}
+C {lab_pin.sym} 2300 830 0 1 {name=l_cw5_1 lab=vss}

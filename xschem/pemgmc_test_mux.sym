@@ -43,5 +43,14 @@ T {route_out} -95 134 0 0 0.2 0.2 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=route_tune dir=in}
 L 4 -120 180 -100 180 {}
 T {route_tune} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=en dir=in}
+L 4 -120 200 -100 200 {}
+T {en} -95 194 0 0 0.2 0.2 {}
+B 5 117.5 137.5 122.5 142.5 {name=out_on dir=out}
+L 4 100 140 120 140 {}
+T {out_on} 95 134 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=tune_on dir=out}
+L 4 100 180 120 180 {}
+T {tune_on} 95 174 0 1 0.2 0.2 {}
 T {@symname} -60 -270 0 0 0.25 0.25 {}
 T {@name} -60 225 0 0 0.25 0.25 {}

@@ -21,6 +21,8 @@ C {opin.sym} -900 -80 0 0 {name=p14 lab=itune}
 C {opin.sym} -900 -40 0 0 {name=p15 lab=vcp}
 C {opin.sym} -900 0 0 0 {name=p16 lab=vcn}
 C {opin.sym} -900 40 0 0 {name=p17 lab=bcasc}
+C {ipin.sym} -900 80 0 0 {name=p18 lab=en}
+C {opin.sym} -900 120 0 0 {name=p19 lab=en_b}
 T {reference} 0 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=Mr[98:0]
 W=2
@@ -790,9 +792,9 @@ C {lab_pin.sym} 20 1580 0 1 {name=l159 lab=bmid}
 C {lab_pin.sym} 20 1550 0 1 {name=l160 lab=vss}
 T {big reference cascode finger} 60 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1650 0 0 {name=Mbt
-W=55
+W=61
 L=0.5
-nf=55
+nf=61
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -807,11 +809,11 @@ C {lab_pin.sym} 520 1620 0 1 {name=l161 lab=btmid}
 C {lab_pin.sym} 480 1650 0 0 {name=l162 lab=vbig}
 C {lab_pin.sym} 520 1680 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 520 1650 0 1 {name=l164 lab=vss}
-T {btail: 55 fingers of 18 iu, 10 ua} 560 1640 0 0 0.2 0.2 {}
+T {btail: 61 fingers of 18 iu, 11 ua for 130 us at ff_hot} 560 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1550 0 0 {name=Mbtc
-W=55
+W=183
 L=0.5
-nf=55
+nf=183
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -826,7 +828,7 @@ C {lab_pin.sym} 520 1520 0 1 {name=l165 lab=btail}
 C {lab_pin.sym} 480 1550 0 0 {name=l166 lab=vcasc}
 C {lab_pin.sym} 520 1580 0 1 {name=l167 lab=btmid}
 C {lab_pin.sym} 520 1550 0 1 {name=l168 lab=vss}
-T {same finger density} 560 1540 0 0 0.2 0.2 {}
+T {three fingers a sink finger: low vgs leaves the sink 0.05 v over vdsat at ss_cold} 560 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1650 0 0 {name=Mtt
 W=220
 L=0.5
@@ -1165,3 +1167,152 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1800 2170 0 1 {name=l243 lab=vcn}
 C {lab_pin.sym} 1800 2230 0 1 {name=l244 lab=vss}
 T {wire estimate} 1820 2240 0 0 0.2 0.2 {}
+T {power-down} 0 2400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=Men_p
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2470 0 1 {name=l_Men_p_0 lab=vdd}
+C {lab_pin.sym} -20 2500 0 0 {name=l_Men_p_1 lab=en}
+C {lab_pin.sym} 20 2530 0 1 {name=l_Men_p_2 lab=en_b}
+C {lab_pin.sym} 20 2500 0 1 {name=l_Men_p_3 lab=vdd}
+T {inverter: en_b for the blocks' pull-downs} 60 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2620 0 0 {name=Men_n
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2590 0 1 {name=l_Men_n_0 lab=en_b}
+C {lab_pin.sym} -20 2620 0 0 {name=l_Men_n_1 lab=en}
+C {lab_pin.sym} 20 2650 0 1 {name=l_Men_n_2 lab=vss}
+C {lab_pin.sym} 20 2620 0 1 {name=l_Men_n_3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=Miref_off
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2470 0 1 {name=l_Miref_off_0 lab=iref}
+C {lab_pin.sym} 380 2500 0 0 {name=l_Miref_off_1 lab=en_b}
+C {lab_pin.sym} 420 2530 0 1 {name=l_Miref_off_2 lab=vss}
+C {lab_pin.sym} 420 2500 0 1 {name=l_Miref_off_3 lab=vss}
+T {grounds the reference gate line, the reference current flows here, about 1 mv} 460 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2620 0 0 {name=Mvcasc_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2590 0 1 {name=l_Mvcasc_off_0 lab=vcasc}
+C {lab_pin.sym} 380 2620 0 0 {name=l_Mvcasc_off_1 lab=en_b}
+C {lab_pin.sym} 420 2650 0 1 {name=l_Mvcasc_off_2 lab=vss}
+C {lab_pin.sym} 420 2620 0 1 {name=l_Mvcasc_off_3 lab=vss}
+T {cascode gate line to vss} 460 2610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2620 0 0 {name=Mvbig_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2590 0 1 {name=l_Mvbig_off_0 lab=vbig}
+C {lab_pin.sym} 780 2620 0 0 {name=l_Mvbig_off_1 lab=en_b}
+C {lab_pin.sym} 820 2650 0 1 {name=l_Mvbig_off_2 lab=vss}
+C {lab_pin.sym} 820 2620 0 1 {name=l_Mvbig_off_3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2620 0 0 {name=Mvcn_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2590 0 1 {name=l_Mvcn_off_0 lab=vcn}
+C {lab_pin.sym} 1180 2620 0 0 {name=l_Mvcn_off_1 lab=en_b}
+C {lab_pin.sym} 1220 2650 0 1 {name=l_Mvcn_off_2 lab=vss}
+C {lab_pin.sym} 1220 2620 0 1 {name=l_Mvcn_off_3 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2500 0 0 {name=Mpgate_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2470 0 1 {name=l_Mpgate_off_0 lab=vdd}
+C {lab_pin.sym} 780 2500 0 0 {name=l_Mpgate_off_1 lab=en}
+C {lab_pin.sym} 820 2530 0 1 {name=l_Mpgate_off_2 lab=pgate}
+C {lab_pin.sym} 820 2500 0 1 {name=l_Mpgate_off_3 lab=vdd}
+T {pmos gate lines to vdd} 860 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2500 0 0 {name=Mvcp_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2470 0 1 {name=l_Mvcp_off_0 lab=vdd}
+C {lab_pin.sym} 1180 2500 0 0 {name=l_Mvcp_off_1 lab=en}
+C {lab_pin.sym} 1220 2530 0 1 {name=l_Mvcp_off_2 lab=vcp}
+C {lab_pin.sym} 1220 2500 0 1 {name=l_Mvcp_off_3 lab=vdd}

@@ -28,6 +28,8 @@ B 5 137.5 117.5 142.5 122.5 {name=itune dir=out}
 B 5 137.5 177.5 142.5 182.5 {name=vcp dir=out}
 B 5 137.5 217.5 142.5 222.5 {name=vcn dir=out}
 B 5 137.5 257.5 142.5 262.5 {name=bcasc dir=out}
+B 5 -142.5 237.5 -137.5 242.5 {name=en dir=in}
+B 5 137.5 237.5 142.5 242.5 {name=en_b dir=out}
 L 4 0 -220 0 -200 {}
 L 4 0 280 0 300 {}
 L 4 -140 -160 -120 -160 {}
@@ -62,5 +64,9 @@ T {itune} 115 113 0 1 0.2 0.2 {}
 T {vcp} 115 173 0 1 0.2 0.2 {}
 T {vcn} 115 213 0 1 0.2 0.2 {}
 T {bcasc} 115 253 0 1 0.2 0.2 {}
+L 4 -140 240 -120 240 {}
+L 4 120 240 140 240 {}
+T {en} -115 233 0 0 0.2 0.2 {}
+T {en_b} 115 225 0 1 0.2 0.2 {}
 T {@symname} -60 -10 0 0 0.2 0.2 {}
 T {@name} -60 -230 0 0 0.2 0.2 {}

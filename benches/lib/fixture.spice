@@ -1,9 +1,10 @@
 * chip-side surroundings of pemgmc shared by the benches
 
 * 1 uA ptat reference, on its own bench supply, following that supply as it ramps
+* it stops within 50 mV of its supply, so a pin that floats up shows as a starved reference
 * ptat=0 gives a flat 1 uA, for comparison only
 .param ptat=1
-biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)}
+biref refsup iref i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)*(1 - exp(-max(v(refsup) - v(iref), 0)/0.01))}
 
 * static trim code and routes, as the trim register and the decoder drive them
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
@@ -13,6 +14,10 @@ vtrim3 trim3 0 {vdd*floor(code/8)}
 vroute_in route_in 0 {vdd*route_in}
 vroute_out route_out 0 {vdd*route_out}
 vroute_tune route_tune 0 {vdd*route_tune}
+
+* power-down pin at enable, rising with a 2 ns edge at wake
+.param enable=1 wake=1
+ven en 0 pwl(0 {vdd*enable} {wake} {vdd*enable} {wake+2n} {vdd})
 
 * inputs through the chip's source impedance
 rsig sig in 1k
