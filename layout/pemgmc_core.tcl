@@ -15,6 +15,9 @@ set nmirror_l 1.5
 # nmos cascode: same density as its mirror
 set ncascode_w 3
 set ncascode_l 1
+# power-down switches
+set switch_w 0.42
+set switch_l 0.5
 # mim unit: 1.25 pF
 set unit_w 25
 set unit_l 25
@@ -26,8 +29,18 @@ set column_pitch 0.8
 set column_width 0.4
 set finger_space 0.6
 set row_margin 0.5
-set unit_gap 1.0
 set ring_width 0.85
+
+# deep n-well pocket of the input pair
+set well_overlap 0.4
+set tap_gap 0.5
+set ota_gap 4.5
+
+# mim array
+set unit_gap 2.4
+set plate_margin 1.2
+set strap_width 1.2
+set line_width 1.0
 
 set output build/layout/pemgmc_core.gds
 file mkdir [file dirname $output]
@@ -54,6 +67,22 @@ proc metal1_in {x1 y1 x2 y2} {
     set found [selected_bbox]
     select clear
     return $found
+}
+
+# one mim unit with its lower left corner at x y: metal3 plate, capm top plate, and a strip of
+# mimcapcontact under a metal4 strap down the middle
+# the strap covers a twentieth of the top plate, because magic counts metal4 over metal3 under capm
+# as plate-to-plate capacitance that the capm shields in silicon
+proc draw_unit {x y} {
+    set w $::unit_w
+    set l $::unit_l
+    set m $::plate_margin
+    set center [expr {$x + $w / 2.0}]
+    set half [expr {$::strap_width / 2}]
+    paint_rect metal3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $w + $m}] [expr {$y + $l + $m}]
+    paint_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    paint_rect metal4 [expr {$center - $half - 0.005}] [expr {$y + 0.195}] [expr {$center + $half + 0.005}] [expr {$y + $l - 0.195}]
+    paint_rect mimcc [expr {$center - $half}] [expr {$y + 0.2}] [expr {$center + $half}] [expr {$y + $l - 0.2}]
 }
 
 load pemgmc_core
@@ -97,14 +126,15 @@ set cells(pmirror) [generate sky130_fd_pr__pfet_01v8_lvt w [expr {$pmirror_w / 2
 set cells(pcascode) [generate sky130_fd_pr__pfet_01v8_lvt w [expr {$pcascode_w / 2.0}] l $pcascode_l {*}$common]
 set cells(nmirror) [generate sky130_fd_pr__nfet_01v8 w [expr {$nmirror_w / 2.0}] l $nmirror_l {*}$common]
 set cells(ncascode) [generate sky130_fd_pr__nfet_01v8 w [expr {$ncascode_w / 2.0}] l $ncascode_l {*}$common]
-set cells(unit) [generate sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_l]
-foreach kind {pair pmirror pcascode nmirror ncascode} {
+set cells(pswitch) [generate sky130_fd_pr__pfet_01v8 w $switch_w l $switch_l {*}$common]
+set cells(nswitch) [generate sky130_fd_pr__nfet_01v8 w $switch_w l $switch_l {*}$common]
+foreach kind {pair pmirror pcascode nmirror ncascode pswitch nswitch} {
     set shape($kind) [measure $cells($kind)]
 }
 
 # columns: one m3 line for each net, right of the transistors
 # the local nets of the two otas share a column slot, since the otas are stacked
-set column_nets {d1 d2 d3 x1 x2 x3 x4 x5 x6 tail1 tail2 fin vcn vcp mid fout vdd vss}
+set column_nets {d1 d2 d3 x1 x2 x3 x4 x5 x6 en en_b tail1 tail2 fin vcn vcp fout vdd mid vss}
 set column_left 0
 proc column_x {net} {
     set slot [lsearch $::column_nets [lindex [split $net .] end]]
@@ -184,6 +214,23 @@ proc draw_row {x y fingers} {
     return [list $top [expr {$origin_x - $pitch + [dict get $shape urx]}]]
 }
 
+# rows stacked upwards from x y; returns their top and right edge
+proc draw_rows {x y rows} {
+    set right 0
+    foreach row $rows {
+        lassign [draw_row $x $y $row] y edge
+        set right [expr {max($right, $edge)}]
+    }
+    return [list $y $right]
+}
+
+# a matched row between two dummies shorted to the rail
+proc with_dummies {rail row} {
+    set kind [lindex $row 0 0]
+    set dummy [list $kind $rail $rail $rail]
+    return [list $dummy {*}$row $dummy]
+}
+
 # tap ring on li and m1, tied to its net's column at the bottom right corner
 proc draw_ring {diffusion contact x1 y1 x2 y2 net} {
     set w $::ring_width
@@ -216,7 +263,15 @@ proc draw_ring {diffusion contact x1 y1 x2 y2 net} {
     lappend ::tracks [list $net [expr {$x2 - $w / 2}] [expr {$y1 + $w / 2}]]
 }
 
-# one ota: nmos rows in a substrate ring, pmos rows in an nwell ring; returns its top
+proc paint_frame {layer x1 y1 x2 y2 width} {
+    paint_rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    paint_rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    paint_rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    paint_rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# one ota: the pair in a p-well of its own on deep n-well, then the nmos rows in a substrate ring,
+# then the pmos rows in an nwell ring; returns its top
 proc draw_ota {name y inp inn out tail} {
     set d1 $name.d1
     set d2 $name.d2
@@ -224,7 +279,6 @@ proc draw_ota {name y inp inn out tail} {
     foreach net {x1 x2 x3 x4 x5 x6} {
         set $net $name.$net
     }
-    set dummy [list pair vss vss vss]
     set a [list pair $tail $inp $d1]
     set b [list pair $tail $inn $d2]
     set m7 [list nmirror vss $d3 $x5]
@@ -239,102 +293,129 @@ proc draw_ota {name y inp inn out tail} {
     set m4 [list pmirror vdd $d1 $x2]
     set m5 [list pmirror vdd $d2 $x3]
     set m6 [list pmirror vdd $d2 $x4]
+    set mpd1 [list pswitch vdd en $d1]
+    set mpd2 [list pswitch vdd en $d2]
+    set mnd3 [list nswitch vss en_b $d3]
 
-    # input pair: dummy, abba, dummy
-    set pair_row [list $dummy]
+    # input pair: abba between dummies on the tail, in a tail tap ring, inside an nwell ring on vdd
+    set pair_row {}
     for {set finger 0} {$finger < 2 * $::pair_fingers} {incr finger} {
         lappend pair_row [expr {$finger % 4 in {0 3} ? $a : $b}]
     }
-    lappend pair_row $dummy
+    set w $::ring_width
+    set frame [expr {2 * $::well_overlap + $w}]
+    set tap_left [expr {$frame + $::tap_gap}]
+    set inner [expr {$tap_left + $w + 0.8}]
+    lassign [draw_rows $inner [expr {$y + $inner}] [list [with_dummies $tail $pair_row]]] top right
+    set tap_right [expr {$right + 0.8 + $w}]
+    set tap_top [expr {$top + 0.8 + $w}]
+    draw_ring psubdiff psubdiffcont $tap_left [expr {$y + $tap_left}] $tap_right $tap_top $tail
+    set well_right [expr {$tap_right + $::tap_gap + $frame}]
+    set well_top [expr {$tap_top + $::tap_gap + $frame}]
+    paint_frame nwell 0 $y $well_right $well_top $frame
+    set o $::well_overlap
+    draw_ring nsubdiff nsubdiffcont $o [expr {$y + $o}] [expr {$well_right - $o}] [expr {$well_top - $o}] vdd
+    paint_rect dnwell $o [expr {$y + $o}] [expr {$well_right - $o}] [expr {$well_top - $o}]
+    set ota_right $well_right
 
-    set inner [expr {$::ring_width + 0.8}]
-    set right 0
-    set bottom $y
-    set y [expr {$y + $inner}]
-    set rows [list $pair_row \
-        [list $m7 $m8 $m8 $m7] \
-        [list $m7c $m8c $m8c $m7c]]
-    foreach row $rows {
-        lassign [draw_row $inner $y $row] y edge
-        set right [expr {max($right, $edge)}]
-    }
-    set ring_right [expr {$right + 0.8 + $::ring_width}]
-    draw_ring psubdiff psubdiffcont 0 $bottom $ring_right [expr {$y + 0.8 + $::ring_width}] vss
+    # nmos rows
+    set bottom [expr {$well_top + 1.5}]
+    set inner [expr {$w + 0.8}]
+    set rows [list \
+        [with_dummies vss [list $m7 $m8 $m8 $m7]] \
+        [with_dummies vss [list $m7c $m8c $m8c $m7c]] \
+        [list $mnd3]]
+    lassign [draw_rows $inner [expr {$bottom + $inner}] $rows] top right
+    set ring_right [expr {$right + 0.8 + $w}]
+    set ring_top [expr {$top + 0.8 + $w}]
+    draw_ring psubdiff psubdiffcont 0 $bottom $ring_right $ring_top vss
+    set ota_right [expr {max($ota_right, $ring_right)}]
 
     # pmos rows
-    set well_bottom [expr {$y + 0.8 + $::ring_width + 1.5}]
-    set y [expr {$well_bottom + 0.4 + $inner}]
+    set well_bottom [expr {$ring_top + 1.5}]
     set rows [list \
-        [list $m3c $m4c $m4c $m3c $m5c $m6c $m6c $m5c] \
-        [list $m3 $m4 $m4 $m3 $m5 $m6 $m6 $m5]]
-    set right 0
-    foreach row $rows {
-        lassign [draw_row $inner $y $row] y edge
-        set right [expr {max($right, $edge)}]
-    }
-    set ring_right [expr {max($ring_right, $right + 0.8 + $::ring_width)}]
-    set ring_top [expr {$y + 0.8 + $::ring_width}]
+        [with_dummies vdd [list $m3c $m4c $m4c $m3c $m5c $m6c $m6c $m5c]] \
+        [with_dummies vdd [list $m3 $m4 $m4 $m3 $m5 $m6 $m6 $m5]] \
+        [list $mpd1 $mpd2]]
+    lassign [draw_rows $inner [expr {$well_bottom + 0.4 + $inner}] $rows] top right
+    set ring_right [expr {max($ota_right - 0.4, $right + 0.8 + $w)}]
+    set ring_top [expr {$top + 0.8 + $w}]
     paint_rect nwell -0.4 $well_bottom [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
     draw_ring nsubdiff nsubdiffcont 0 [expr {$well_bottom + 0.4}] $ring_right $ring_top vdd
     set ::ota_right [expr {max($::ota_right, $ring_right + 0.4)}]
     return [expr {$ring_top + 0.4}]
 }
 
-# both otas, stacked
+# both otas, stacked; the gap keeps each pocket's deep n-well clear of the nwell below
 set ota_right 0
 set top [draw_ota ota1 0 fin fout mid tail1]
-set top [draw_ota ota2 [expr {$top + 1.5}] mid fout fout tail2]
+set top [draw_ota ota2 [expr {$top + $ota_gap}] mid fout fout tail2]
 set ota_top $top
 set column_left [expr {$ota_right + 1.5}]
 
 # mim array: c2 in the middle four, c1 and the dummies on the ring
 # the dummies at (row, column) (0,0), (1,3) and (3,1) put the c1 centroid half a unit off in each axis
-# over nine units, the least that the grid allows: dx 1.55 um, dy 1.47 um, 2.13 um in all
-box 0 0 0 0
-getcell $cells(unit) child 0 0 parent 0 0
-identify probe
-select cell probe
-lassign [selected_bbox] unit_llx unit_lly unit_urx unit_ury
-delete
-set unit_pitch_x [expr {$unit_urx - $unit_llx + $unit_gap}]
-set unit_pitch_y [expr {$unit_ury - $unit_lly + $unit_gap}]
-set array_bottom [expr {max(4.0, ($ota_top - 4 * $unit_pitch_y) / 2)}]
+# over nine units, the least that the grid allows: dx and dy 1.52 um, 2.15 um in all
+set pitch_x [expr {$unit_w + $unit_gap}]
+set pitch_y [expr {$unit_l + $unit_gap}]
 set array_left [expr {[column_x vss] + 3.0}]
+set array_bottom [expr {max(4.0, ($ota_top - 4 * $pitch_y) / 2)}]
+set array_right [expr {$array_left + 4 * $pitch_x - $unit_gap}]
+set array_top [expr {$array_bottom + 4 * $pitch_y - $unit_gap}]
 set dummies {{0 0} {1 3} {3 1}}
 set sums {c1 {0 0 0} c2 {0 0 0}}
-set mid_lines {}
-set fout_lines {}
-for {set row 0} {$row < 4} {incr row} {
-    for {set col 0} {$col < 4} {incr col} {
-        set x [expr {$array_left + $col * $unit_pitch_x - $unit_llx}]
-        set y [expr {$array_bottom + $row * $unit_pitch_y - $unit_lly}]
-        box 0 0 0 0
-        getcell $cells(unit) child 0 0 parent [um $x] [um $y]
-        if {[list $row $col] in $dummies} {
-            # dummy: top plate onto the bottom plate's own m4 tap
-            paint_rect metal4 [expr {$x + $unit_urx - 2.0}] [expr {$y - 1.0}] [expr {$x + $unit_urx - 0.2}] [expr {$y + 1.0}]
-            continue
-        }
-        if {$row in {1 2} && $col in {1 2}} {
-            set group c2
-            set via_x [expr {$x + 5.0}]
-            dict lappend fout_lines $via_x $y
-        } else {
-            set group c1
-            set via_x [expr {$x - 7.0}]
-            dict lappend mid_lines $via_x $y
-        }
-        lassign [dict get $sums $group] count sum_x sum_y
-        dict set sums $group [list [incr count] [expr {$sum_x + $x}] [expr {$sum_y + $y}]]
-        paint_rect via4 [expr {$via_x - 0.59}] [expr {$y - 0.59}] [expr {$via_x + 0.59}] [expr {$y + 0.59}]
-    }
-}
-set array_right [expr {$array_left + 4 * $unit_pitch_x - $unit_gap}]
-set array_top [expr {$array_bottom + 4 * $unit_pitch_y - $unit_gap}]
 
 # bottom plates: one m3 sheet, joined to the vss column
-paint_rect metal3 [expr {[column_x vss] - $column_width / 2}] $array_bottom $array_right $array_top
-lappend column_reach(vss) [expr {$array_bottom + 1.0}] [expr {$array_top - 1.0}]
+set m $plate_margin
+paint_rect metal3 [expr {[column_x vss] - $column_width / 2}] [expr {$array_bottom - $m}] \
+    [expr {$array_right + $m}] [expr {$array_top + $m}]
+lappend column_reach(vss) [expr {$array_bottom - $m + 0.5}] [expr {$array_top + $m - 0.5}]
+
+# top plates leave their unit along its strap, into a gap or past the array's edge, and no line of
+# one capacitor passes over a unit of the other: c2 meets in the middle gap, c1 in the outer gaps
+# and on buses above and below the array
+set bus_low [expr {$array_bottom - $m - 1.0}]
+set bus_high [expr {$array_top + $m + 1.0}]
+set right_line [expr {$array_right + $m + 1.0}]
+set lines {}
+for {set row 0} {$row < 4} {incr row} {
+    for {set col 0} {$col < 4} {incr col} {
+        set x [expr {$array_left + $col * $pitch_x}]
+        set y [expr {$array_bottom + $row * $pitch_y}]
+        draw_unit $x $y
+        set strap_x [expr {$x + $unit_w / 2.0}]
+        set group [expr {$row in {1 2} && $col in {1 2} ? "c2" : "c1"}]
+        set below [expr {$group eq "c2" ? $row == 2 : $row < 2}]
+        set edge [expr {$below ? $y : $y + $unit_l}]
+        set sign [expr {$below ? -1 : 1}]
+        set inside [expr {$edge - $sign * 1.0}]
+
+        # dummy: strap onto the bottom plate just past the edge
+        if {[list $row $col] in $dummies} {
+            paint_rect metal4 [expr {$strap_x - $strap_width / 2}] [expr {min($inside, $edge + $sign * 0.75)}] \
+                [expr {$strap_x + $strap_width / 2}] [expr {max($inside, $edge + $sign * 0.75)}]
+            set near [expr {$edge + $sign * 0.3}]
+            set far [expr {$edge + $sign * 0.62}]
+            paint_rect via3 [expr {$strap_x - 0.5}] [expr {min($near, $far)}] [expr {$strap_x + 0.5}] [expr {max($near, $far)}]
+            continue
+        }
+
+        lassign [dict get $sums $group] count sum_x sum_y
+        dict set sums $group [list [incr count] [expr {$sum_x + $x}] [expr {$sum_y + $y}]]
+        if {$row == 0} {
+            set line_y $bus_low
+        } elseif {$row == 3} {
+            set line_y $bus_high
+        } else {
+            set line_y [expr {round(($edge + $sign * $unit_gap / 2) * 200) / 200.0}]
+        }
+        paint_rect metal4 [expr {$strap_x - $strap_width / 2}] [expr {min($inside, $line_y)}] \
+            [expr {$strap_x + $strap_width / 2}] [expr {max($inside, $line_y)}]
+        set net [expr {$group eq "c2" ? "fout" : "mid"}]
+        set side [expr {$row in {1 2} && $col == 3 ? "right" : "left"}]
+        dict lappend lines [list $net $line_y $side] $strap_x
+    }
+}
 
 lassign [dict get $sums c1] count sum_x sum_y
 set c1_x [expr {$sum_x / $count}]
@@ -345,30 +426,31 @@ set offset_y [expr {$c1_y - $sum_y / $count}]
 puts [format "c1 centroid against c2: dx %.2f um, dy %.2f um, %.2f um in all" \
     $offset_x $offset_y [expr {hypot($offset_x, $offset_y)}]]
 
-# top plates: m5 lines up to the fout bus and down to the mid bus
-set mid_bus [expr {$array_bottom - 3.0}]
-set fout_bus [expr {$array_top + 3.0}]
-dict for {x ys} $mid_lines {
-    paint_rect metal5 [expr {$x - 0.8}] [expr {$mid_bus - 0.8}] [expr {$x + 0.8}] [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
-}
-dict for {x ys} $fout_lines {
-    paint_rect metal5 [expr {$x - 0.8}] [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] [expr {$x + 0.8}] [expr {$fout_bus + 0.8}]
-}
-foreach {net bus_y} [list mid $mid_bus fout $fout_bus] {
+# top-plate lines on m4: left ones run to their column, the right one to a riser up to the high bus
+set half [expr {$line_width / 2}]
+dict for {key xs} $lines {
+    lassign $key net y side
+    if {$side eq "right"} {
+        paint_rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$y - $half}] [expr {$right_line + $half}] [expr {$y + $half}]
+        paint_rect metal4 [expr {$right_line - $half}] [expr {$y - $half}] [expr {$right_line + $half}] [expr {$bus_high + $half}]
+        continue
+    }
     set x [column_x $net]
-    set lines [expr {$net eq "mid" ? $mid_lines : $fout_lines}]
-    paint_rect metal5 [expr {$x - 0.8}] [expr {$bus_y - 0.8}] [expr {[tcl::mathfunc::max {*}[dict keys $lines]] + 0.8}] [expr {$bus_y + 0.8}]
-    paint_rect metal4 [expr {$x - 0.75}] [expr {$bus_y - 0.75}] [expr {$x + 0.75}] [expr {$bus_y + 0.75}]
-    paint_rect via4 [expr {$x - 0.59}] [expr {$bus_y - 0.59}] [expr {$x + 0.59}] [expr {$bus_y + 0.59}]
-    paint_rect via3 [expr {$x - 0.16}] [expr {$bus_y - 0.16}] [expr {$x + 0.16}] [expr {$bus_y + 0.16}]
-    lappend column_reach($net) $bus_y
+    set far [tcl::mathfunc::max {*}$xs]
+    if {$y == $bus_high} {
+        set far $right_line
+    }
+    paint_rect metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$far + $strap_width / 2}] [expr {$y + $half}]
+    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.36}] [expr {$x + 0.16}] [expr {$y + 0.36}]
+    lappend column_reach($net) $y
 }
 
-# tracks: m2 from the finger strips to the column, via1 at each strip, via2 at the column
+# tracks: m2 from the finger strips to the column, two via1 side by side at each strip, via2 at the column
 set spans {}
 foreach track $tracks {
     lassign $track net x y
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_rect metal1 [expr {$x - 0.32}] [expr {$y - 0.13}] [expr {$x + 0.32}] [expr {$y + 0.13}]
+    paint_rect via1 [expr {$x - 0.29}] [expr {$y - 0.13}] [expr {$x + 0.29}] [expr {$y + 0.13}]
     set key [list $net $y]
     if {![dict exists $spans $key] || $x < [dict get $spans $key]} {
         dict set spans $key $x
@@ -377,7 +459,7 @@ foreach track $tracks {
 dict for {key x} $spans {
     lassign $key net y
     set column [column_x $net]
-    paint_rect metal2 [expr {$x - 0.2}] [expr {$y - $track_width / 2}] [expr {$column + 0.2}] [expr {$y + $track_width / 2}]
+    paint_rect metal2 [expr {$x - 0.35}] [expr {$y - $track_width / 2}] [expr {$column + 0.2}] [expr {$y + $track_width / 2}]
     paint_rect via2 [expr {$column - 0.14}] [expr {$y - 0.14}] [expr {$column + 0.14}] [expr {$y + 0.14}]
     lappend column_reach($net) $y
 }
@@ -385,13 +467,13 @@ dict for {key x} $spans {
 # columns, one slot for each ota's local nets
 foreach {net reach} [array get column_reach] {
     set x [column_x $net]
-    paint_rect metal3 [expr {$x - $column_width / 2}] [expr {[tcl::mathfunc::min {*}$reach] - 0.3}] \
-        [expr {$x + $column_width / 2}] [expr {[tcl::mathfunc::max {*}$reach] + 0.3}]
+    paint_rect metal3 [expr {$x - $column_width / 2}] [expr {[tcl::mathfunc::min {*}$reach] - 0.45}] \
+        [expr {$x + $column_width / 2}] [expr {[tcl::mathfunc::max {*}$reach] + 0.45}]
 }
 
 # ports, labelled on their columns in the schematic's order
 set index 1
-foreach net {vdd vss fin fout mid tail1 tail2 vcp vcn} {
+foreach net {vdd vss fin fout mid tail1 tail2 vcp vcn en en_b} {
     set x [column_x $net]
     set y [tcl::mathfunc::min {*}$column_reach($net)]
     box [um [expr {$x - 0.2}]] [um $y] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
