@@ -13,25 +13,20 @@ vrefsup refsup 0 {vdd}
 xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc
 
 .control
-* saturation margin vds - vdsat of the tail cascodes and sinks, and the drain-source voltage of the
-* extracted input pairs, whose devices have no schematic names
-save all
-save @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xota1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+* drain-source voltages of the tail cascodes, the tail sinks and the input pairs, from node voltages
 alter vsig dc=0.75
 op
 let offset_low_mv = 1e3*(v(out)-v(in))
 let tail1_low_v = v(xdut.tail1)
 let tail2_low_v = v(xdut.tail2)
 print offset_low_mv tail1_low_v tail2_low_v
-let cascode1_margin_low_v = v(xdut.tail1) - v(xdut.xdac.tamid) - @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let cascode2_margin_low_v = v(xdut.tail2) - v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sink1_margin_low_v = v(xdut.xdac.tamid) - @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink2_margin_low_v = v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode1_vds_low_v = v(xdut.tail1) - v(xdut.xdac.tamid)
+let cascode2_vds_low_v = v(xdut.tail2) - v(xdut.xdac.tbmid)
+let sink1_vds_low_v = v(xdut.xdac.tamid)
+let sink2_vds_low_v = v(xdut.xdac.tbmid)
 let pair1_vds_low_v = v(xdut.xcore.xota1_d1) - v(xdut.tail1)
 let pair2_vds_low_v = v(xdut.xcore.xota2_d1) - v(xdut.tail2)
-print cascode1_margin_low_v cascode2_margin_low_v sink1_margin_low_v sink2_margin_low_v pair1_vds_low_v pair2_vds_low_v
+print cascode1_vds_low_v cascode2_vds_low_v sink1_vds_low_v sink2_vds_low_v pair1_vds_low_v pair2_vds_low_v
 set offset_low = $&offset_low_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))
@@ -55,13 +50,13 @@ op
 let offset_high_mv = 1e3*(v(out)-v(in))
 let tail1_high_v = v(xdut.tail1)
 print offset_high_mv tail1_high_v
-let cascode1_margin_high_v = v(xdut.tail1) - v(xdut.xdac.tamid) - @m.xdut.xdac.xmtac.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let cascode2_margin_high_v = v(xdut.tail2) - v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sink1_margin_high_v = v(xdut.xdac.tamid) - @m.xdut.xdac.xmta1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink2_margin_high_v = v(xdut.xdac.tbmid) - @m.xdut.xdac.xmtb1.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode1_vds_high_v = v(xdut.tail1) - v(xdut.xdac.tamid)
+let cascode2_vds_high_v = v(xdut.tail2) - v(xdut.xdac.tbmid)
+let sink1_vds_high_v = v(xdut.xdac.tamid)
+let sink2_vds_high_v = v(xdut.xdac.tbmid)
 let pair1_vds_high_v = v(xdut.xcore.xota1_d1) - v(xdut.tail1)
 let pair2_vds_high_v = v(xdut.xcore.xota2_d1) - v(xdut.tail2)
-print cascode1_margin_high_v cascode2_margin_high_v sink1_margin_high_v sink2_margin_high_v pair1_vds_high_v pair2_vds_high_v
+print cascode1_vds_high_v cascode2_vds_high_v sink1_vds_high_v sink2_vds_high_v pair1_vds_high_v pair2_vds_high_v
 set offset_high = $&offset_high_mv
 ac dec 40 10k 1meg
 let phase = 180/pi*cph(v(out)/v(in))

@@ -9,7 +9,13 @@ vtest test_sig 0 0.9
 .include lib/fixture.spice
 
 vdd vdd 0 dc {vdd} ac 1
-vrefsup refsup 0 {vdd}
+
+* the chip's ptat reference: a pmos mirror on vdd, so supply ripple reaches iref through its output
+* the fixture's own reference is left without its supply, so it delivers nothing
+vrefsup refsup 0 0
+bptat refdiode 0 i={1u*(temper+273.15)/300.15}
+xrefdiode refdiode refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefout iref refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc
 
 .control

@@ -384,7 +384,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3020 -630 0 1 {name=l73 lab=itune}
-C {lab_pin.sym} 2980 -600 0 0 {name=l74 lab=ucasc}
+C {lab_pin.sym} 2980 -600 0 0 {name=l74 lab=vcasc}
 C {lab_pin.sym} 3020 -570 0 1 {name=l75 lab=tumid}
 C {lab_pin.sym} 3020 -600 0 1 {name=l76 lab=vss}
 T {cascode: narrow, so the tail holds to 0.13 v} 3060 -610 0 0 0.2 0.2 {}
@@ -863,7 +863,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 1520 0 1 {name=l173 lab=ttail}
-C {lab_pin.sym} 980 1550 0 0 {name=l174 lab=tcasc}
+C {lab_pin.sym} 980 1550 0 0 {name=l174 lab=vcasc}
 C {lab_pin.sym} 1020 1580 0 1 {name=l175 lab=ttmid}
 C {lab_pin.sym} 1020 1550 0 1 {name=l176 lab=vss}
 T {same finger density} 1060 1540 0 0 0.2 0.2 {}
@@ -943,42 +943,6 @@ C {lab_pin.sym} 380 2020 0 0 {name=l190 lab=route_out_b}
 C {lab_pin.sym} 420 2050 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 420 2020 0 1 {name=l192 lab=vss}
 T {pull-down} 460 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1900 0 0 {name=Mtcasc_pass
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1870 0 1 {name=l193 lab=vcasc}
-C {lab_pin.sym} 780 1900 0 0 {name=l194 lab=route_out}
-C {lab_pin.sym} 820 1930 0 1 {name=l195 lab=tcasc}
-C {lab_pin.sym} 820 1900 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2020 0 0 {name=Mtcasc_off
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1990 0 1 {name=l197 lab=tcasc}
-C {lab_pin.sym} 780 2020 0 0 {name=l198 lab=route_out_b}
-C {lab_pin.sym} 820 2050 0 1 {name=l199 lab=vss}
-C {lab_pin.sym} 820 2020 0 1 {name=l200 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=Mroute_tune_p
 W=1
 L=0.5
@@ -1051,42 +1015,6 @@ C {lab_pin.sym} 1620 1990 0 1 {name=l213 lab=ubias}
 C {lab_pin.sym} 1580 2020 0 0 {name=l214 lab=route_tune_b}
 C {lab_pin.sym} 1620 2050 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1620 2020 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1900 0 0 {name=Mucasc_pass
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 1870 0 1 {name=l217 lab=vcasc}
-C {lab_pin.sym} 1980 1900 0 0 {name=l218 lab=route_tune}
-C {lab_pin.sym} 2020 1930 0 1 {name=l219 lab=ucasc}
-C {lab_pin.sym} 2020 1900 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2020 0 0 {name=Mucasc_off
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 1990 0 1 {name=l221 lab=ucasc}
-C {lab_pin.sym} 1980 2020 0 0 {name=l222 lab=route_tune_b}
-C {lab_pin.sym} 2020 2050 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 2020 2020 0 1 {name=l224 lab=vss}
 C {capa.sym} 0 2200 0 0 {name=Cw1
 m=1
 value=20f
@@ -1127,14 +1055,6 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 800 2170 0 1 {name=l233 lab=tbias}
 C {lab_pin.sym} 800 2230 0 1 {name=l234 lab=vss}
 T {wire estimate} 820 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2200 0 0 {name=Cw6
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1000 2170 0 1 {name=l235 lab=tcasc}
-C {lab_pin.sym} 1000 2230 0 1 {name=l236 lab=vss}
-T {wire estimate} 1020 2240 0 0 0.2 0.2 {}
 C {capa.sym} 1200 2200 0 0 {name=Cw7
 m=1
 value=10f
@@ -1143,14 +1063,6 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1200 2170 0 1 {name=l237 lab=ubias}
 C {lab_pin.sym} 1200 2230 0 1 {name=l238 lab=vss}
 T {wire estimate} 1220 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1400 2200 0 0 {name=Cw8
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 2170 0 1 {name=l239 lab=ucasc}
-C {lab_pin.sym} 1400 2230 0 1 {name=l240 lab=vss}
-T {wire estimate} 1420 2240 0 0 0.2 0.2 {}
 C {capa.sym} 1600 2200 0 0 {name=Cw9
 m=1
 value=20f
