@@ -79,6 +79,17 @@ test: netlists rtl layout
 	    signoff run $$config || exit 1; \
 	done
 
+# records outside ci: the buffer's saturation margins read device probes, so they run on schematics
+RECORD_CORNERS := tt ss_cold ff_hot
+.PHONY: records
+records: netlists layout
+	@for corner in $(RECORD_CORNERS); do \
+	    signoff sim records/pemgmc_records.toml margins --corner $$corner --samples 0 --schematic \
+	      --out build/records/margins_$$corner || exit 1; \
+	    signoff sim records/pemgmc_records.toml settling --corner $$corner --samples 0 \
+	      --out build/records/settling_$$corner || exit 1; \
+	done
+
 # the decoder through the stock flow, kept in build/flow for inspection
 .PHONY: flow
 flow:
