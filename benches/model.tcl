@@ -31,7 +31,7 @@ set common [list {*}$header ".include \"$env(SIGNOFF_NETLIST)\"" {*}$top \
 # transistors: the whole macro in normal mode, sampler in track
 set deck [list "* pemgmc transistors for the model" {*}$common \
     "vsig sig 0 dc 0.9 ac 1" \
-    "xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune pemgmc" \
+    "xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc" \
     ".control" "set wr_singlescale" "set wr_vecnames"]
 foreach code $compared_codes {
     lappend deck "alterparam code=$code" "reset" \

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by working concrete failing cases through it. A second
 review of the plan added S1 and S2, a review of the first circuit's netlists and records added V1
-to V6, and a review of the changed plan added P1 to P4. The table keeps each case that held, its
+to V6, and a review of the changed plan added P1 to P4. A review of the signed-off macro added D1
+to D10, and a review of the plan for the drawn macro and its power-down mode added E1 to E5. The table keeps each case that held, its
 severity, the fix and the bench or run that covers it. Figures are from one whole ``signoff run``
 of each configuration, with the filter core extracted from its layout and the other cells from
 their schematics, without mismatch unless the yield row is named.
@@ -178,3 +179,109 @@ their schematics, without mismatch unless the yield row is named.
      - low
      - Budget of about 60 us.
      - The startup row (47.6 us at ss_cold).
+   * - D1
+     - Magic counts metal4 over metal3 under each MIM top plate, about 55 fF a unit that silicon does
+       not have, so the trim was centred on too much capacitance and a fast part would trim to
+       code 0.
+     - high
+     - Each unit is drawn with a strip of mimcapcontact under a narrow metal4 strap (4.8% of the
+       capm), and extracts within 0.60% of the kit's device at tt, ss and ff. The trim then lands on
+       codes 7, 12 and 2 with Iu still iref/99, because the pair's body change (D2) lowered f0 by
+       about as much.
+     - Lone-unit extraction in doc/failures.rst. Project row ``trim_code_range`` at every corner,
+       the f0 and yield rows on the extracted core.
+   * - D2
+     - f0 at 0.75 V in at ss_cold moved 1.83 to 1.90%, which with the trimmed mismatch spread left
+       0.43 kHz to the f0 row's lower bound.
+     - medium
+     - Each OTA's input pair sits in its own p-well on deep n-well with its body on the tail, so
+       kappa no longer follows the input level. The shift is 0.17 to 0.21%.
+     - Project row ``headroom_f0``, tightened to 1%, at ss_cold, codes 7 and 15, 0 and 70 C.
+   * - D3
+     - The output buffer's diode-side pmos cascode was in triode at ff_hot, and the DAC's buffer
+       tail sink kept under 30 mV at ss_cold.
+     - low-medium
+     - The cascode bias comes from an lvt diode (W = 0.42, L = 14) that tracks the lvt cascodes, the
+       tail sink's cascode has three fingers a sink finger, and the pair cascode's bias diode is
+       W = 0.55. Every device keeps at least 57 mV at 0.9 V in at every corner. At ss_cold with
+       1.15 V in, XM1C keeps 49 mV and XMPM 28 mV (doc/failures.rst).
+     - ``make records`` (margins at 0.75, 0.9 and 1.15 V, schematic). Project row ``buffer_gm``
+       from the terminal current.
+   * - D4
+     - The OTA and buffer benches fed bias currents of an older DAC law, 22% below what the chip
+       runs at.
+     - low
+     - Both benches take their tail and cascode bias from the trim DAC itself at code 7.
+     - Project rows ``ota_lag`` and ``buffer_gm``.
+   * - D5
+     - The supply-rejection bench fed iref from an ideal source on a quiet supply.
+     - low
+     - iref comes from a pmos mirror on vdd with its drain capacitance, as the chip's reference.
+     - The psrr row (stretch).
+   * - D6
+     - The model drove out to 0 V whenever the decoder's routes were unknown (rst_n tied at the
+       port, or one X bit in a frame), and nothing was flagged.
+     - high
+     - MODEL_D6_FIX
+     - MODEL_D6_COVER
+   * - D7
+     - The model fell 5.6 dB short of the transistors' attenuation at 1 MHz.
+     - medium
+     - MODEL_D7_FIX
+     - MODEL_D7_COVER
+   * - D8
+     - The datasheet's trim procedure had no reject rule, windows, sweep definition or waits.
+     - high
+     - The procedure gives the sweep as the trim bench runs it, the reject rule for codes 0 and 15,
+       windows for the crossing and the tuning current, and the waits after a route change or a
+       trim write from the settling record.
+     - Trim bench and ``make records`` (settling), read against the datasheet's steps.
+   * - D9
+     - Datasheet figures were stale or named no run, and the pin table left out iref's compliance,
+       iref = 0, rst_n's pulse, test_out's leakage and power-down.
+     - medium
+     - Every figure names its run and source, the drawn size is the script's printout, and the pin
+       table and the modes table give the missing facts. The flow's recovery check is stated as
+       run; only removal is waived.
+     - The datasheet read against the final sign-off run.
+   * - D10
+     - The core's mirror rows had no end dummies, the top-plate lines of one capacitor crossed units
+       of the other (31.2 fF between mid and fout), and every finger joined its track through one
+       via.
+     - low
+     - Every matched row ends in dummies, the top plates are joined in the gaps between units, and
+       each finger strip and ring joins its track through two vias. mid and fout are coupled by
+       4.3 fF.
+     - Core configuration: DRC, LVS and row ``core_q``. Planted fault ``core_c2_unit_off_fout``.
+   * - E1
+     - Binary corner-range ratios miss their own window because the pair is in moderate inversion.
+     - critical
+     - The corner range is left out of this release. A later one sets its ratios from the OTA's
+       measured gm.
+     - None in this release. No row, pin or mode refers to a range.
+   * - E2
+     - Cutting the iref sink in power-down would leave the reference and tail gate line floating up,
+       drawing tens of microamps.
+     - critical
+     - The iref gate line is grounded by a switch while en is low, every other gate line is held at
+       its off rail, and every bench's reference has a compliance limit at its own supply.
+     - Project row ``power_down_idd`` and planted fault ``dac_iref_switch_missing`` (the switch
+       left out, 120 uA at tt).
+   * - E3
+     - After a long power-down mid and fout have leaked towards a rail, and the wake-up row ignored
+       it.
+     - major
+     - The wake-up bench starts from mid and fout at vss after 250 us off.
+     - Project row ``wake_up``.
+   * - E4
+     - Block benches read device probes that extraction renames and splits.
+     - major
+     - Every bench takes its figures from terminal currents and node voltages: the buffer's
+       transconductance from an output held at 0.9 V, the headroom and test buffer figures from
+       node voltages. The buffer's saturation margins are a schematic record outside CI.
+     - No deck under benches/ reads a device probe. ``make records``.
+   * - E5
+     - CI time was not budgeted for the added configurations.
+     - moderate
+     - The power-down rows share one short bench, and its planted fault reruns that bench alone.
+     - The closing note's time of each configuration.

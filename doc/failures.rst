@@ -61,11 +61,15 @@ at ss_cold, a supply slope of 0.4%, and 1.08 to 1.11 degrees of lag (ota bench).
 Input range and the pair's body effect
 --------------------------------------
 
-With the nfet_01v8 pair on a grounded body, kappa rises with the source voltage, so f0 follows the
-input's DC level. The headroom bench at ss_cold, code 15, read f0 -2.2% at 0.70 V and +1.9% at
-1.20 V against 0.9 V, over the 2% project row at the low end. The input range is therefore stated
-as 0.75 to 1.20 V including the tone's swing (a 100 mVpp tone centred between 0.80 and 1.15 V),
-which the headroom bench shows at code 7 and 15, 0 and 70 C (1.83 to 1.90%).
+With the nfet_01v8 pair on a grounded body, kappa rises with the gate-to-body voltage, so f0
+followed the input's DC level. The headroom bench at ss_cold, code 15, read f0 -2.2% at 0.70 V and
++1.9% at 1.20 V against 0.9 V, and 1.83 to 1.90% at 0.75 and 1.20 V over codes 7 and 15 and 0 and
+70 C, close to the 2% project row and, with the trimmed mismatch spread, 0.43 kHz from the f0 row's
+lower bound at ss_cold. The DAC's tail cascode still had 21 mV of margin at 0.75 V, so most of the
+shift came from kappa and not from the tail. Each pair now sits in its own p-well on deep n-well
+with its body on its tail, and the headroom bench reads 0.17 to 0.21% (``signoff sim`` of the
+headroom bench at ss_cold, extracted core). The row was tightened to 1%. The tail node rose by
+about 40 mV with the body effect gone, which also widened the tail cascode's margin.
 
 Trim centre after extraction
 ----------------------------
@@ -213,3 +217,76 @@ Layout script
   2 minutes 20 seconds at ss_cold with the same figures within 0.04 points (tail1 0.19 against
   0.20%, btail 0.85 against 0.89%). Listing it first in the configuration did not move its start,
   and it still runs last, now for about 2 minutes (CI took 22 minutes 18 seconds).
+
+MIM units over-counted by extraction
+------------------------------------
+
+The kit's MIM generator covers the whole top plate with metal4, and Magic's sky130 rules count the
+metal4-over-metal3 overlap under capm as capacitance between the plates, which capm shields in
+silicon. A lone 25 x 25 um unit of the generator extracted 55.3 fF more than the kit's device, 4 to
+5% of a unit, and the trim had been centred on it. Each unit is now drawn by the layout script
+with a 1.2 um strip of mimcapcontact under a metal4 strap, which covers 4.8% of the capm. One unit
+extracted alone (Magic ``extract all`` and ``ext2spice cthresh 0`` on a scratch cell, then ngspice
+with the kit's combined models at each corner) gives 1271.79, 1427.95 and 1124.15 fF against the
+kit's device at 1265.05, 1421.20 and 1117.40 fF at tt, ss with high capacitors and ff with low
+ones, that is +0.53, +0.48 and +0.60%. The extra 5.94 fF between the plates and 0.81 fF from the top
+plate to the substrate are counted in those figures. The pair's body, tied to its tail in the same
+change, lowered f0 by about 3%, and the two changes together left the trim at codes 7, 12 and 2
+with the unit still at iref/99.
+
+Core layout
+-----------
+
+* The first straps to the top plates began at the capm edge and left a 0.195 um gap to the
+  strap, which ends inside the plate, so the top plates were open and metal4 spacing failed at
+  the strap ends. The extensions now start 1 um inside the plate and overlap the strap.
+* After the top plates were routed in the gaps between units, mid and fout were still coupled by
+  14.8 fF, because their metal3 columns, and those of en_b and fout, ran side by side over the
+  whole height. The columns are reordered so that vdd runs between fout and mid, and the coupling
+  is 4.3 fF.
+
+Output buffer saturation margins
+--------------------------------
+
+An operating point of the macro at ff_hot, code 7, left the buffer's diode-side pmos cascode
+(XM3C) 5 mV into triode, and at ss_cold the DAC's buffer tail sink (XMbt) kept 23 to 27 mV of
+margin. The cascode bias came from a regular-Vt diode (pfet_01v8 W = 2, L = 1), whose Vsg moves
+against the lvt mirror's by about 66 mV from ss to ff, and the diode side of the mirror has only the
+lvt mirror's Vsg to share between mirror and cascode, about 0.37 V at ff_hot.
+
+* Regular-Vt cascodes with a regular-Vt diode were tried first, so that both would track. The
+  kit's pfet_01v8 needs about 1 V of Vsg at 5 uA, and the mirror fell 0.45 V into triode.
+* An lvt diode W = 0.42, L = 8 tracked within 13 mV over the corners but left the mirror only
+  about 10 mV. At L = 20 the mirror kept 0.15 V and the cascode 35 mV at ff_hot. At L = 14 both
+  keep 88 to 109 mV at ff_hot.
+* The tail sink's cascode (XMbtc) was given three fingers for each sink finger, so its lower Vgs
+  leaves the sink 59 mV at ss_cold.
+* The pair cascodes' bias diode (XMB) was widened to W = 0.55 to move about 25 mV from the pair to
+  its cascode, which had 28 mV at ss_cold with the input at 1.15 V. W = 0.84 moved 50 mV and left
+  the pair 25 mV.
+
+``make records`` reads every device's margin with the input at 0.75, 0.9 and 1.15 V (schematic,
+since extraction renames devices). At 0.9 V the least margin is 67 mV at tt (XMbt), 57 mV at
+ss_cold (the pair) and 79 mV at ff_hot (XMbt). At ss_cold with the input at 1.15 V the pair
+cascode (XM1C) keeps 49 mV and the mirror that feeds its bias diode (XMPM) 28 mV, where the input
+range's upper end meets the low supply. Everything else keeps at least 52 mV at every level.
+
+Output buffer transconductance from its terminals
+-------------------------------------------------
+
+The buffer bench read its transconductance from the pair's device probe, which extraction would
+lose. Taken as the AC current into an output held at 0.9 V, with the bias from the trim DAC, it
+read 131 uS at tt and 121 uS at ff_hot against 135 and 136 uS from the probe, below the 130 uS
+row. The buffer tail went from 55 to 61 fingers of 18 units (10 to 11 uA), and the bench reads 150,
+164 and 139 uS at tt, ss_cold and ff_hot (schematic). The supply current rose from 12.4 to 14.0 uA.
+
+Route changes disturbed the filter's tails
+------------------------------------------
+
+The test buffer's and the tuning sink's cascode gates were switched onto vcasc when their route
+was set, and 220 cascode fingers shared their charge with the line that also biases the filter's
+tail cascodes. At ss_cold vcasc fell from 0.62 to 0.44 V when route_out was set and took about
+5 us to recover, out moved by 160 mV and test_out was still 20 mV from its level 4.4 us after the
+load, so the routes bench read a test path gain of 1.015 and failed. The two cascodes now sit on
+vcasc at all times, since their sinks carry no current while their route is off, and the bench
+reads 0.879 at ss_cold.
