@@ -7,8 +7,8 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set folder $env(SIGNOFF_DIR)
 set sources [list [file join $root rtl pemgmc_test_decoder.sv] [file join $root model pemgmc_model.sv]]
 
-# compile and run one testbench, returning its figure
-proc simulate {bench figure} {
+# compile and run one testbench, returning its figures by name
+proc simulate {bench figures} {
     set binary [file join $::folder $bench.vvp]
     set compile_log [file join $::folder $bench.compile.log]
     set log [file join $::folder $bench.log]
@@ -24,27 +24,41 @@ proc simulate {bench figure} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set values {}
+    set found {}
     foreach line $lines {
         if {[regexp {^(failed|unknown): } $line]} {
             puts $line
-        } elseif {[regexp "^$figure\\s*=" $line]} {
-            if {![regexp "^$figure = (\\d+)\$" $line -> value]} {
-                puts stderr "$bench printed a garbled $figure line: $line"
-                exit 1
+            continue
+        }
+        foreach {figure pattern} $figures {
+            if {[regexp "^$figure\\s*=" $line]} {
+                if {![regexp "^$figure = ($pattern)\$" $line -> value]} {
+                    puts stderr "$bench printed a garbled $figure line: $line"
+                    exit 1
+                }
+                dict lappend found $figure $value
             }
-            lappend values $value
         }
     }
-    if {[llength $values] != 1} {
-        puts stderr "$bench printed [llength $values] $figure lines in place of one (see $log)"
-        exit 1
+    set values {}
+    foreach {figure pattern} $figures {
+        set count [expr {[dict exists $found $figure] ? [llength [dict get $found $figure]] : 0}]
+        if {$count != 1} {
+            puts stderr "$bench printed $count $figure lines in place of one (see $log)"
+            exit 1
+        }
+        dict set values $figure [dict get $found $figure]
     }
-    return [lindex $values 0]
+    return $values
 }
 
-set failures [simulate decoder_tb failures]
-set unknown_outputs [simulate decoder_reset_tb unknown_outputs]
+set count {\d+}
+set decimal {\d+\.\d+}
+set figures [simulate decoder_tb [list failures $count model_wake_us $decimal]]
+dict for {figure value} [simulate decoder_reset_tb [list unknown_outputs $count]] {
+    dict set figures $figure $value
+}
 
-puts "failures = $failures"
-puts "unknown_outputs = $unknown_outputs"
+dict for {figure value} $figures {
+    puts "$figure = $value"
+}

@@ -20,7 +20,8 @@ module decoder_reset_tb;
         .test_load(test_load),
         .rst_n    (rst_n),
         .test_in  (test_in),
-        .test_out (test_out)
+        .test_out (test_out),
+        .en       (1'b1)
     );
 
     task automatic report(input string phase, input string signal, input bit unknown);

@@ -18,7 +18,7 @@ module decoder_tb;
 
     real vdd, vss, in, out, iref, test_in, test_out;
     logic [3:0] trim;
-    logic test_clk, test_data, test_load, rst_n;
+    logic test_clk, test_data, test_load, rst_n, en;
 
     int failures = 0;
 
@@ -34,7 +34,43 @@ module decoder_tb;
         .test_load(test_load),
         .rst_n    (rst_n),
         .test_in  (test_in),
-        .test_out (test_out)
+        .test_out (test_out),
+        .en       (en)
+    );
+
+    // rst_n tied at the port, so that the decoder never sees a reset edge
+    real tied_high_out, tied_high_test_out, tied_low_out, tied_low_test_out;
+
+    pemgmc_model tied_high (
+        .vdd      (vdd),
+        .vss      (vss),
+        .in       (in),
+        .out      (tied_high_out),
+        .iref     (iref),
+        .trim     (trim),
+        .test_clk (1'b0),
+        .test_data(1'b0),
+        .test_load(1'b0),
+        .rst_n    (1'b1),
+        .test_in  (test_in),
+        .test_out (tied_high_test_out),
+        .en       (1'b1)
+    );
+
+    pemgmc_model tied_low (
+        .vdd      (vdd),
+        .vss      (vss),
+        .in       (in),
+        .out      (tied_low_out),
+        .iref     (iref),
+        .trim     (trim),
+        .test_clk (1'b0),
+        .test_data(1'b0),
+        .test_load(1'b0),
+        .rst_n    (1'b0),
+        .test_in  (test_in),
+        .test_out (tied_low_test_out),
+        .en       (1'b1)
     );
 
     logic low_in, low_out, low_tune;
@@ -103,12 +139,19 @@ module decoder_tb;
         return value > target - tolerance && value < target + tolerance;
     endfunction
 
+    function automatic bit is_nan(real value);
+        return value != value;
+    endfunction
+
+    real wake_record[$];
+
     initial rst_n = 0;
 
     initial begin
         test_clk = 0;
         test_data = 0;
         test_load = 0;
+        en = 1;
         vdd = 1.8;
         vss = 0.0;
         in = IN_LEVEL;
@@ -246,6 +289,55 @@ module decoder_tb;
         #60000;
         check($sformatf("out returns to in with no route (%.4f V)", out), near(out, IN_LEVEL, 5e-3));
         check($sformatf("test_out is 0 after the routes are cleared (%g)", test_out), test_out == 0.0);
+
+        // rst_n tied at the port: high leaves the routes unknown, low holds them off
+        check($sformatf("rst_n tied high gives a NaN out (%g)", tied_high_out), is_nan(tied_high_out));
+        check($sformatf("rst_n tied high gives a NaN test_out (%g)", tied_high_test_out), is_nan(tied_high_test_out));
+        check("rst_n tied high flags the unknown routes", tied_high.routes_unknown === 1'b1);
+        check($sformatf("rst_n tied low, out follows in (%.4f V)", tied_low_out), near(tied_low_out, IN_LEVEL, 5e-3));
+        check($sformatf("rst_n tied low, test_out is 0 (%g)", tied_low_test_out), tied_low_test_out == 0.0);
+        check("rst_n tied low holds the routes off", tied_low.routes === 3'b000);
+
+        // an unknown bit in the route field of a legal frame
+        shift({1'b0, KEY, 3'b001, 1'bx}, 20);
+        load(1);
+        check_routes("frame with an unknown route_in bit", 3'b01x);
+        #1000;
+        check($sformatf("an unknown route gives a NaN out (%g)", out), is_nan(out));
+        check("an unknown route is flagged", dut.routes_unknown === 1'b1);
+        check($sformatf("an unknown route keeps in (%.4f V)", dut.fin), near(dut.fin, IN_LEVEL, 1e-9));
+        send(KEY, NO_ROUTE);
+        #1000;
+        check($sformatf("out returns once the routes are known (%.4f V)", out), near(out, IN_LEVEL, 5e-3));
+
+        // power-down: an unknown en, then en low, then the wake-up
+        send(KEY, OUT);
+        en = 1'bx;
+        #1000;
+        check($sformatf("an unknown en gives a NaN out (%g)", out), is_nan(out));
+        en = 0;
+        #50000;
+        check($sformatf("out reads 0 with en low (%g)", out), out == 0.0);
+        check($sformatf("test_out reads 0 with en low and route_out set (%g)", test_out), test_out == 0.0);
+        check("routes are kept with en low", routes === 3'b010);
+        en = 1;
+        repeat (2000) begin
+            wake_record.push_back(out);
+            #100;
+        end
+        begin
+            real settled;
+            int last_away;
+            settled = wake_record[$];
+            last_away = -1;
+            foreach (wake_record[index])
+                if (wake_record[index] > settled + 1e-3 || wake_record[index] < settled - 1e-3)
+                    last_away = index;
+            $display("model_wake_us = %.1f", 0.1 * (last_away + 1));
+            check($sformatf("out wakes within 100 us (%.1f us)", 0.1 * (last_away + 1)), last_away + 1 <= 1000);
+            check($sformatf("out settles to in after the wake-up (%.4f V)", settled), near(settled, IN_LEVEL, 5e-3));
+        end
+        check($sformatf("test_out carries out again after the wake-up (%.4f V)", test_out), near(test_out, out, 3e-3));
 
         $display("failures = %0d", failures);
         $finish(0);

@@ -105,6 +105,9 @@ set gm2 [at_100k drive_mid.txt i(vfout)]
 set y_fout [model::negate [at_100k drive_fout.txt i(vfout)]]
 set buffer [at_100k drive_fout.txt v(out)]
 
+# fin reaches fout through ota1's pair and tail, with mid and fout held
+set bridge [at_100k drive_fin.txt i(vfout)]
+
 # ota2's output and its inverting input share fout, so its own gm is taken out of that admittance
 set y_fout_load [model::subtract $y_fout $gm2]
 
@@ -131,7 +134,8 @@ set parameters [dict create \
     C_FOUT [expr {[lindex $y_fout_load 1] / $omega}] \
     BUFFER_GAIN [model::pole_gain $buffer] \
     BUFFER_LAG_DEG [model::lag_deg $buffer] \
-    OFFSET [dict get $operating offset_v_$model_code]]
+    OFFSET [dict get $operating offset_v_$model_code] \
+    C_BRIDGE [model::bridge_capacitance $bridge $omega]]
 
 # the model at each compared code, against the transistors at the same code
 set errors {}
@@ -158,6 +162,21 @@ foreach code $compared_codes {
     }
 }
 
+# out of band at code 7, as tones through the model against the transistors' sweep
+set band_freqs {200e3 1e6}
+set swept [model::run $root $folder band_$model_code $parameters $model_code $iref $corner_vdd \
+    [lindex $band_freqs 0] [lindex $band_freqs end] [llength $band_freqs]]
+lassign [model::response_of_record [file join $folder band_$model_code.txt] $swept] freqs response
+set data [measure::read_wrdata [file join $folder macro_$model_code.txt]]
+set transistor_response [measure::ratio [dict get $data v(out)] [dict get $data v(in)]]
+foreach f $band_freqs name {200k 1meg} {
+    set model_db [model::gain_db_at $freqs $response $f]
+    set transistor_db [model::gain_db_at [dict get $data scale] $transistor_response $f]
+    puts [format "gain_%s_db = %.3f" $name $model_db]
+    puts [format "transistor_gain_%s_db = %.3f" $name $transistor_db]
+    puts [format "gain_error_%s_db = %.3f" $name [expr {abs($model_db - $transistor_db)}]]
+}
+
 set parameter_file [open [file join $folder model_parameters.txt] w]
 dict for {name value} $parameters {
     puts $parameter_file [format ".%s(%.6e)" $name $value]
@@ -172,6 +191,7 @@ puts [format "ota1_gain = %.1f" [dict get $parameters GAIN1]]
 puts [format "ota2_gain = %.1f" [dict get $parameters GAIN2]]
 puts [format "c_mid_pf = %.4f" [expr {1e12 * [dict get $parameters C_MID]}]]
 puts [format "c_fout_pf = %.4f" [expr {1e12 * [dict get $parameters C_FOUT]}]]
+puts [format "c_bridge_ff = %.3f" [expr {1e15 * [dict get $parameters C_BRIDGE]}]]
 puts [format "buffer_gain = %.5f" [dict get $parameters BUFFER_GAIN]]
 puts [format "buffer_lag_deg = %.4f" [dict get $parameters BUFFER_LAG_DEG]]
 puts [format "tail1_unit_na = %.4f" [expr {1e9 * $iref * [dict get $parameters TAIL1_UNIT]}]]

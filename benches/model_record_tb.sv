@@ -43,7 +43,8 @@ module model_record_tb #(
         .test_load(1'b0),
         .rst_n    (rst_n),
         .test_in  (VCM),
-        .test_out (test_out)
+        .test_out (test_out),
+        .en       (1'b1)
     );
 
     // the input changes half a step away from the model's own steps, so that no step reads an

@@ -48,7 +48,8 @@ module model_tb #(
             .test_load(1'b0),
             .rst_n    (rst_n),
             .test_in  (VCM),
-            .test_out (test_out[k])
+            .test_out (test_out[k]),
+            .en       (1'b1)
         );
     end
 

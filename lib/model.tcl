@@ -30,6 +30,25 @@ proc model::pole_gain {z} {
     return [expr {hypot($re, $im) * hypot($re, $im) / $re}]
 }
 
+# capacitance of a transadmittance taken at angular frequency omega, from its imaginary part
+proc model::bridge_capacitance {admittance omega} {
+    lassign [measure::complex_parts $admittance "admittance"] re im
+    set omega [measure::number $omega "angular frequency"]
+    if {$omega <= 0} {
+        error "angular frequency must be positive, got $omega"
+    }
+    if {$im < 0} {
+        error "the bridge reads as a negative capacitance, admittance {$re $im}"
+    }
+    return [expr {$im / $omega}]
+}
+
+# |response| in dB at f, interpolated on a logarithmic frequency grid
+proc model::gain_db_at {freqs response f} {
+    set decibels [lmap value [measure::magnitude $response] {measure::db $value}]
+    return [measure::at $freqs $decibels $f]
+}
+
 # trim law Ib = Iu*(36 + code): least-squares unit over all sixteen codes, per ampere of iref
 proc model::unit_fit {currents iref} {
     if {[llength $currents] != 16} {

@@ -2,22 +2,24 @@
 
 // defaults are the tt set of the model bench (signoff sim, extracted core, other cells schematic)
 module pemgmc_model #(
-    parameter real TAIL1_UNIT     = 1.007678e-2,  // tail current per code unit, per ampere of iref
-    parameter real TAIL2_UNIT     = 1.007678e-2,
-    parameter real TUNE_UNIT      = 1.010419e-2,
-    parameter real GM_PER_AMP1    = 12.24669,     // gm / Ib below the lag's pole, 1/V
-    parameter real GM_PER_AMP2    = 12.24289,
-    parameter real LAG1_DEG       = 1.47336,      // gm phase lag at 100 kHz
-    parameter real LAG2_DEG       = 1.05549,
+    parameter real TAIL1_UNIT     = 0.01008122,   // tail current per code unit, per ampere of iref
+    parameter real TAIL2_UNIT     = 0.01008122,
+    parameter real TUNE_UNIT      = 0.01010416,
+    parameter real GM_PER_AMP1    = 11.76592,     // gm / Ib below the lag's pole, 1/V
+    parameter real GM_PER_AMP2    = 11.76219,
+    parameter real LAG1_DEG       = 1.760017,     // gm phase lag at 100 kHz
+    parameter real LAG2_DEG       = 1.398315,
     // gm over the node's own conductance; negative where the inverting input has the larger gm
-    parameter real GAIN1          = 2180.8,
-    parameter real GAIN2          = -4291.8,
-    parameter real C_MID          = 12.06893e-12, // node capacitance, C1 with its wiring and devices
-    parameter real C_FOUT         = 5.563506e-12,
-    parameter real BUFFER_GAIN    = 0.9991887,
-    parameter real BUFFER_LAG_DEG = 0.95215,      // at 100 kHz, sampler in track
+    parameter real GAIN1          = 2206.942,
+    parameter real GAIN2          = -5364.248,
+    parameter real C_MID          = 11.58241e-12, // node capacitance, C1 with its wiring and devices
+    parameter real C_FOUT         = 5.321816e-12,
+    parameter real BUFFER_GAIN    = 0.9986892,
+    parameter real BUFFER_LAG_DEG = 0.8296131,    // at 100 kHz, sampler in track
     parameter real TEST_LAG_DEG   = 0.41,         // test buffer, pad switch and 10 pF at 100 kHz
-    parameter real OFFSET         = 10.6e-6,      // out - in at dc, volts
+    parameter real OFFSET         = 81.64e-6,     // out - in at dc, volts
+    // fin to fout through ota1's pair and its tail, which sets the response above 1 MHz
+    parameter real C_BRIDGE       = 50.81e-15,
     parameter real VCM            = 0.9,
     parameter real STEP_NS        = 2.0
 ) (
@@ -32,7 +34,8 @@ module pemgmc_model #(
     input  logic       test_load,
     input  logic       rst_n,
     input  real        test_in,
-    output real        test_out
+    output real        test_out,
+    input  logic       en
 );
 
     localparam real PI = 3.14159265358979;
@@ -57,13 +60,28 @@ module pemgmc_model #(
         .route_tune(route_tune)
     );
 
+    // routes stay off until rst_n has been released, as the decoder's reset leaves them
+    wire       released = rst_n === 1'b1;
+    wire [2:0] routes = released ? {route_tune, route_out, route_in} : 3'b000;
+    wire       routes_unknown = $isunknown(routes);
+    wire       en_unknown = $isunknown(en);
+    wire       powered = en === 1'b1;
+
+    always @(routes_unknown, en_unknown) begin
+        if (routes_unknown)
+            $error("pemgmc_model: route unknown (%b, tune out in) with rst_n released, out is NaN", routes);
+        if (en_unknown)
+            $error("pemgmc_model: en is %b, out is NaN", en);
+    end
+
     // each step moves a lag by this share of its distance to the target
     localparam real ALPHA_OTA1 = 1.0 - $exp(-DT / TAU_OTA1);
     localparam real ALPHA_OTA2 = 1.0 - $exp(-DT / TAU_OTA2);
     localparam real ALPHA_BUFFER = 1.0 - $exp(-DT / TAU_BUFFER);
     localparam real ALPHA_TEST = 1.0 - $exp(-DT / TAU_TEST);
 
-    real fin, mid, fout, buffered, tested;
+    real nan, driven;
+    real fin, fin_before, mid, fout, buffered, tested;
     real ib1, ib2, itune;
     real i1, i2;
     real code;
@@ -75,40 +93,64 @@ module pemgmc_model #(
         tested = 0.0;
         i1 = 0.0;
         i2 = 0.0;
+        fin_before = 0.0;
+        nan = $bitstoreal(64'h7ff8_0000_0000_0000);
     end
 
     always #(STEP_NS) begin
         // an unknown trim code or a missing reference leaves the filter without tail current
         code = $isunknown(trim) ? -36.0 : real'(trim);
-        ib1 = TAIL1_UNIT * iref * (36.0 + code);
-        ib2 = TAIL2_UNIT * iref * (36.0 + code);
+        ib1 = powered ? TAIL1_UNIT * iref * (36.0 + code) : 0.0;
+        ib2 = powered ? TAIL2_UNIT * iref * (36.0 + code) : 0.0;
         itune = TUNE_UNIT * iref * (36.0 + code);
 
-        fin = route_in ? test_in : in;
+        // an unknown route keeps in
+        fin = routes[0] === 1'b1 ? test_in : in;
 
         // follower-integrators, Ib*tanh(kappa*dv/(2*UT)) into each node
         i1 = i1 + ALPHA_OTA1 * (ib1 * $tanh(GM_PER_AMP1 * (fin - fout)) - i1);
         i2 = i2 + ALPHA_OTA2 * (ib2 * $tanh(GM_PER_AMP2 * (mid - fout)) - i2);
         mid = mid + DT / C_MID * (i1 - ib1 * GM_PER_AMP1 / GAIN1 * (mid - VCM));
-        fout = fout + DT / C_FOUT * (i2 - ib2 * GM_PER_AMP2 / GAIN2 * (fout - VCM));
+        fout = fout + DT / C_FOUT * (i2 - ib2 * GM_PER_AMP2 / GAIN2 * (fout - VCM))
+             + C_BRIDGE / C_FOUT * (fin - fin_before);
+        fin_before = fin;
+
+        // a long power-down leaves the integrators at vss, where the wake-up row starts them
+        if (!powered) begin
+            i1 = 0.0;
+            i2 = 0.0;
+            mid = vss;
+            fout = vss;
+        end
         if (mid > vdd) mid = vdd;
         if (mid < vss) mid = vss;
         if (fout > vdd) fout = vdd;
         if (fout < vss) fout = vss;
 
-        buffered = buffered + ALPHA_BUFFER * (VCM + BUFFER_GAIN * (fout - VCM) - buffered);
-        out = buffered + OFFSET;
-        if (out > vdd) out = vdd;
-        if (out < vss) out = vss;
+        buffered = powered ? buffered + ALPHA_BUFFER * (VCM + BUFFER_GAIN * (fout - VCM) - buffered) : vss;
+        driven = buffered + OFFSET;
+        if (driven > vdd) driven = vdd;
+        if (driven < vss) driven = vss;
+        tested = tested + ALPHA_TEST * (driven - tested);
 
-        // test_out carries volts under route_out and the sunk tuning current in amperes under route_tune
-        tested = tested + ALPHA_TEST * (out - tested);
-        if (route_out)
-            test_out = tested;
-        else if (route_tune)
-            test_out = itune;
-        else
+        // out and test_out read 0.0 where the macro leaves them high impedance
+        if (routes_unknown || en_unknown) begin
+            out = nan;
+            test_out = nan;
+        end else if (!powered) begin
+            out = 0.0;
             test_out = 0.0;
+        end else begin
+            out = driven;
+
+            // test_out carries volts under route_out and the sunk tuning current in amperes under route_tune
+            if (routes[1])
+                test_out = tested;
+            else if (routes[2])
+                test_out = itune;
+            else
+                test_out = 0.0;
+        end
     end
 
 endmodule

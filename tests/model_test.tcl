@@ -11,6 +11,34 @@ set scratch [scratch_folder model_test]
 
 # complex helpers
 
+case bridge_capacitance_of_a_transadmittance {
+    set omega [expr {2 * $pi * 100e3}]
+    near [model::bridge_capacitance [list 2e-10 [expr {$omega * 50e-15}]] $omega] 50e-15 1e-19 "bridge"
+    near [model::bridge_capacitance [list -2e-10 [expr {$omega * 20e-15}]] $omega] 20e-15 1e-19 "bridge with a negative real part"
+    fails {model::bridge_capacitance {1e-10 -3e-8} $omega} "*negative capacitance*"
+    fails {model::bridge_capacitance {1e-10 3e-8} 0} "*must be positive*"
+    near [model::bridge_capacitance {1e-10} $omega] 0.0 1e-30 "a real admittance has no bridge"
+    fails {model::bridge_capacitance {1e-10 3e-8 1.0} $omega} "*not a complex pair*"
+    fails {model::bridge_capacitance {1e-10 x} $omega} "*not a finite number*"
+}
+
+case gain_db_at_of_a_single_pole {
+    set freqs {}
+    set response {}
+    for {set k 0} {$k <= 80} {incr k} {
+        set f [expr {1e4 * 10 ** ($k / 40.0)}]
+        set x [expr {$f / 1e5}]
+        lappend freqs $f
+        lappend response [list [expr {1.0 / (1.0 + $x * $x)}] [expr {-$x / (1.0 + $x * $x)}]]
+    }
+    near [model::gain_db_at $freqs $response 1e5] [expr {-10 * log10(2.0)}] 1e-9 "gain at the pole"
+    near [model::gain_db_at $freqs $response 1e6] [expr {-10 * log10(101.0)}] 1e-9 "gain at the last point"
+    near [model::gain_db_at $freqs $response 2e5] [expr {-10 * log10(5.0)}] 0.01 "gain between points"
+    fails {model::gain_db_at $freqs $response 2e6} "*outside*"
+    fails {model::gain_db_at $freqs [lreplace $response 3 3 {0.0 0.0}] 2e5} "*not positive*"
+    fails {model::gain_db_at [lreverse $freqs] $response 2e5} "*not increasing*"
+}
+
 case lag_of_a_lagging_value {
     set z [list [expr {cos(1.5 * $pi / 180)}] [expr {-sin(1.5 * $pi / 180)}]]
     near [model::lag_deg $z] 1.5 1e-9 "lag of 1.5 degrees"
@@ -160,7 +188,7 @@ case response_of_record_bad_input_fails {
 
 set ideal [dict create TAIL1_UNIT [expr {1.0 / 99}] TAIL2_UNIT [expr {1.0 / 99}] \
     GM_PER_AMP1 13.0 GM_PER_AMP2 13.0 LAG1_DEG 0.0 LAG2_DEG 0.0 GAIN1 1e12 GAIN2 1e12 \
-    BUFFER_GAIN 1.0 BUFFER_LAG_DEG 0.0 OFFSET 0.0]
+    BUFFER_GAIN 1.0 BUFFER_LAG_DEG 0.0 OFFSET 0.0 C_BRIDGE 0.0]
 set gm [expr {13.0 * 43.0 / 99 * 1e-6}]
 set geometric [expr {$gm / (2 * $pi * 100e3)}]
 dict set ideal C_MID [expr {$geometric * sqrt(2.0)}]
@@ -184,6 +212,20 @@ case model_excess_phase_moves_the_crossing {
     dict set lagging LAG2_DEG 2.0
     lassign [model_f0_and_q lagging $lagging] f0_lagging
     near [expr {100.0 * (1.0 - $f0_lagging / $f0_ideal)}] 2.31 0.15 "crossing shift in percent"
+}
+
+case model_bridge_sets_the_floor {
+    # H = (1 + s^2*tau1*tau2*C_BRIDGE/C_FOUT) / (1 + s*tau1 + s^2*tau1*tau2), so a bridge of C_FOUT/100
+    # puts a notch at 1 MHz and the gain at 3 MHz near -41.0 dB, against -59.1 dB without it
+    set bridged $ideal
+    dict set bridged C_BRIDGE [expr {[dict get $ideal C_FOUT] / 100}]
+    foreach parameters [list $ideal $bridged] ratio {0.0 0.01} {
+        set swept [model::run $root $scratch band $parameters 7 1e-6 1.8 2e6 3e6 2]
+        lassign [model::response_of_record [file join $scratch band.txt] $swept] freqs response
+        set x 30.0
+        set expected [expr {20 * log10(abs(1.0 - $x * $x * $ratio) / hypot(1.0 - $x * $x, $x * sqrt(2.0)))}]
+        near [model::gain_db_at $freqs $response 3e6] $expected 0.3 "gain at 3 MHz with a bridge of C_FOUT*$ratio"
+    }
 }
 
 case model_garbled_parameter_fails {
