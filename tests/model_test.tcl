@@ -36,7 +36,7 @@ case gain_db_at_of_a_single_pole {
     near [model::gain_db_at $freqs $response 2e5] [expr {-10 * log10(5.0)}] 0.01 "gain between points"
     fails {model::gain_db_at $freqs $response 2e6} "*outside*"
     fails {model::gain_db_at $freqs [lreplace $response 3 3 {0.0 0.0}] 2e5} "*not positive*"
-    fails {model::gain_db_at [lreverse $freqs] $response 2e5} "*not increasing*"
+    fails {model::gain_db_at [lreverse $freqs] $response 2e5} "*not strictly increasing*"
 }
 
 case lag_of_a_lagging_value {
