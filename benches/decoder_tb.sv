@@ -38,40 +38,26 @@ module decoder_tb;
         .en       (en)
     );
 
-    // rst_n tied at the port, so that the decoder never sees a reset edge
-    real tied_high_out, tied_high_test_out, tied_low_out, tied_low_test_out;
+    // rst_n tied at the port, low in tied[0] and high in tied[1], so that the decoder never sees a reset edge
+    real tied_out[2], tied_test_out[2];
 
-    pemgmc_model tied_high (
-        .vdd      (vdd),
-        .vss      (vss),
-        .in       (in),
-        .out      (tied_high_out),
-        .iref     (iref),
-        .trim     (trim),
-        .test_clk (1'b0),
-        .test_data(1'b0),
-        .test_load(1'b0),
-        .rst_n    (1'b1),
-        .test_in  (test_in),
-        .test_out (tied_high_test_out),
-        .en       (1'b1)
-    );
-
-    pemgmc_model tied_low (
-        .vdd      (vdd),
-        .vss      (vss),
-        .in       (in),
-        .out      (tied_low_out),
-        .iref     (iref),
-        .trim     (trim),
-        .test_clk (1'b0),
-        .test_data(1'b0),
-        .test_load(1'b0),
-        .rst_n    (1'b0),
-        .test_in  (test_in),
-        .test_out (tied_low_test_out),
-        .en       (1'b1)
-    );
+    for (genvar level = 0; level < 2; level++) begin : tied
+        pemgmc_model model (
+            .vdd      (vdd),
+            .vss      (vss),
+            .in       (in),
+            .out      (tied_out[level]),
+            .iref     (iref),
+            .trim     (trim),
+            .test_clk (1'b0),
+            .test_data(1'b0),
+            .test_load(1'b0),
+            .rst_n    (1'(level)),
+            .test_in  (test_in),
+            .test_out (tied_test_out[level]),
+            .en       (1'b1)
+        );
+    end
 
     logic low_in, low_out, low_tune;
 
@@ -291,12 +277,12 @@ module decoder_tb;
         check($sformatf("test_out is 0 after the routes are cleared (%g)", test_out), test_out == 0.0);
 
         // rst_n tied at the port: high leaves the routes unknown, low holds them off
-        check($sformatf("rst_n tied high gives a NaN out (%g)", tied_high_out), is_nan(tied_high_out));
-        check($sformatf("rst_n tied high gives a NaN test_out (%g)", tied_high_test_out), is_nan(tied_high_test_out));
-        check("rst_n tied high flags the unknown routes", tied_high.routes_unknown === 1'b1);
-        check($sformatf("rst_n tied low, out follows in (%.4f V)", tied_low_out), near(tied_low_out, IN_LEVEL, 5e-3));
-        check($sformatf("rst_n tied low, test_out is 0 (%g)", tied_low_test_out), tied_low_test_out == 0.0);
-        check("rst_n tied low holds the routes off", tied_low.routes === 3'b000);
+        check($sformatf("rst_n tied high gives a NaN out (%g)", tied_out[1]), is_nan(tied_out[1]));
+        check($sformatf("rst_n tied high gives a NaN test_out (%g)", tied_test_out[1]), is_nan(tied_test_out[1]));
+        check("rst_n tied high flags the unknown routes", tied[1].model.routes_unknown === 1'b1);
+        check($sformatf("rst_n tied low, out follows in (%.4f V)", tied_out[0]), near(tied_out[0], IN_LEVEL, 5e-3));
+        check($sformatf("rst_n tied low, test_out is 0 (%g)", tied_test_out[0]), tied_test_out[0] == 0.0);
+        check("rst_n tied low holds the routes off", tied[0].model.routes === 3'b000);
 
         // an unknown bit in the route field of a legal frame
         shift({1'b0, KEY, 3'b001, 1'bx}, 20);
