@@ -1,4 +1,4 @@
-* pemgmc power-down: out and test_out leakage and supply current with en low, then wake-up from mid and fout at vss
+* pemgmc power-down: out and test_out leakage and supply current with en low, then wake-up from mid and fout at vss, then the supply current without a reference
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/adc_sampler.spice
 .include ../spice/pemgmc.spice
@@ -51,10 +51,22 @@ tran 50n 450u
 meas tran idd_off avg i(vdd) from=200u to=250u
 meas tran iref_v_off avg v(iref) from=200u to=250u
 meas tran out_final avg v(out) from=445u to=450u
+meas tran iref_v_on avg v(iref) from=445u to=450u
 let idd_off_na = -1e9*idd_off
 let error = abs(v(out) - out_final)
 meas tran settled when error=1m cross=last
 let wake_us = 1e6*(settled - 250u)
-print idd_off_na iref_v_off wake_us
+print idd_off_na iref_v_off iref_v_on wake_us
+
+* en high with the reference off
+alterparam enable=1
+alterparam wake=1
+reset
+alter vrefsup dc = 0
+tran 100n 100u
+meas tran idd_noref avg i(vdd) from=50u to=100u
+meas tran iref_v_noref avg v(iref) from=50u to=100u
+let idd_noref_na = -1e9*idd_noref
+print idd_noref_na iref_v_noref
 .endc
 .end

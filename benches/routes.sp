@@ -52,7 +52,7 @@ shold test_out tester_hold tester_connect 0 tester_switch
 
 .control
 set num_threads=1
-save v(in) v(out) v(test_in) v(test_out) i(vhold) i(vrefsup)
+save v(in) v(out) v(test_in) v(test_out) i(vhold) i(vrefsup) i(vdd)
 tran 10n 24u 0 20n
 
 * normal mode, then route_in and route_out before and after the step, sampler in hold
@@ -70,6 +70,14 @@ meas tran test_out_after find v(test_out) at=19.9u
 meas tran hold_current avg i(vhold) from=22.9u to=23.9u
 meas tran ref_current avg i(vrefsup) from=22.9u to=23.9u
 
+* supply current in each mode, iref excluded
+meas tran idd_normal avg i(vdd) from=1u to=1.9u
+meas tran idd_in_out avg i(vdd) from=15u to=19.9u
+meas tran idd_tune avg i(vdd) from=22.9u to=23.9u
+let idd_normal_ua = -1e6*idd_normal
+let idd_in_out_ua = -1e6*idd_in_out
+let idd_tune_ua = -1e6*idd_tune
+print idd_normal_ua idd_in_out_ua idd_tune_ua
 let out_gain = (out_after - out_normal)/(test_in_after - in_normal)
 let test_gain = (test_out_after - test_out_before)/(out_after - out_before)
 let itune_ua = -1e6*hold_current

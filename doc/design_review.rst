@@ -222,13 +222,20 @@ their schematics, without mismatch unless the yield row is named.
      - The model drove out to 0 V whenever the decoder's routes were unknown (rst_n tied at the
        port, or one X bit in a frame), and nothing was flagged.
      - high
-     - MODEL_D6_FIX
-     - MODEL_D6_COVER
+     - The model holds its routes off while rst_n is not 1. An unknown route keeps in, raises an
+       error, and makes out and test_out NaN, and so does an unknown en.
+     - decoder bench (row ``logic_bench``): one model with rst_n tied high at its port (out NaN and
+       flagged), one tied low (out follows in), and a legal frame with an unknown route_in bit (out
+       NaN and flagged, fin kept on in, out back on in after the next frame).
    * - D7
      - The model fell 5.6 dB short of the transistors' attenuation at 1 MHz.
      - medium
-     - MODEL_D7_FIX
-     - MODEL_D7_COVER
+     - The missing roll-off was the bridge from fin through ota1's pair and tail to fout, about 51 fF,
+       which puts a notch near 1 MHz. The model bench reads it as the current into fout with fin
+       driven and mid and fout held, and the model adds C_BRIDGE*d(fin)/dt to fout.
+     - Project rows ``model_band_200k`` (0.5 dB) and ``model_band_1meg`` (2 dB), model against
+       transistors at code 7 at every corner. The model test ``model_bridge_sets_the_floor`` checks
+       the gain at 3 MHz against the closed form with and without a bridge.
    * - D8
      - The datasheet's trim procedure had no reject rule, windows, sweep definition or waits.
      - high
