@@ -69,45 +69,45 @@ first to reach -40 dB.
      - ss_cold (dB)
      - ff_hot (dB)
    * - 50
-     - -74.9
-     - -70.4
-     - -80.3
+     - -75.6
+     - -71.1
+     - -81.1
    * - 100
-     - -62.7
-     - -58.2
-     - -68.1
+     - -63.5
+     - -58.9
+     - -69.0
    * - 200
-     - -50.3
-     - -45.6
-     - -55.8
+     - -51.0
+     - -46.3
+     - -56.6
    * - 300
-     - -42.5
-     - -37.7
-     - -48.3
+     - -43.3
+     - -38.5
+     - -49.2
    * - 500
-     - -31.6
-     - -27.1
-     - -37.8
+     - -32.5
+     - -27.8
+     - -38.9
    * - 700
-     - -24.4
-     - -21.9
-     - -30.0
+     - -25.2
+     - -22.2
+     - -31.1
    * - 1000
-     - -20.4
+     - -20.6
      - -20.2
-     - -22.4
+     - -23.1
    * - amplitude at -40 dB (mVpp)
-     - 337
-     - 267
-     - 450
+     - 351
+     - 277
+     - 473
    * - specification, -40 dB at 100 mVpp
      - met
      - met
      - met
    * - model f0 at code 7 (kHz)
-     - 100.1
-     - 88.8
-     - 113.3
+     - 100.2
+     - 89.0
+     - 113.2
 
 .. model_thd end
 
@@ -144,27 +144,27 @@ holds that OTA at its tail current for most of the rise, which becomes a slew.
      - settling to 1% (us)
    * - model, 10 mV step
      - 3.36
-     - 3.72
-     - 10.16
+     - 3.74
+     - 10.11
    * - model, 100 mV step
-     - 4.08
-     - 2.77
-     - 10.92
+     - 4.03
+     - 2.83
+     - 10.81
    * - model, 500 mV step
-     - 11.62
-     - 0.71
-     - 16.53
+     - 11.21
+     - 0.74
+     - 15.97
    * - ideal section, 100 kHz, model's Q (0.720)
      - 3.36
-     - 4.83
+     - 4.80
      - 10.45
    * - ideal Butterworth, 100 kHz, Q 0.707
      - 3.42
      - 4.32
      - 10.48
 
-The model's own f0 at code 7 is 100.10 kHz and its Q is 0.720 (model testbench at tt, 27 C, 1.8 V).
-The 10 mV step's overshoot belongs to a pole Q of 0.691.
+The model's own f0 at code 7 is 100.18 kHz and its Q is 0.720 (model testbench at tt, 27 C, 1.8 V).
+The 10 mV step's overshoot belongs to a pole Q of 0.692.
 
 .. model_step end
 
@@ -225,22 +225,22 @@ lowers its transconductance as the tone grows, so the crossing falls.
      - crossing (kHz)
      - shift from 2 mVpp (%)
    * - 2
-     - 100.10
+     - 100.18
      - 0.00
    * - 20
-     - 99.78
-     - -0.31
+     - 99.89
+     - -0.29
    * - 50
-     - 98.20
-     - -1.90
+     - 98.42
+     - -1.76
    * - 100
-     - 93.49
-     - -6.60
+     - 94.00
+     - -6.17
    * - 150
-     - 87.73
-     - -12.35
+     - 88.50
+     - -11.65
    * - 200
-     - 82.08
-     - -18.00
+     - 83.02
+     - -17.12
 
 .. model_search end
