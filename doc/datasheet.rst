@@ -15,16 +15,18 @@ units)::
     H(s) = 1 / (1 + s*tau1 + s^2*tau1*tau2),   tau_i = C_i/gm,   gm = kappa*Ib/(2*UT)
 
 The corner is therefore f0 = gm/(2*pi*sqrt(C1*C2)), and Q = sqrt(C2/C1) is 0.667 from the
-capacitor ratio alone. The excess phase of the OTAs raises Q to about 0.72. Each OTA is a
-wide-output-range amplifier with an nfet_01v8 input pair in weak inversion and low-voltage
-cascoded mirrors, which keep its current gain independent of the supply.
+capacitor ratio alone. The excess phase of the OTAs raises Q to 0.718 to 0.731 after trim. Each
+OTA is a wide-output-range amplifier with an nfet_01v8 input pair in weak inversion, in a p-well
+of its own whose body is tied to the pair's tail, and low-voltage cascoded mirrors, which keep its
+current gain independent of the supply.
 
 The trim DAC copies the 1 uA PTAT reference into both tails as Ib = Iu*(36 + code), with
-Iu = iref/99, so that a typical part trims to code 7 and one code moves f0 by 2.0 to 2.8%.
+Iu = iref/99, so that a typical part trims to code 7 and one code moves f0 by 1.86 to 2.62%.
 Because Ib rises with UT, tau and f0 stay nearly flat over temperature. A cascoded follower with a
-loop gain near 1,000 buffers fout onto out. For production test, the test-mode decoder sets a mux
-that feeds the filter from test_in in place of in, and that routes either the output (through the
-test buffer) or the DAC's tuning current to test_out.
+loop gain of 633 to 715 buffers fout onto out. For production test, the test-mode decoder sets a
+mux that feeds the filter from test_in in place of in, and that routes either the output (through
+the test buffer) or the DAC's tuning current to test_out. With en low every current of the macro
+is zero, out and test_out are high impedance, and the decoder keeps its routes.
 
 ::
 
@@ -35,12 +37,18 @@ test buffer) or the DAC's tuning current to test_out.
                       +----------+        +----------------------+            |        |
                         ^  ^   ^              ^ tail1      ^ tail2            | bias   |
                         |  |   |          +---+------------+------------------+        |
-                        |  |   +----------|      trim DAC       |<-- iref, trim[3:0]   |
+                        |  |   +----------|      trim DAC       |<-- iref, trim[3:0], en
                         |  |   itune      +---------------------+                      |
                         |  |              +-------------+                              |
                         |  +--------------| test buffer |<-----------------------------+
                         |   tbuf          +-------------+
                         +-- route_in, route_out, route_tune (from the test-mode decoder)
+
+The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision e24a11f,
+which runs ``signoff run`` on the models configuration (signoff/pemgmc.toml) and on the drawn
+core's configuration (signoff/pemgmc_core.toml). In that run the filter core is simulated as
+drawn and extracted by Magic (capacitance only), and the trim DAC, both buffers and the test mux
+from their schematics. A figure from another run names that run.
 
 Pins
 ----
@@ -67,15 +75,21 @@ Pins
      - 0.9 V common mode, 0.75 to 1.20 V including the signal
    * - out
      - output
-     - buffered filter output to the ADC sampler
-     - follows in, 0.9 V common mode
+     - buffered filter output to the ADC sampler, high impedance with en low
+     - follows in, 0.9 V common mode. With en low it leaks at most 0.66 nA held at 0.5 or 1.3 V
    * - iref
      - input
-     - PTAT reference current, sunk by the macro
-     - 1 uA at 27 C
+     - PTAT reference current, sunk by the macro. Grounded through a switch while en is low
+     - 1 uA at 27 C. The pin sits at 0.40 to 0.50 V, so the reference must hold its current up to
+       0.55 V. Without a reference current the macro draws 0.22 to 4.45 nA and out and test_out
+       are not driven
    * - trim0 to trim3
      - input
      - static trim code from the chip's trim register (trim0 is the LSB)
+     - CMOS, vss to vdd
+   * - en
+     - input
+     - power-down, active low. The bias chain restarts from iref on en rising
      - CMOS, vss to vdd
    * - test_clk
      - input
@@ -92,7 +106,7 @@ Pins
    * - rst_n
      - input
      - asynchronous reset of the decoder to normal mode, active low
-     - CMOS
+     - CMOS, low for at least 10 ns
    * - test_in
      - input
      - tester input, replaces in under route_in
@@ -100,9 +114,71 @@ Pins
    * - test_out
      - output
      - out through the test buffer under route_out, the tuning current under route_tune, high
-       impedance otherwise
-     - out less about 0.53 V (source follower, small-signal gain 0.86) under route_out, held at
-       0.9 V by the tester under route_tune
+       impedance otherwise and with en low
+     - out less 0.47 to 0.58 V (source follower, small-signal gain 0.87 to 0.88) under route_out,
+       held at 0.9 V by the tester under route_tune. Off, it leaks at most 0.04 nA held at 0.5 or
+       1.3 V
+
+The iref range is the dac bench's pin voltage at 1 uA (0.454, 0.496 and 0.399 V at tt, ss_cold and
+ff_hot) with a 50 mV margin. The test_out levels are the routes bench's (test_out against out
+before the step, and the step's gain) and the test buffer bench's level shift. The leakage figures
+are the power-down bench's, with en low and route_out left set. The rst_n pulse covers the slow
+library's minimum pulse width at the reset pin of the decoder's flip-flops (under 3 ns at the
+pin's 1.5 ns transition limit) and the 10 ns bound on the reset net's delay.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - mode
+     - set by
+     - supply current, iref excluded
+     - out
+     - test_out
+     - iref pin
+   * - normal
+     - en high, no route
+     - 14.01, 14.04, 14.75 uA
+     - filter output of in
+     - high impedance
+     - 0.454, 0.496, 0.399 V
+   * - trim search
+     - en high, route_in and route_out
+     - 54.3, 55.0, 56.7 uA
+     - filter output of test_in
+     - out through the test buffer
+     - as normal
+   * - tuning current
+     - en high, route_tune
+     - 14.40, 14.85, 14.98 uA
+     - filter output of in
+     - sinks (36 + code)*iref/99
+     - as normal
+   * - power-down
+     - en low, routes kept
+     - 0.13, 0.08, 4.49 nA
+     - high impedance
+     - high impedance
+     - grounded, 1.1, 1.1, 1.3 mV with the reference on
+   * - no reference
+     - en high, iref = 0
+     - 0.48, 0.22, 4.45 nA
+     - not driven
+     - not driven
+     - 0.2, 0.1, 0.3 mV
+
+Each triple is tt, ss_cold and ff_hot. The supply currents of the three routed modes come from
+the routes bench (one transient through the decoder in d_cosim), and those of the power-down and
+no-reference modes from the power-down bench. With en low the chip's reference, if it stays on,
+flows to vss through the grounded iref line from the reference's own supply.
+
+On en rising, out settles within 1 mV of its final value 35.5, 48.2 and 27.7 us later at tt,
+ss_cold and ff_hot (power-down bench, after 250 us off and with mid and fout started at vss). The
+ADC must not use out before then. After the supply ramps up, out is within 5 mV of its final
+value 30.7 to 46.5 us after the ramp starts (startup bench).
 
 Operating conditions
 --------------------
@@ -119,7 +195,7 @@ Operating conditions
      - 0 to 70 C
    * - reference current
      - 1 uA at 27 C, proportional to absolute temperature, sunk by iref from a source on a separate
-       supply
+       supply that holds its current up to 0.55 V
    * - input common mode
      - 0.9 V
    * - input range
@@ -137,12 +213,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the last whole ``signoff run`` of the models configuration
-(signoff/pemgmc.toml), and the core Q row from that of the drawn core (signoff/pemgmc_core.toml).
-In both, the filter core is simulated as drawn and extracted by Magic (capacitance only), and the
-trim DAC, both buffers and the test mux from their schematics. The model rows compare the model,
-with its parameters from block runs at the corner, against the transistors at the same code. No
-row includes mismatch except the yield row.
+The model rows compare the model, with its parameters from block runs at the corner, against the
+transistors at the same code. No row includes mismatch except the yield row.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, 0 C, high resistors and
 capacitors) and ff_hot (ff devices, 1.98 V, 70 C, low resistors and capacitors). At each corner the
@@ -164,22 +236,22 @@ row is not judged.
    * - f0 after trim, worse of track and hold (kHz)
      - 96 to 104
      - 100.68
-     - 98.30
-     - 101.32
+     - 98.59
+     - 101.06
      - trim
      - extracted core
    * - f0 with the sampler in track, in hold (kHz)
      -
-     - 100.00, 100.68
-     - 98.30, 98.97
-     - 100.67, 101.32
+     - 100.10, 100.68
+     - 98.59, 99.17
+     - 100.51, 101.06
      - trim
      - extracted core
    * - Q, worse of track and hold
      - 0.62 to 0.80
-     - 0.721
-     - 0.715
-     - 0.727
+     - 0.724
+     - 0.718
+     - 0.731
      - trim
      - extracted core
    * - trim code, tester and in/out
@@ -191,16 +263,16 @@ row is not judged.
      - extracted core
    * - tester path lag at 100 kHz (deg)
      - 0.6 max
-     - 0.406
-     - 0.393
-     - 0.422
+     - 0.441
+     - 0.432
+     - 0.452
      - trim
      - extracted core
    * - DC gain error out/in at 1 kHz (%)
      - 1 max
-     - 0.128
-     - 0.167
-     - 0.112
+     - 0.181
+     - 0.231
+     - 0.155
      - trim
      - extracted core
    * - yield at 1.62 V and 27 C, 200 samples
@@ -212,121 +284,149 @@ row is not judged.
      - extracted core, with mismatch
    * - THD, 100 mVpp at 20 kHz, harmonics 2 to 15, sampler clocked (dB)
      - -40 max
-     - -46.70
-     - -48.03
-     - -47.14
+     - -47.93
+     - -49.17
+     - -48.38
      - thd
      - extracted core
    * - sampler kick at fs - f, fs + f (dBc)
      -
-     - -50.5, -49.3
-     - -52.0, -51.1
-     - -50.9, -49.7
+     - -51.7, -50.5
+     - -53.1, -52.2
+     - -52.1, -50.9
      - thd
      - extracted core
    * - output noise, 10 Hz to 1 MHz, estimated by .noise with the sampler in track (uVrms)
      - 400 max
-     - 117.0
-     - 107.6
-     - 131.0
+     - 121.3
+     - 111.1
+     - 136.4
      - noise
      - extracted core
    * - supply current, iref excluded (uA)
      - 20 max at tt
-     - 12.40
+     - 14.01
      - not run
      - not run
      - idd
      - extracted core
    * - PSRR at 1 MHz, stretch row (dB)
      - 30 min
-     - 51.7
-     - 52.5
-     - 50.6
+     - 48.3
+     - 49.4
+     - 46.8
      - psrr
      - extracted core
    * - gain at 10 kHz into the sampler (dB)
      - -0.5 to 0.5
-     - -0.042
-     - -0.042
-     - -0.038
+     - -0.043
+     - -0.045
+     - -0.039
      - top
      - extracted core
    * - gain at 1 MHz into the sampler (dB)
      - -30 max
      - -46.5
-     - -49.8
-     - -43.0
+     - -47.7
+     - -44.2
      - top
      - extracted core
    * - output buffer phase margin, worse of track and hold (deg)
      - 60 min
-     - 66.5
-     - 68.1
-     - 64.5
+     - 65.4
+     - 67.2
+     - 63.5
      - stab
      - extracted core
    * - test buffer phase margin (deg)
      - 60 min
      - 102.9
-     - 103.6
-     - 102.0
+     - 103.5
+     - 102.2
      - stab
      - extracted core
    * - start-up settling after a 10 us supply ramp (us)
      - 100 max
-     - 39.1
-     - 47.6
-     - 31.4
+     - 38.1
+     - 46.5
+     - 30.7
      - startup
+     - extracted core
+   * - supply current with en low, 50 us after 200 us off (nA)
+     - 100 max
+     - 0.13
+     - 0.08
+     - 4.49
+     - power_down
+     - extracted core
+   * - wake-up from en rising, out within 1 mV (us)
+     - 100 max
+     - 35.5
+     - 48.2
+     - 27.7
+     - power_down
+     - extracted core
+   * - out leakage with en low, held at 0.5 and 1.3 V (nA)
+     - 1 max
+     - 0.004
+     - 0.002
+     - 0.663
+     - power_down
+     - extracted core
+   * - test_out leakage with en low and route_out set (nA)
+     - 1 max
+     - 0.002
+     - 0.002
+     - 0.038
+     - power_down
      - extracted core
    * - f0 spread over 0 to 70 C at code 7 (%)
      - 3 max
-     - 1.80
-     - 1.92
-     - 1.61
+     - 1.03
+     - 1.14
+     - 0.85
      - tempco
      - extracted core
    * - f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%)
      - 1 max
-     - 0.18
-     - 0.19
-     - 0.18
+     - 0.15
+     - 0.16
+     - 0.15
      - tempco
      - extracted core
    * - f0 shift over the input range, codes 7 and 15, 0 and 70 C (%)
-     - 2 max
+     - 1 max
      - not run
-     - 1.90
+     - 0.21
      - not run
      - headroom
      - extracted core
    * - output offset over the input range (mV)
      - 20 max
      - not run
-     - 1.80
+     - 1.75
      - not run
      - headroom
      - extracted core
    * - OTA gm lag at 100 kHz (deg)
      - 1.2 max
-     - 1.08
-     - 1.08
-     - 1.11
+     - 0.93
+     - 0.92
+     - 0.95
      - ota
      - schematic
    * - output buffer transconductance (uS)
      - 130 min
-     - 135.0
-     - 133.6
-     - 136.2
+     - 150.3
+     - 163.7
+     - 139.2
      - buffer
      - schematic
    * - test path bandwidth into 10 pF (MHz)
      - 10 min
-     - 16.70
-     - 16.36
-     - 16.67
+     - 16.69
+     - 16.35
+     - 16.66
      - test_buffer
      - schematic
    * - largest error of the trim law (%)
@@ -343,25 +443,46 @@ row is not judged.
      - 1.39
      - test_mux
      - schematic
+   * - leakage of an off path of the test mux (nA)
+     - 1 max
+     - 0.001
+     - 0.001
+     - 0.002
+     - test_mux
+     - schematic
    * - core Q at code 7, tails from the DAC
      - 0.62 to 0.80
-     - 0.705
-     - 0.700
-     - 0.712
+     - 0.709
+     - 0.704
+     - 0.716
      - core
      - extracted core
    * - model f0 against the transistors, worst of codes 0, 7 and 15, code 7 in brackets (%)
      - 3 max
-     - 0.71 (0.10)
-     - 0.84 (0.10)
-     - 0.50 (0.12)
+     - 0.48 (0.08)
+     - 0.61 (0.09)
+     - 0.24 (0.09)
      - model
      - model against extracted core
    * - model Q at code 7, transistors in brackets
      - 0.62 to 0.80
-     - 0.720 (0.721)
-     - 0.714 (0.714)
-     - 0.728 (0.729)
+     - 0.720 (0.724)
+     - 0.714 (0.717)
+     - 0.728 (0.732)
+     - model
+     - model against extracted core
+   * - model gain at 200 kHz against the transistors at code 7 (dB)
+     - 0.5 max
+     - 0.046
+     - 0.015
+     - 0.056
+     - model
+     - model against extracted core
+   * - model gain at 1 MHz against the transistors at code 7 (dB)
+     - 2 max
+     - 0.36
+     - 0.87
+     - 0.08
      - model
      - model against extracted core
    * - test routes through the co-simulated decoder, failures
@@ -371,6 +492,11 @@ row is not judged.
      - 0
      - routes
      - extracted core, decoder RTL in d_cosim
+
+The one yield sample that misses (sample 22) has an untrimmed output offset of 23.9 mV against
+the 20 mV row. Over the 200 samples the trimmed f0 is 100.09 kHz with a sigma of 0.94 kHz (98.63
+to 101.73 kHz), Q is 0.724 with a sigma of 0.026 (0.660 to 0.790), and the offset is 0.10 mV with
+a sigma of 6.19 mV (``make spread`` on that run's records).
 
 Test-mode interface
 -------------------
@@ -438,12 +564,13 @@ Timing
 test_clk runs at 20 MHz at most, the 50 ns period at which the decoder is timed. The constraints
 assume that the tester changes test_data and test_load 1 to 5 ns after the falling edge of
 test_clk, half a period ahead of the rising edge that samples them. rst_n may be asserted at any
-time, but it must be released only while test_clk is stopped, because the decoder is timed with
-no recovery or removal check on rst_n.
+time and must stay low for at least 10 ns. Its release is timed by the flow's recovery check
+against rising test_clk, with a slack of 9.15 ns at the slow library and 9.32 ns at the fast one
+(the worst setup paths of both). Only the removal check is waived, so rst_n must be released while
+test_clk is stopped.
 
-The decoder's figures below come from the same whole sign-off run. The flow
-times the routed sky130hd netlist at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries
-with a 5% derate.
+The decoder's figures below come from the same run. The flow times the routed sky130hd netlist at
+its slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries with a 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -484,52 +611,83 @@ Trim procedure
 --------------
 
 The code is chosen once for each part at 27 C and 1.8 V, with iref at 1 uA, and the tester
-repeats the search of the trim bench:
+repeats the search of the trim bench. The ADC holds its sampler in track for the whole search
+(see below), and en stays high.
 
-1. Power the part and allow 100 us for start-up. Hold the ADC sampler in track for the whole
-   search (see below).
-2. Pulse rst_n low, and release it with test_clk stopped.
-3. Send 0xB62D3 (route_in and route_out). test_out slews its 10 pF from the level at which it
-   floated, and the routes bench reads it 4.5 us after the load.
-4. For each code from 0 to 15, write the code to the trim register, drive test_in with a tone of
-   20 mVpp or less centred on 0.9 V, and find the frequency at which test_out lags test_in by 90.41 degrees. This is
-   90 degrees plus 0.41 degrees, the nominal lag of the test path (test buffer, pad switch and
-   10 pF), so that only the spread of that lag enters the trim. Both phases are taken at the pins.
-5. Keep the code whose crossing lies nearest 100 kHz, and on a tie the lower code.
-6. Write that code to the trim register.
-7. Send 0xB62D0, or pulse rst_n, to return to normal mode.
+1. Power the part and wait 100 us. out settles within 5 mV 30.7 to 46.5 us after the supply ramp
+   starts (startup bench).
+2. Pulse rst_n low for at least 10 ns, and release it with test_clk stopped.
+3. Send 0xB62D4 (route_tune), hold test_out at 0.9 V, wait 10 us, and measure the current that
+   test_out sinks. Reject the part unless it lies within 10% of (36 + code)*iref/99 at the code
+   in the trim register (0.391 to 0.478 uA at code 7 with iref at 1 uA).
+4. Send 0xB62D3 (route_in and route_out) and wait 10 us.
+5. For each code from 0 to 15, write the code to the trim register, wait 30 us, and find the
+   frequency at which test_out lags test_in by 90.44 degrees, with a tone of 20 mVpp or less
+   centred on 0.9 V. This is 90 degrees plus 0.44 degrees, the nominal lag of the test path (test
+   buffer, pad switch and 10 pF), so that only the spread of that lag enters the trim. Both
+   phases are taken at the pins.
+6. Keep the code whose crossing lies nearest 100 kHz, and on a tie the lower code.
+7. Reject the part if that code is 0 or 15, or if its crossing lies more than 1.5 kHz from
+   100 kHz.
+8. Write the code to the trim register, and send 0xB62D0 or pulse rst_n to return to normal mode.
 
-The trim bench finds each crossing in a small-signal analysis. A larger tone compresses the first
-OTA near the corner, where its input swing is about 1.2 times the tone, and lowers the crossing.
-Through the model at the tt set, the crossing falls by 0.31% with a 20 mVpp tone, 1.9% with
-50 mVpp and 6.6% with 100 mVpp (``make model_search``, recorded in the model records).
+The trim register may be written while route_in and route_out are set, and the routes stay as
+they are. The search needs no new frame between codes.
+
+Limits and waits
+~~~~~~~~~~~~~~~~
+
+The trim bench finds each crossing in an ``.ac`` analysis from 10 kHz to 1 MHz, 40 points a
+decade (one point every 5.9%), interpolating the phase linearly against the logarithm of
+frequency between the two points either side of -90.44 degrees. A tester that steps a tone needs
+only the codes' range of crossings, 75 to 132 kHz over the three corners, and must resolve each
+crossing to 0.2 kHz, a tenth of the smallest step.
+
+One code moves the crossing by 1.86 to 2.62% (the trim bench's tester crossings at tt, ss_cold and
+ff_hot), so the nearest code lies within 1.31% of 100 kHz whenever 100 kHz lies inside the range of
+codes. The chosen codes' crossings are 100.12, 99.44 and 100.19 kHz at tt, ss_cold and ff_hot, and
+98.92 to 101.10 kHz over the 200 mismatch samples of the yield row, which chose codes 3 to 11.
+A crossing more than 1.5 kHz away, or a code at either end, means that the part's corner lies
+outside the trim range, or that its test path is faulty. The window for the tuning current is the
+routes bench's own check, which reads 0.440, 0.444 and 0.438 of iref at tt, ss_cold and ff_hot.
+
+The waits come from the settling record of ``make records`` at tt, ss_cold and ff_hot, run on
+revision 0203c14, whose circuits are those of e24a11f.
+After route_in and route_out are set, test_out is within 1 mV of its level 3.7, 4.4 and 3.0 us
+later, while the test buffer slews its 10 pF from the level at which test_out floated. After
+route_tune, the sunk current is within 1% of its final value 3.4, 4.0 and 2.2 us later. After a
+trim write with the routes set, the DC level of test_out is within 1 mV 0.76, 0.68 and 0.82 us
+later. With a tone applied, the filter's own response to the new code decays with a time constant
+of 2.3 us (1/(pi*f0/Q) at Q = 0.72), so 30 us leaves under 1e-5 of it. The 10 and 30 us waits of
+the procedure hold twice these figures or more.
+
+The crossing depends on the tone's amplitude. A larger tone compresses the first OTA near the
+corner, where its input swing is about 1.2 times the tone, and lowers the crossing. Through the
+model at the tt set, the crossing falls by 0.29% with a 20 mVpp tone, 1.76% with 50 mVpp and
+6.17% with 100 mVpp (``make model_search``, recorded in the model records).
 
 ADC sampler during the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The trim bench runs the tester's search as an ``.ac`` analysis from 10 kHz to 1 MHz, 40 points a
-decade, at 27 C and 1.8 V with the corner's process and passives. For each code it takes the phase
-of v(test_out)/v(test_in) and interpolates the frequency at which it crosses -90.41 degrees. It
-repeats the search from in to out in normal mode at -90 degrees, and the two codes agree at all
+The trim bench runs the tester's search at 27 C and 1.8 V with the corner's process and passives.
+It repeats the search from in to out in normal mode at -90 degrees, and the two codes agree at all
 three corners. The tester's code is then held, and f0, Q and the offset are measured in normal
 mode at the corner's supply and temperature with the sampler in track and in hold.
 
 Throughout the search the sampler's track switch is held on by DC levels and its precharge switch
 is off, so its 2 pF stays on out. The tester's path takes out through the test buffer and does not
-pass the sampler, which is only a load on the output buffer. That load moves the buffer's
-lag, and at tt the normal path crosses -90 degrees at 100.00 kHz with the sampler in track and
-100.68 kHz in hold. The ADC must therefore hold its sampler in track during the search, the only
-state in which the codes have been verified. A search with the sampler in hold or clocking has not
-been simulated. A clocking sampler would also put its kick at fs - f, close to a tone near
-100 kHz.
+pass the sampler, which is only a load on the output buffer. That load moves the buffer's lag, and
+at tt the normal path crosses -90 degrees at 100.10 kHz with the sampler in track and 100.68 kHz
+in hold. The ADC must therefore hold its sampler in track during the search, the only state in
+which the codes have been simulated. A search with the sampler in hold or clocking has not been
+simulated. A clocking sampler would also put its kick at fs - f, close to a tone near 100 kHz.
 
 Tuning current
 ~~~~~~~~~~~~~~
 
 0xB62D4 (route_tune alone) turns the test buffer off and connects the trim DAC's replica sink to
 test_out. The tester holds test_out at 0.9 V and measures the current that it sources into the
-pin. The current is 36 + code units of iref/99, about 0.43 of iref (0.43 uA at 27 C) at code 7.
-The routes bench checks it within 10% at code 7 at tt, ss_cold and ff_hot. This measurement checks
+pin. The current is 36 + code units of iref/99, 0.43 of iref at code 7. This measurement checks
 the reference and the DAC, and plays no part in choosing the code.
 
 Real-number model
@@ -537,13 +695,18 @@ Real-number model
 
 ``pemgmc_model`` (model/pemgmc_model.sv) is a real-number SystemVerilog model of the macro for chip
 simulations. It has the macro's pins, with vdd, vss, in, out and test_in as real volts, iref as
-real amperes, trim as ``logic [3:0]`` and the four test pins as logic. test_out carries volts
-under route_out, the sunk tuning current in amperes under route_tune, and 0 otherwise. The model
-instantiates the decoder RTL, so rtl/pemgmc_test_decoder.sv is compiled with it.
+real amperes, trim as ``logic [3:0]`` and en and the four test pins as logic. test_out carries
+volts under route_out and the sunk tuning current in amperes under route_tune. A real port cannot
+be high impedance, so out and test_out read 0.0 wherever the macro leaves them undriven (test_out
+with no route, both with en low). The model instantiates the decoder RTL, so
+rtl/pemgmc_test_decoder.sv is compiled with it.
 
 Each OTA is Ib*tanh(GM_PER_AMP*dv) with Ib = TAILn_UNIT*iref*(36 + code), lagged by one pole that
-gives the OTA's measured phase at 100 kHz, into its node capacitance. The buffer is a gain and a
-pole, OFFSET is added at out, and each node is clipped to vss and vdd. An unknown trim code leaves
+gives the OTA's measured phase at 100 kHz, into its node capacitance. fin also reaches fout through
+C_BRIDGE, the gate capacitance of the first OTA's pair and its tail, which adds C_BRIDGE*d(fin)/dt
+to fout's current. It puts a notch near 1 MHz and holds the attenuation above it near
+20*log10(C_BRIDGE/C_FOUT), as the transistors do. The buffer is a gain and a pole, OFFSET is added
+at out, and each node is clipped to vss and vdd. An unknown trim code or a missing reference leaves
 the filter without tail current.
 
 .. list-table::
@@ -564,6 +727,9 @@ the filter without tail current.
      - gm over the conductance of the node, negative where the inverting input has the larger gm
    * - C_MID, C_FOUT
      - node capacitance of mid and fout
+   * - C_BRIDGE
+     - capacitance from fin to fout, read as the current into fout with fin driven and mid and
+       fout held
    * - BUFFER_GAIN, BUFFER_LAG_DEG
      - output buffer gain, and its lag at 100 kHz with the sampler in track
    * - TEST_LAG_DEG
@@ -577,7 +743,7 @@ the filter without tail current.
 
 The defaults are the tt set. The model bench takes each parameter except TEST_LAG_DEG, VCM and
 STEP_NS from block runs at a corner, and writes the set to model_parameters.txt in its run folder,
-one override a line (for example ``.C_MID(1.206900e-11)``). A chip simulation joins the lines with
+one override a line (for example ``.C_MID(1.158241e-11)``). A chip simulation joins the lines with
 commas into the instance's parameter list, as benches/model_tb.sv does with a macro::
 
     signoff sim signoff/pemgmc.toml model --corner ss_cold --samples 0 --out build/model
@@ -590,16 +756,36 @@ commas into the instance's parameter list, as benches/model_tb.sv does with a ma
 The model steps every STEP_NS and reads its inputs at each step. An input that changes at the
 same instant as a step races with it, so benches/model_tb.sv moves its tones half a step off the
 model's steps. The model starts with all nodes at 0 V, and out needs about 60 us to settle.
-rst_n must be driven low from time zero (``initial rst_n = 0;``) so that the decoder's reset sees
-an edge.
+
+Reset, routes and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routes stay off while rst_n is not 1, as the decoder's reset leaves them, so a chip
+simulation that ties rst_n low, or starts it unknown, runs in normal mode. Once rst_n is 1, an
+unknown route (rst_n tied high at the port, which gives the decoder no reset edge, or a loaded
+frame with an unknown bit) keeps fin on in, reports an error, and makes out and test_out NaN until
+the routes are known again. An unknown en does the same. Every instance must therefore connect
+en, and a chip simulation should drive rst_n low from time zero (``initial rst_n = 0;``) so that
+the decoder resets.
+
+With en low the tails are off, out and test_out read 0.0, and mid and fout are held at vss, the
+state after a long power-down from which the wake-up row starts. The routes are kept. On en rising
+the model's out is within 1 mV of its final value after 30.8 us at the tt set (decoder bench),
+against 35.5, 48.2 and 27.7 us for the transistors at tt, ss_cold and ff_hot. The model leaves out
+the bias chain's restart and the leakage that moves mid and fout while en is low, so a chip
+simulation should wait the transistors' figure.
+
+Accuracy
+~~~~~~~~
 
 The model has no sampler kick, no noise and no supply dependence, since vdd and vss only clip its
 nodes. It has no temperature input, because each corner's set carries its own temperature, and its
-buffer lag is the track value. At tt its f0 lies 0.10% from the transistors' at code 7 and 0.71%
-at worst over codes 0, 7 and 15, and at the other corners within 0.12% at code 7 and 0.84% over the
-three codes (model rows above). The error grows towards the ends of the trim range because the
-model holds gm/Ib and the lag of code 7 while the transistors' gm/Ib falls slightly as the tail
-current rises.
+buffer lag is the track value. At tt its f0 lies 0.08% from the transistors' at code 7 and 0.48%
+at worst over codes 0, 7 and 15, and at the other corners within 0.09% at code 7 and 0.61% over the
+three codes. Out of band at code 7, its gain lies within 0.06 dB of the transistors' at 200 kHz
+and within 0.87 dB at 1 MHz at every corner (model rows above). The f0 error grows towards the
+ends of the trim range because the model holds gm/Ib and the lag of code 7 while the
+transistors' gm/Ib falls slightly as the tail current rises.
 
 Views
 -----
@@ -637,6 +823,10 @@ Views
    * - sign-off
      - signoff/pemgmc.toml, signoff/pemgmc_core.toml, crossings/pemgmc_crossings.toml
      - models configuration, drawn core configuration, crossings of the operating ranges
+   * - records
+     - records/pemgmc_records.toml, records/margins.sp, records/settling.sp
+     - the output buffer's saturation margins (schematic) and the tester's settling times,
+       ``make records``
 
 Curves
 ------
@@ -644,7 +834,7 @@ Curves
 .. figure:: plots/response.png
 
    Response out/in after trim at tt, ss_cold and ff_hot, sampler in track, from the trim bench's
-   records of the whole sign-off run (extracted core, other cells schematic).
+   records of the run of revision e24a11f (extracted core, other cells schematic).
 
 .. figure:: plots/f0_temperature.png
 
@@ -663,5 +853,5 @@ Curves
 
 .. figure:: pemgmc_core_layout.png
 
-   The drawn core, 156 x 115 um, with C2 in the middle four MIM units of the 4 x 4 array
-   (``make layout_png``).
+   The drawn core, 168.6 x 143.4 um (24,177 um2, the layout script's printout), with C2 in the
+   middle four MIM units of the 4 x 4 array (``make layout_png``).

@@ -290,3 +290,32 @@ tail cascodes. At ss_cold vcasc fell from 0.62 to 0.44 V when route_out was set 
 load, so the routes bench read a test path gain of 1.015 and failed. The two cascodes now sit on
 vcasc at all times, since their sinks carry no current while their route is off, and the bench
 reads 0.879 at ss_cold.
+
+Model out of band
+-----------------
+
+With its parameters from the model bench at tt, the model read -12.81, -25.98 and -39.87 dB at
+215, 464 and 1,000 kHz against the transistors' -13.12, -27.69 and -46.07 dB (model testbench
+against the model bench's transistor sweep, code 7, before the change). One pole a lag was not the
+cause. fin reaches fout through the first OTA's pair and tail, about 51 fF, and at 1 MHz that
+current cancels much of the filter's own response. The model bench now reads it as the current
+into fout with fin driven and mid and fout held, and the model adds C_BRIDGE*d(fin)/dt to fout.
+The same comparison then read -13.17, -27.79 and -45.71 dB, and the new rows read 0.015 to
+0.056 dB at 200 kHz and 0.08 to 0.87 dB at 1 MHz over the three corners.
+
+Model with unknown routes
+-------------------------
+
+The model chose fin with ``route_in ? test_in : in`` on reals, so an unknown route gave 0.0 and
+drove out to 0 V with nothing flagged, for example with rst_n tied high at the port. The routes
+are now held off until rst_n is 1, an unknown route keeps in and makes out NaN with an error, and
+the decoder bench has a model with rst_n tied high, one tied low, and a frame with an unknown bit.
+Icarus 13 would not evaluate ``$bitstoreal`` in a localparam, so the NaN is set in an initial
+block.
+
+Power-down bench without a reference
+------------------------------------
+
+The first no-reference phase set the reference's supply to 0 V with ``alter`` ahead of
+``reset``, which returned the source to its deck value, so the phase read 14 uA and 0.454 V on
+iref. The ``alter`` now follows the ``reset``, and the phase reads 0.48 nA at tt.

@@ -24,63 +24,77 @@ the tuning current at test_out, so that the trim code can be chosen on the teste
 ```
 
 The corner is f0 = gm/(2*pi*sqrt(C1*C2)) with gm = kappa*Ib/(2*UT), and Q = sqrt(C2/C1) before the
-OTAs' excess phase, which brings Q from 0.667 to about 0.72. The trim law is Ib = Iu*(36 + code),
-with Iu = iref/99 so that the typical corner trims to code 7.
+OTAs' excess phase, which brings Q from 0.667 to 0.718 to 0.731 after trim. The trim law is
+Ib = Iu*(36 + code), with Iu = iref/99 so that the typical corner trims to code 7.
 
 Each OTA is a wide-output-range amplifier with an nfet_01v8 input pair in weak inversion and
-low-voltage cascoded pmos and nmos mirrors. The cascodes hold both halves of every mirror at the
-same drain voltage, so the mirror gain no longer follows the supply, and the regular-Vt pair keeps
-gm*UT/Ib nearly flat from 0 to 70 C, so the PTAT tail current holds tau steady. The cascode gates
-(vcp, vcn) come from two diodes in the trim DAC fed by its own units. The output buffer is a
-cascoded follower with a loop gain near 1,000, which keeps the path's DC gain within 0.2% of unity.
+low-voltage cascoded pmos and nmos mirrors. The pair sits in a p-well of its own on deep n-well,
+with its body on the tail, so that kappa does not follow the input level. The cascodes hold both
+halves of every mirror at the same drain voltage, so the mirror gain no longer follows the
+supply, and the regular-Vt pair keeps gm*UT/Ib nearly flat from 0 to 70 C, so the PTAT tail
+current holds tau steady. The cascode gates (vcp, vcn) come from two diodes in the trim DAC fed by
+its own units. The output buffer is a cascoded follower with a loop gain of 633 to 715 (buffer
+bench), which keeps the path's DC gain within 0.25% of unity.
+
+A power-down pin, en, turns every current of the macro off when low. Switches hold every gate
+line at its off rail and ground the iref line, out and test_out go high impedance, and the decoder
+keeps its routes. On en rising the bias chain restarts from iref as at power-up.
 
 ## Results
 
-The figures below come from one whole `signoff run` of each configuration on this revision. The
-filter core (`pemgmc_core`) is simulated as drawn and extracted by Magic (capacitance only); the
-trim DAC, both buffers and the test mux are simulated from their schematics. Rows without mismatch
-except the yield row.
+The figures below come from `bash .ci/run` on a clean clone of revision e24a11f, which runs
+`signoff run` on both configurations (SIGNOFF PASS on each). The filter core (`pemgmc_core`) is
+simulated as drawn and extracted by Magic (capacitance only); the trim DAC, both buffers and the
+test mux are simulated from their schematics. Rows without mismatch except the yield row.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
-| f0 after trim (kHz), worse of track and hold | 96 to 104 | 100.68 | 98.30 | 101.32 | trim | extracted core |
-| f0 with the sampler in track, in hold (kHz) | | 100.00, 100.68 | 98.30, 98.97 | 100.67, 101.32 | trim | extracted core |
-| Q, worse of track and hold | 0.62 to 0.80 | 0.721 | 0.715 | 0.727 | trim | extracted core |
+| f0 after trim (kHz), worse of track and hold | 96 to 104 | 100.68 | 98.59 | 101.06 | trim | extracted core |
+| f0 with the sampler in track, in hold (kHz) | | 100.10, 100.68 | 98.59, 99.17 | 100.51, 101.06 | trim | extracted core |
+| Q, worse of track and hold | 0.62 to 0.80 | 0.724 | 0.718 | 0.731 | trim | extracted core |
 | trim code (tester, in/out) | 1 to 14 | 7, 7 | 12, 12 | 2, 2 | trim | extracted core |
-| tester path lag at 100 kHz (deg) | 0.6 | 0.406 | 0.393 | 0.422 | trim | extracted core |
-| DC gain error out/in at 1 kHz (%) | 1 | 0.128 | 0.167 | 0.112 | trim | extracted core |
+| tester path lag at 100 kHz (deg) | 0.6 | 0.441 | 0.432 | 0.452 | trim | extracted core |
+| DC gain error out/in at 1 kHz (%) | 1 | 0.181 | 0.231 | 0.155 | trim | extracted core |
 | yield at 1.62 V, 200 samples | 0.97 | 0.995 | | | trim | extracted core, with mismatch |
-| THD, 100 mVpp at 20 kHz, harmonics 2 to 15 (dB) | -40 | -46.70 | -48.03 | -47.14 | thd | extracted core |
-| sampler kick at fs - f, fs + f (dBc) | | -50.5, -49.3 | -52.0, -51.1 | -50.9, -49.7 | thd | extracted core |
-| output noise, 10 Hz to 1 MHz (uVrms) | 400 | 117.0 | 107.6 | 131.0 | noise | extracted core |
-| supply current (uA) | 20 at tt | 12.40 | | | idd | extracted core |
-| PSRR at 1 MHz (dB, stretch) | 30 | 51.7 | 52.5 | 50.6 | psrr | extracted core |
-| gain at 10 kHz into the sampler (dB) | -0.5 to 0.5 | -0.042 | -0.042 | -0.038 | top | extracted core |
-| gain at 1 MHz into the sampler (dB) | -30 | -46.5 | -49.8 | -43.0 | top | extracted core |
-| output buffer phase margin, worse of track and hold (deg) | 60 | 66.5 | 68.1 | 64.5 | stab | extracted core |
-| test buffer phase margin (deg) | 60 | 102.9 | 103.6 | 102.0 | stab | extracted core |
-| start-up settling (us) | 100 | 39.1 | 47.6 | 31.4 | startup | extracted core |
-| f0 spread over 0 to 70 C at code 7 (%) | 3 | 1.80 | 1.92 | 1.61 | tempco | extracted core |
-| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.18 | 0.19 | 0.18 | tempco | extracted core |
-| f0 shift over the input range, codes 7 and 15, 0 and 70 C (%) | 2 | | 1.90 | | headroom | extracted core |
-| output offset over the input range (mV) | 20 | | 1.80 | | headroom | extracted core |
-| OTA gm lag at 100 kHz (deg) | 1.2 | 1.08 | 1.08 | 1.11 | ota | schematic |
-| output buffer transconductance (uS) | 130 | 135.0 | 133.6 | 136.2 | buffer | schematic |
-| test path bandwidth into 10 pF (MHz) | 10 | 16.70 | 16.36 | 16.67 | test_buffer | schematic |
+| THD, 100 mVpp at 20 kHz, harmonics 2 to 15 (dB) | -40 | -47.93 | -49.17 | -48.38 | thd | extracted core |
+| sampler kick at fs - f, fs + f (dBc) | | -51.7, -50.5 | -53.1, -52.2 | -52.1, -50.9 | thd | extracted core |
+| output noise, 10 Hz to 1 MHz (uVrms) | 400 | 121.3 | 111.1 | 136.4 | noise | extracted core |
+| supply current (uA) | 20 at tt | 14.01 | | | idd | extracted core |
+| PSRR at 1 MHz (dB, stretch) | 30 | 48.3 | 49.4 | 46.8 | psrr | extracted core |
+| gain at 10 kHz into the sampler (dB) | -0.5 to 0.5 | -0.043 | -0.045 | -0.039 | top | extracted core |
+| gain at 1 MHz into the sampler (dB) | -30 | -46.5 | -47.7 | -44.2 | top | extracted core |
+| output buffer phase margin, worse of track and hold (deg) | 60 | 65.4 | 67.2 | 63.5 | stab | extracted core |
+| test buffer phase margin (deg) | 60 | 102.9 | 103.5 | 102.2 | stab | extracted core |
+| start-up settling (us) | 100 | 38.1 | 46.5 | 30.7 | startup | extracted core |
+| supply current with en low (nA) | 100 | 0.13 | 0.08 | 4.49 | power_down | extracted core |
+| wake-up from en rising, mid and fout from vss (us) | 100 | 35.5 | 48.2 | 27.7 | power_down | extracted core |
+| out leakage with en low (nA) | 1 | 0.004 | 0.002 | 0.663 | power_down | extracted core |
+| test_out leakage with en low and route_out set (nA) | 1 | 0.002 | 0.002 | 0.038 | power_down | extracted core |
+| f0 spread over 0 to 70 C at code 7 (%) | 3 | 1.03 | 1.14 | 0.85 | tempco | extracted core |
+| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.15 | 0.16 | 0.15 | tempco | extracted core |
+| f0 shift over the input range, codes 7 and 15, 0 and 70 C (%) | 1 | | 0.21 | | headroom | extracted core |
+| output offset over the input range (mV) | 20 | | 1.75 | | headroom | extracted core |
+| OTA gm lag at 100 kHz (deg) | 1.2 | 0.93 | 0.92 | 0.95 | ota | schematic |
+| output buffer transconductance (uS) | 130 | 150.3 | 163.7 | 139.2 | buffer | schematic |
+| test path bandwidth into 10 pF (MHz) | 10 | 16.69 | 16.35 | 16.66 | test_buffer | schematic |
 | largest error of the trim law (%) | 0.3 | 0.189 | 0.187 | 0.180 | dac | schematic |
 | input switch on-resistance (kohm) | 10 | 2.88 | 6.63 | 1.39 | test_mux | schematic |
-| core Q at code 7, tails from the DAC | 0.62 to 0.80 | 0.705 | 0.700 | 0.712 | core | extracted core |
-| model f0 against the transistors, worst of codes 0, 7 and 15 (%) | 3 | 0.71 | 0.84 | 0.50 | model | model against extracted core |
-| model f0 against the transistors at code 7 (%) | | 0.10 | 0.10 | 0.12 | model | model against extracted core |
-| model Q at code 7 (transistors) | 0.62 to 0.80 | 0.720 (0.721) | 0.714 (0.714) | 0.728 (0.729) | model | model against extracted core |
+| core Q at code 7, tails from the DAC | 0.62 to 0.80 | 0.709 | 0.704 | 0.716 | core | extracted core |
+| model f0 against the transistors, worst of codes 0, 7 and 15 (%) | 3 | 0.48 | 0.61 | 0.24 | model | model against extracted core |
+| model f0 against the transistors at code 7 (%) | | 0.08 | 0.09 | 0.09 | model | model against extracted core |
+| model Q at code 7 (transistors) | 0.62 to 0.80 | 0.720 (0.724) | 0.714 (0.717) | 0.728 (0.732) | model | model against extracted core |
+| model gain against the transistors at 200 kHz (dB) | 0.5 | 0.046 | 0.015 | 0.056 | model | model against extracted core |
+| model gain against the transistors at 1 MHz (dB) | 2 | 0.36 | 0.87 | 0.08 | model | model against extracted core |
 | test routes through the co-simulated decoder, failed checks | 0 | 0 | 0 | 0 | routes | extracted core, decoder RTL |
-| decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder | RTL in Icarus |
+| decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder | RTL in Icarus, model |
 | decoder setup and hold slack at slow and fast, 5% derate (ns) | 0 | 9.15, 0.19 | | | flow | routed sky130hd netlist |
 | decoder routing and antenna violations | 0 | 0 | | | flow | routed sky130hd netlist |
 
-The drawn core measures 156 x 115 um (18,045 um2), with zero DRC errors in the KLayout deck and in
-Magic, and its extracted netlist matches the schematic in netgen. The sixteen MIM units sit in a
-4 x 4 array with C2 in the middle four, and the centroid of C1 lies 2.1 um from that of C2.
+The drawn core measures 168.6 x 143.4 um (24,177 um2, the layout script's printout and the core
+configuration's area figure), with zero DRC errors in the KLayout deck and in Magic, and its
+extracted netlist matches the schematic in netgen. The sixteen MIM units sit in a 4 x 4 array
+with C2 in the middle four. Each unit's top plate is contacted through a strip of mimcapcontact
+under a narrow metal4 strap, so that a lone unit extracts within 0.60% of the kit's device.
 
 ![drawn core](doc/pemgmc_core_layout.png)
 
@@ -89,11 +103,11 @@ The yield run also gives the spread of the trimmed part at 1.62 V and 27 C (`mak
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| f0 after trim (kHz) | 100.10 | 0.93 | 98.61 | 101.75 |
-| Q | 0.722 | 0.027 | 0.641 | 0.817 |
-| untrimmed output offset (mV) | -0.31 | 5.60 | -15.08 | 14.13 |
+| f0 after trim (kHz) | 100.09 | 0.94 | 98.63 | 101.73 |
+| Q | 0.724 | 0.026 | 0.660 | 0.790 |
+| untrimmed output offset (mV) | 0.10 | 6.19 | -16.07 | 23.85 |
 
-199 of 200 samples pass. The one miss (sample 116) has Q = 0.817.
+199 of 200 samples pass. The one miss (sample 22) has an untrimmed offset of 23.9 mV.
 
 Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must
 turn its row from met to missed:
@@ -102,7 +116,8 @@ turn its row from met to missed:
 |---|---|---|
 | tests/faults/ota_long_mirror.patch | OTA mirrors four times longer | ota_lag |
 | tests/faults/dac_tail2_short_array.patch | trim DAC's tail2 array indexed [18:2] in place of [36:2] | model_q (the model's Q) |
-| tests/faults/core_c2_unit_off_fout.patch | one C2 unit of the drawn core not joined to fout | lvs of the core configuration |
+| tests/faults/dac_iref_switch_missing.patch | trim DAC without the switch that grounds the iref line in power-down | power_down_idd |
+| tests/faults/core_c2_unit_off_fout.patch | one C2 unit's strap of the drawn core stopping short of the fout line | lvs of the core configuration |
 | tests/faults/decoder_counts_21_bits.patch | decoder accepting a count of 20 or more | logic_bench |
 | tests/faults/top_routes_swapped.patch | route_out and route_tune swapped in the top cell | routes |
 
@@ -117,10 +132,10 @@ and 1.8 V, in one run that repeats the sweep with the reference held flat (extra
 
 | reference | f0 at 0 C (kHz) | f0 at 27 C (kHz) | f0 at 70 C (kHz) | spread (%) |
 |---|---|---|---|---|
-| 1 uA PTAT | 99.14 | 100.00 | 100.94 | 1.80 |
-| 1 uA flat | 108.37 | 100.00 | 88.88 | 19.5 |
+| 1 uA PTAT | 99.56 | 100.10 | 100.59 | 1.03 |
+| 1 uA flat | 108.92 | 100.10 | 88.48 | 20.4 |
 
-The remaining 1.8% comes from kappa of the input pairs and the mirrors' residual slope, within
+The remaining 1.0% comes from kappa of the input pairs and the mirrors' residual slope, within
 the 3% project row.
 
 ## Test mode and model
@@ -129,15 +144,17 @@ The test-mode decoder (rtl/pemgmc_test_decoder.sv) takes a 20-bit frame on test_
 rising test_clk: the 16-bit key 0xB62D, then bit 3 at 0 and the routes route_tune, route_out and
 route_in. The first rising test_clk with test_load high evaluates a frame of exactly 20 bits, and
 any other frame, or rst_n low, returns to normal mode. The top cell spice/pemgmc_top.spice has the
-macro's pins and runs the decoder RTL in d_cosim beside the transistors. The trim procedure, the
-frames and the timing are in doc/datasheet.rst.
+macro's pins and runs the decoder RTL in d_cosim beside the transistors. The trim procedure with
+its reject rules and waits, the modes, the frames and the timing are in doc/datasheet.rst.
 
 The real-number model (model/pemgmc_model.sv) has the same pins. Each OTA is Ib*tanh(gm/Ib*dv) with
 Ib = Iu*(36 + code), lagged by one pole that gives its measured phase at 100 kHz, into its node
-capacitance, and the buffer is a gain and a pole. The model bench sets every parameter from block
-runs at the corner (each OTA's gm in magnitude and phase, the node capacitance of the extracted
-core, the tail current of each code, the buffer's lag and the offset) and writes the set to its run
-folder. Its defaults are the tt set. Records too long for CI go through the model and are kept in
+capacitance, fin reaches fout through the first pair's bridge capacitance, and the buffer is a
+gain and a pole. The model bench sets every parameter from block runs at the corner (each OTA's gm
+in magnitude and phase, the node capacitance of the extracted core, the bridge, the tail current
+of each code, the buffer's lag and the offset) and writes the set to its run folder. Its defaults
+are the tt set. The model holds its routes off until rst_n is released, and an unknown route or en
+makes out NaN with an error. Records too long for CI go through the model and are kept in
 doc/model_records.rst.
 
 ## Use
@@ -156,11 +173,14 @@ Longer records are `make` targets outside CI: `make layout_png` redraws the layo
 block's shortest bench at the crossings of the specification's ranges, `make model_thd`,
 `make model_step` and `make model_search` write the model's records into doc/model_records.rst,
 `make plots` draws the datasheet's curves under doc/plots/ from a whole sign-off run's records
-(with Debian's gnuplot), and `make flow` takes the decoder through the flow into build/flow.
+(with Debian's gnuplot), `make records` writes the output buffer's saturation margins and the
+tester's settling times into build/records, and `make flow` takes the decoder through the flow
+into build/flow.
 
-`make` took 1 minute 46 seconds on 8 cores. `make test` took 22 minutes 18 seconds, 23 minutes
-57 seconds and 19 minutes 19 seconds of wall time in three runs on 8 cores, each through `.ci/run`
-on a clean clone with an empty HOME, most of it the 200-sample yield row, the trim DAC bench and the five planted faults.
+`make test` took 16 minutes 50 seconds (revision 0203c14) and 15 minutes 35 seconds (revision
+e24a11f) of wall time on 8 cores, each through `.ci/run` on a clean clone with an empty HOME. In
+the second run the models configuration spent 730 s on its rows, most of it the 200-sample yield
+row, and 151 s on its five planted faults, and the core configuration 10 s.
 `.ci/run` installs what the build needs and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
@@ -179,6 +199,7 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | flow/ | the decoder's configuration, constraints and script for the stock sky130hd flow |
 | scripts/ | spread of the yield row's samples, the model's records and the datasheet's curves |
 | crossings/ | configuration with the crossing corners, for `make crossings` |
+| records/ | configuration and decks of the records outside CI, for `make records` |
 | benches/ | ngspice decks, the trim search, the model bench, the decoder's testbenches and their post-processing |
 | lib/ | measurement code (wrdata reader, crossings, tone fits and phasors, THD, step response), the trim choice and the model's parameter fits |
 | tests/ | tests of the measurement code and planted faults |
