@@ -177,10 +177,10 @@ block's shortest bench at the crossings of the specification's ranges, `make mod
 tester's settling times into build/records, and `make flow` takes the decoder through the flow
 into build/flow.
 
-`make test` took 16 minutes 50 seconds (revision 0203c14) and 15 minutes 35 seconds (revision
-e24a11f) of wall time on 8 cores, each through `.ci/run` on a clean clone with an empty HOME. In
-the second run the models configuration spent 730 s on its rows, most of it the 200-sample yield
-row, and 151 s on its five planted faults, and the core configuration 10 s.
+`make test` took 16 minutes 50 seconds (revision 0203c14), 15 minutes 35 seconds (e24a11f) and
+17 minutes 8 seconds (5eed247) of wall time on 8 cores, each through `.ci/run` on a clean clone
+with an empty HOME. In the last run the models configuration spent 804 s on its rows, most of it
+the 200-sample yield row, and 164 s on its five planted faults, and the core configuration 11 s.
 `.ci/run` installs what the build needs and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
