@@ -312,15 +312,16 @@ module decoder_tb;
             #100;
         end
         begin
-            real settled;
+            real settled, wake_us;
             int last_away;
             settled = wake_record[$];
             last_away = -1;
             foreach (wake_record[index])
                 if (wake_record[index] > settled + 1e-3 || wake_record[index] < settled - 1e-3)
                     last_away = index;
-            $display("model_wake_us = %.1f", 0.1 * (last_away + 1));
-            check($sformatf("out wakes within 100 us (%.1f us)", 0.1 * (last_away + 1)), last_away + 1 <= 1000);
+            wake_us = 0.1 * (last_away + 1);
+            $display("model_wake_us = %.1f", wake_us);
+            check($sformatf("out wakes within 100 us (%.1f us)", wake_us), last_away + 1 <= 1000);
             check($sformatf("out settles to in after the wake-up (%.4f V)", settled), near(settled, IN_LEVEL, 5e-3));
         end
         check($sformatf("test_out carries out again after the wake-up (%.4f V)", test_out), near(test_out, out, 3e-3));

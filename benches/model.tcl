@@ -159,6 +159,8 @@ foreach code $compared_codes {
         set q $model_q
         set q_transistor $transistor_q
         set offset_model_mv [expr {1e3 * $model_offset_v}]
+        set transistor_freqs [dict get $data scale]
+        set transistor_response $response
     }
 }
 
@@ -167,11 +169,9 @@ set band_freqs {200e3 1e6}
 set swept [model::run $root $folder band_$model_code $parameters $model_code $iref $corner_vdd \
     [lindex $band_freqs 0] [lindex $band_freqs end] [llength $band_freqs]]
 lassign [model::response_of_record [file join $folder band_$model_code.txt] $swept] freqs response
-set data [measure::read_wrdata [file join $folder macro_$model_code.txt]]
-set transistor_response [measure::ratio [dict get $data v(out)] [dict get $data v(in)]]
 foreach f $band_freqs name {200k 1meg} {
     set model_db [model::gain_db_at $freqs $response $f]
-    set transistor_db [model::gain_db_at [dict get $data scale] $transistor_response $f]
+    set transistor_db [model::gain_db_at $transistor_freqs $transistor_response $f]
     puts [format "gain_%s_db = %.3f" $name $model_db]
     puts [format "transistor_gain_%s_db = %.3f" $name $transistor_db]
     puts [format "gain_error_%s_db = %.3f" $name [expr {abs($model_db - $transistor_db)}]]
