@@ -1,4 +1,4 @@
-* pemgmc whole macro in a transient: gain at 10 kHz and at 1 MHz into the clocked adc sampler
+* pemgmc whole macro: gain at 10 kHz and at 1 MHz into the clocked adc sampler, and at 3 and 10 MHz into the sampler in track
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/adc_sampler.spice
 .include ../spice/pemgmc.spice
@@ -8,7 +8,7 @@
 
 * 100 mVpp tones, one run each
 vpass sig tone sin(0 {amp_pass} 10k)
-vstop tone 0 dc {level} sin({level} {amp_stop} 1meg)
+vstop tone 0 dc {level} sin({level} {amp_stop} 1meg) ac 1
 vtest test_sig 0 0.9
 .include lib/fixture.spice
 
@@ -19,6 +19,15 @@ xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_o
 .control
 set wr_singlescale
 set wr_vecnames
+
+* stopband where the chip's switching ripple lies, sampler in track
+ac lin 1 3meg 3meg
+let stop_3mhz_db = db(v(out)/v(in))
+print stop_3mhz_db
+ac lin 1 10meg 10meg
+let stop_10mhz_db = db(v(out)/v(in))
+print stop_10mhz_db
+
 tran 20n 300u 0 20n
 wrdata top_pass.txt v(in) v(out)
 alterparam amp_pass=0

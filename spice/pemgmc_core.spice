@@ -23,6 +23,11 @@ xc2_2 fout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
 xc2_3 fout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
 xc2_4 fout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
 
+* 2 pF on ota1's tail holds it still above 1 MHz, so the pair's gate capacitance no longer bridges
+* fin to fout. ota2's tail needs none, because its bridge starts from mid, which c1 has filtered.
+* a larger capacitor takes more of the tail current as the common mode moves, and raises h2
+xct1 tail1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mult=1
+
 * dummies completing the 4 x 4 array
 xcd_1 vss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
 xcd_2 vss vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
