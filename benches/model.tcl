@@ -187,6 +187,7 @@ puts [format "gm1_us = %.4f" [expr {1e6 * [lindex [measure::magnitude [list $gm1
 puts [format "gm2_us = %.4f" [expr {1e6 * [lindex [measure::magnitude [list $gm2]] 0]}]]
 puts [format "gm1_lag_deg = %.4f" [dict get $parameters LAG1_DEG]]
 puts [format "gm2_lag_deg = %.4f" [dict get $parameters LAG2_DEG]]
+puts [format "gm_lag_deg = %.4f" [expr {max([dict get $parameters LAG1_DEG], [dict get $parameters LAG2_DEG])}]]
 puts [format "ota1_gain = %.1f" [dict get $parameters GAIN1]]
 puts [format "ota2_gain = %.1f" [dict get $parameters GAIN2]]
 puts [format "c_mid_pf = %.4f" [expr {1e12 * [dict get $parameters C_MID]}]]

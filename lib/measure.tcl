@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_wrdata ratio phase_deg magnitude crossing at db tone tone_phasor harmonics thd_db
+    namespace export read_wrdata ratio phase_deg magnitude crossing at db tone tone_phasor harmonics thd_db edge_time window_mean peak_mean extremes
 }
 
 # number checks
@@ -408,4 +408,168 @@ proc measure::thd_db {amplitudes {first 2} {last {}}} {
         error "thd of harmonics that are all zero"
     }
     return [expr {20.0 * log10(sqrt($sum) / $fundamental)}]
+}
+
+# windows of transient records
+
+# time at which a record is first level past from, crossing in the given direction, interpolated
+proc measure::edge_time {times values level direction {from {}}} {
+    set times [scale_checked $times $values "edge record" 0]
+    set values [numbers $values "edge value"]
+    set level [number $level "edge level"]
+    if {$direction ni {rising falling}} {
+        error "edge direction must be rising or falling, got '$direction'"
+    }
+    set sign [expr {$direction eq "rising" ? 1 : -1}]
+    set from [expr {$from eq "" ? [lindex $times 0] : [number $from "edge start"]}]
+
+    set previous {}
+    foreach t $times value $values {
+        set offset [expr {$sign * ($value - $level)}]
+        if {$previous ne "" && $t > $from && $previous_offset < 0 && $offset >= 0} {
+            set start [expr {max($previous, $from)}]
+            set crossing [expr {$previous + ($t - $previous) * $previous_offset / ($previous_offset - $offset)}]
+            if {$crossing >= $start} {
+                return $crossing
+            }
+        }
+        set previous $t
+        set previous_offset $offset
+    }
+    error "record never goes $direction through $level after $from"
+}
+
+# running integral at each point of a record, trapezoidal
+proc measure::cumulative {times values} {
+    set result [list 0.0]
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set total [expr {$total + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend result $total
+    }
+    return $result
+}
+
+# index of the last point at or before t, and never the last point
+proc measure::segment {times t} {
+    set low 0
+    set high [expr {[llength $times] - 2}]
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+# integral from the record's start to t, exact for a record that is linear between points
+proc measure::integral_to {times values integrals t} {
+    set k [segment $times $t]
+    set t0 [lindex $times $k]
+    set v0 [lindex $values $k]
+    set slope [expr {([lindex $values $k+1] - $v0) / ([lindex $times $k+1] - $t0)}]
+    set dt [expr {$t - $t0}]
+    return [expr {[lindex $integrals $k] + $v0 * $dt + 0.5 * $slope * $dt * $dt}]
+}
+
+proc measure::value_at {times values t} {
+    set k [segment $times $t]
+    set t0 [lindex $times $k]
+    set v0 [lindex $values $k]
+    return [expr {$v0 + ([lindex $values $k+1] - $v0) * ($t - $t0) / ([lindex $times $k+1] - $t0)}]
+}
+
+proc measure::window_checked {times from to what} {
+    if {$from >= $to} {
+        error "$what window from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "$what window $from to $to lies outside the record, [lindex $times 0] to [lindex $times end]"
+    }
+}
+
+# mean of a record from one time to another
+proc measure::window_mean {times values from to} {
+    set times [scale_checked $times $values "mean record" 0]
+    set values [numbers $values "mean value"]
+    set from [number $from "mean start"]
+    set to [number $to "mean end"]
+    window_checked $times $from $to mean
+    set integrals [cumulative $times $values]
+    set area [expr {[integral_to $times $values $integrals $to] - [integral_to $times $values $integrals $from]}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# largest mean over a sliding window of the given width that lies wholly between from and to
+# between the points of the record and those points less the width, the mean is a quadratic in the
+# window's start, so its largest value is at one of those points or where the slope is zero
+proc measure::peak_mean {times values from to width} {
+    set times [scale_checked $times $values "peak record" 0]
+    set values [numbers $values "peak value"]
+    set from [number $from "peak start"]
+    set to [number $to "peak end"]
+    set width [number $width "peak width"]
+    if {$width <= 0} {
+        error "peak window width must be positive, got $width"
+    }
+    set last_start [expr {$to - $width}]
+    window_checked $times $from $to peak
+    if {$last_start < $from} {
+        error "peak window of $width does not fit between $from and $to"
+    }
+    set integrals [cumulative $times $values]
+
+    set starts [list $from $last_start]
+    foreach t $times {
+        foreach start [list $t [expr {$t - $width}]] {
+            if {$start > $from && $start < $last_start} {
+                lappend starts $start
+            }
+        }
+    }
+    set starts [lsort -real -unique $starts]
+
+    set best {}
+    set previous {}
+    foreach start $starts {
+        set candidates [list $start]
+        if {$previous ne ""} {
+            # the slope is v(t + width) - v(t), linear across the interval, so it is zero at most once
+            set slope_before [expr {[value_at $times $values [expr {$previous + $width}]] - [value_at $times $values $previous]}]
+            set slope_after [expr {[value_at $times $values [expr {$start + $width}]] - [value_at $times $values $start]}]
+            if {$slope_before > 0 && $slope_after < 0} {
+                lappend candidates [expr {$previous + ($start - $previous) * $slope_before / ($slope_before - $slope_after)}]
+            }
+        }
+        foreach t $candidates {
+            set mean [expr {([integral_to $times $values $integrals [expr {$t + $width}]] \
+                - [integral_to $times $values $integrals $t]) / $width}]
+            if {$best eq "" || $mean > $best} {
+                set best $mean
+            }
+        }
+        set previous $start
+    }
+    return $best
+}
+
+# lowest and highest value from one time to another, the ends interpolated
+proc measure::extremes {times values from to} {
+    set times [scale_checked $times $values "extremes record" 0]
+    set values [numbers $values "extremes value"]
+    set from [number $from "extremes start"]
+    set to [number $to "extremes end"]
+    window_checked $times $from $to extremes
+    set low [value_at $times $values $from]
+    set high $low
+    foreach value [list [value_at $times $values $to] {*}$values] t [list $to {*}$times] {
+        if {$t >= $from && $t <= $to} {
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    return [list $low $high]
 }

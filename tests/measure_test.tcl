@@ -542,4 +542,108 @@ case thd_db_zero_fundamental {
     fails {measure::thd_db {0 0.1 0.2}} "*zero fundamental*"
 }
 
+# windows of transient records
+
+# 14 uA with a rectangular pulse of the given height and width starting at 1 us, 1 ns edges
+proc pulse_record {height width} {
+    set base 14e-6
+    set times {0 1e-6 1.001e-6}
+    set values [list $base $base [expr {$base + $height}]]
+    lappend times [expr {1.001e-6 + $width}] [expr {1.002e-6 + $width}] 5e-6
+    lappend values [expr {$base + $height}] $base $base
+    return [list $times $values]
+}
+
+case edge_time_rising_and_falling {
+    set times {0 1 2 3 4 5}
+    set values {0 0 1.8 1.8 0 0}
+    near [measure::edge_time $times $values 0.9 rising] 1.5 1e-12 "rising"
+    near [measure::edge_time $times $values 0.9 falling] 3.5 1e-12 "falling"
+    near [measure::edge_time $times $values 0.45 rising] 1.25 1e-12 "rising at a quarter"
+}
+
+case edge_time_after_start {
+    set times {0 1 2 3 4 5 6}
+    set values {0 1.8 0 0 1.8 1.8 0}
+    near [measure::edge_time $times $values 0.9 rising] 0.5 1e-12 "first rising"
+    near [measure::edge_time $times $values 0.9 rising 1.0] 3.5 1e-12 "rising after 1"
+    near [measure::edge_time $times $values 0.9 falling 2.0] 5.5 1e-12 "falling after 2"
+}
+
+case edge_time_missing_fails {
+    fails {measure::edge_time {0 1 2} {0 0.5 0.8} 0.9 rising} "*never goes rising*"
+    fails {measure::edge_time {0 1 2} {0 1.8 1.8} 0.9 falling} "*never goes falling*"
+    fails {measure::edge_time {0 1 2} {0 1.8 1.8} 0.9 up} "*rising or falling*"
+    fails {measure::edge_time {0 1 2} {0 x 1.8} 0.9 rising} "*not a finite number*"
+}
+
+case window_mean_ramp {
+    near [measure::window_mean {0 2} {0 4} 0 2] 2.0 1e-12 "whole ramp"
+    near [measure::window_mean {0 2} {0 4} 1 2] 3.0 1e-12 "upper half"
+    near [measure::window_mean {0 1 3} {0 2 2} 0 3] [expr {5.0 / 3}] 1e-12 "ramp then flat"
+}
+
+case window_mean_outside_fails {
+    fails {measure::window_mean {0 2} {0 4} -1 1} "*outside the record*"
+    fails {measure::window_mean {0 2} {0 4} 1 1} "*empty*"
+}
+
+case peak_mean_wide_pulse {
+    lassign [pulse_record 200e-6 600e-9] times values
+    near [measure::peak_mean $times $values 0 5e-6 100e-9] 214e-6 1e-12 "full height"
+}
+
+case peak_mean_narrow_pulse {
+    lassign [pulse_record 200e-6 50e-9] times values
+    near [measure::peak_mean $times $values 0 5e-6 100e-9] [expr {14e-6 + 200e-6 * 51e-9 / 100e-9}] 1e-11 "half of the window"
+}
+
+case peak_mean_triangle {
+    # a 2 us triangle of 1 at its apex: the best 1 us window is centred, mean 0.75
+    set times {0 1 2 3 4}
+    set values {0 0 1 0 0}
+    near [measure::peak_mean $times $values 0 4 1] 0.75 1e-12 "centred window"
+}
+
+case peak_mean_picks_the_higher_pulse {
+    set times {0 1 1.1 1.2 1.3 3 3.1 3.2 3.3 5}
+    set low {0 0 2 2 0 0 5 5 0 0}
+    set high {0 0 5 5 0 0 2 2 0 0}
+    near [measure::peak_mean $times $low 0 5 0.1] 5.0 1e-12 "higher second"
+    near [measure::peak_mean $times $high 0 5 0.1] 5.0 1e-12 "higher first"
+}
+
+case peak_mean_keeps_to_its_window {
+    set times {0 1 1.1 1.2 1.3 3 3.1 3.2 3.3 5}
+    set values {0 0 5 5 0 0 2 2 0 0}
+    near [measure::peak_mean $times $values 2 5 0.1] 2.0 1e-12 "first pulse left out"
+}
+
+case peak_mean_negative_record {
+    # a sink that draws less is the higher reading
+    set times {0 1 2 3}
+    set values {-3 -3 -1 -1}
+    near [measure::peak_mean $times $values 0 3 0.5] -1.0 1e-12 "least negative"
+}
+
+case peak_mean_bad_window_fails {
+    fails {measure::peak_mean {0 1 2} {1 2 3} 0 2 0} "*must be positive*"
+    fails {measure::peak_mean {0 1 2} {1 2 3} 0 2 3} "*does not fit*"
+    fails {measure::peak_mean {0 1 2} {1 2 3} 0 4 1} "*outside the record*"
+    fails {measure::peak_mean {0 2 1} {1 2 3} 0 2 0.5} "*not strictly increasing*"
+    fails {measure::peak_mean {0 1 2} {1 nan 3} 0 2 0.5} "*not a finite number*"
+}
+
+case extremes_known {
+    set times {0 1 2 3 4}
+    set values {0.9 0.62 1.05 0.9 0.9}
+    same_list [measure::extremes $times $values 0 4] {0.62 1.05} 1e-12 "whole record"
+    same_list [measure::extremes $times $values 1.5 4] {0.835 1.05} 1e-12 "from 1.5"
+    same_list [measure::extremes $times $values 2.5 4] {0.9 0.975} 1e-12 "from 2.5"
+}
+
+case extremes_outside_fails {
+    fails {measure::extremes {0 1} {0 1} 0 2} "*outside the record*"
+}
+
 finish

@@ -58,10 +58,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=iref}
-C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=vcasc}
+C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=vcb}
 C {lab_pin.sym} 20 -570 0 1 {name=l7 lab=rmid}
 C {lab_pin.sym} 20 -600 0 1 {name=l8 lab=vss}
-T {ref cascode: tail cascode density at code 7} 60 -610 0 0 0.2 0.2 {}
+T {ref cascode: tail cascode density at code 7, gate on the fast vcb so iref never floats up on wake} 60 -610 0 0 0.2 0.2 {}
 T {tail1 sink} 1000 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -600 0 0 {name=Mtac
 W=6
@@ -787,10 +787,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1520 0 1 {name=l157 lab=vbig}
-C {lab_pin.sym} -20 1550 0 0 {name=l158 lab=vcasc}
+C {lab_pin.sym} -20 1550 0 0 {name=l158 lab=vcb}
 C {lab_pin.sym} 20 1580 0 1 {name=l159 lab=bmid}
 C {lab_pin.sym} 20 1550 0 1 {name=l160 lab=vss}
-T {big reference cascode finger} 60 1540 0 0 0.2 0.2 {}
+T {big reference cascode finger, gate on vcb so vbig never rails before vcasc is up} 60 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1650 0 0 {name=Mbt
 W=61
 L=0.5
@@ -1228,3 +1228,68 @@ C {lab_pin.sym} 1220 2470 0 1 {name=l_Mvcp_off_0 lab=vdd}
 C {lab_pin.sym} 1180 2500 0 0 {name=l_Mvcp_off_1 lab=en}
 C {lab_pin.sym} 1220 2530 0 1 {name=l_Mvcp_off_2 lab=vcp}
 C {lab_pin.sym} 1220 2500 0 1 {name=l_Mvcp_off_3 lab=vdd}
+T {fast cascode bias} 4000 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1100 0 0 {name=Mpcb
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 1070 0 1 {name=l_Mpcb_0 lab=vdd}
+C {lab_pin.sym} 3980 1100 0 0 {name=l_Mpcb_1 lab=pgate}
+C {lab_pin.sym} 4020 1130 0 1 {name=l_Mpcb_2 lab=vcb}
+C {lab_pin.sym} 4020 1100 0 1 {name=l_Mpcb_3 lab=vdd}
+T {vcb feed, one unit as Mpc} 4060 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 1300 0 0 {name=Mgb
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 1270 0 1 {name=l_Mgb_0 lab=vcb}
+C {lab_pin.sym} 3980 1300 0 0 {name=l_Mgb_1 lab=vcb}
+C {lab_pin.sym} 4020 1330 0 1 {name=l_Mgb_2 lab=vss}
+C {lab_pin.sym} 4020 1300 0 1 {name=l_Mgb_3 lab=vss}
+T {same diode as Mg, so vcb settles at vcasc, but it drives only two small gates and rises first} 4060 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2620 0 0 {name=Mvcb_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2590 0 1 {name=l_Mvcb_off_0 lab=vcb}
+C {lab_pin.sym} 1580 2620 0 0 {name=l_Mvcb_off_1 lab=en_b}
+C {lab_pin.sym} 1620 2650 0 1 {name=l_Mvcb_off_2 lab=vss}
+C {lab_pin.sym} 1620 2620 0 1 {name=l_Mvcb_off_3 lab=vss}
+T {fast cascode line to vss} 1660 2610 0 0 0.2 0.2 {}
+C {capa.sym} 4400 1300 0 0 {name=Cw11
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4400 1270 0 0 {name=l_Cw11_0 lab=vcb}
+C {lab_pin.sym} 4400 1330 0 0 {name=l_Cw11_1 lab=vss}

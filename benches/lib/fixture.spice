@@ -15,9 +15,9 @@ vroute_in route_in 0 {vdd*route_in}
 vroute_out route_out 0 {vdd*route_out}
 vroute_tune route_tune 0 {vdd*route_tune}
 
-* power-down pin at enable, rising with a 2 ns edge at wake
-.param enable=1 wake=1
-ven en 0 pwl(0 {vdd*enable} {wake} {vdd*enable} {wake+2n} {vdd})
+* power-down pin at enable, falling at nap and rising at wake with 2 ns edges
+.param enable=1 nap=0.5 wake=1
+ven en 0 pwl(0 {vdd*enable} {nap} {vdd*enable} {nap+2n} 0 {wake} 0 {wake+2n} {vdd})
 
 * inputs through the chip's source impedance
 rsig sig in 1k
