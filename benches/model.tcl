@@ -78,6 +78,8 @@ foreach node {fin mid fout} {
     lappend deck "alterparam drive_$node=1" "reset" "ac lin 1 100k 100k" \
         "wrdata drive_$node.txt i(vmid) i(vfout) v(out)" "alterparam drive_$node=0"
 }
+lappend deck "alterparam drive_fin=1" "reset" "ac lin 1 1meg 1meg" \
+    "wrdata drive_fin_1meg.txt i(vmid) i(vfout) v(out)" "alterparam drive_fin=0"
 set names {}
 for {set code 0} {$code < 16} {incr code} {
     lappend deck "alterparam code=$code" "reset" "op" \
@@ -90,7 +92,7 @@ lappend deck "alterparam code=$model_code" "alterparam route_tune=1" "reset" "op
 lappend names itune
 set blocks [bench::figures [bench::simulate $folder blocks $deck] $names]
 
-proc at_100k {file vector} {
+proc only_point {file vector} {
     set data [measure::read_wrdata [file join $::folder $file]]
     if {[llength [dict get $data scale]] != 1} {
         error "$file holds more than one frequency"
@@ -99,14 +101,16 @@ proc at_100k {file vector} {
 }
 
 # currents into a holding source: what the cells push into that node
-set gm1 [at_100k drive_fin.txt i(vmid)]
-set y_mid [model::negate [at_100k drive_mid.txt i(vmid)]]
-set gm2 [at_100k drive_mid.txt i(vfout)]
-set y_fout [model::negate [at_100k drive_fout.txt i(vfout)]]
-set buffer [at_100k drive_fout.txt v(out)]
+set gm1 [only_point drive_fin.txt i(vmid)]
+set y_mid [model::negate [only_point drive_mid.txt i(vmid)]]
+set gm2 [only_point drive_mid.txt i(vfout)]
+set y_fout [model::negate [only_point drive_fout.txt i(vfout)]]
+set buffer [only_point drive_fout.txt v(out)]
 
 # fin reaches fout through ota1's pair and tail, with mid and fout held
-set bridge [at_100k drive_fin.txt i(vfout)]
+set bridge [only_point drive_fin.txt i(vfout)]
+set bridge_1meg [only_point drive_fin_1meg.txt i(vfout)]
+set c_bridge [model::bridge_capacitance $bridge $omega]
 
 # ota2's output and its inverting input share fout, so its own gm is taken out of that admittance
 set y_fout_load [model::subtract $y_fout $gm2]
@@ -135,7 +139,8 @@ set parameters [dict create \
     BUFFER_GAIN [model::pole_gain $buffer] \
     BUFFER_LAG_DEG [model::lag_deg $buffer] \
     OFFSET [dict get $operating offset_v_$model_code] \
-    C_BRIDGE [model::bridge_capacitance $bridge $omega]]
+    C_BRIDGE $c_bridge \
+    TAU_BRIDGE [model::bridge_time_constant $bridge_1meg $c_bridge]]
 
 # the model at each compared code, against the transistors at the same code
 set errors {}
@@ -193,6 +198,7 @@ puts [format "ota2_gain = %.1f" [dict get $parameters GAIN2]]
 puts [format "c_mid_pf = %.4f" [expr {1e12 * [dict get $parameters C_MID]}]]
 puts [format "c_fout_pf = %.4f" [expr {1e12 * [dict get $parameters C_FOUT]}]]
 puts [format "c_bridge_ff = %.3f" [expr {1e15 * [dict get $parameters C_BRIDGE]}]]
+puts [format "tau_bridge_ns = %.2f" [expr {1e9 * [dict get $parameters TAU_BRIDGE]}]]
 puts [format "buffer_gain = %.5f" [dict get $parameters BUFFER_GAIN]]
 puts [format "buffer_lag_deg = %.4f" [dict get $parameters BUFFER_LAG_DEG]]
 puts [format "tail1_unit_na = %.4f" [expr {1e9 * $iref * [dict get $parameters TAIL1_UNIT]}]]

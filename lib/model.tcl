@@ -43,6 +43,21 @@ proc model::bridge_capacitance {admittance omega} {
     return [expr {$im / $omega}]
 }
 
+# time constant of a bridge that is a capacitance in series with a resistance, from its
+# transadmittance at angular frequency omega: tau = R*C with R = Re(1/Y)
+proc model::bridge_time_constant {admittance capacitance} {
+    lassign [measure::complex_parts $admittance "admittance"] re im
+    set capacitance [measure::number $capacitance "bridge capacitance"]
+    if {$re == 0 && $im == 0} {
+        error "the bridge has no admittance"
+    }
+    set resistance [expr {$re / ($re * $re + $im * $im)}]
+    if {$resistance < 0} {
+        error "the bridge reads as a negative series resistance, admittance {$re $im}"
+    }
+    return [expr {$resistance * $capacitance}]
+}
+
 # |response| in dB at f, interpolated on a logarithmic frequency grid
 proc model::gain_db_at {freqs response f} {
     set decibels [lmap value [measure::magnitude $response] {measure::db $value}]

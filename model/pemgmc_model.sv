@@ -18,8 +18,10 @@ module pemgmc_model #(
     parameter real BUFFER_LAG_DEG = 0.8296131,    // at 100 kHz, sampler in track
     parameter real TEST_LAG_DEG   = 0.41,         // test buffer, pad switch and 10 pF at 100 kHz
     parameter real OFFSET         = 81.64e-6,     // out - in at dc, volts
-    // fin to fout through ota1's pair and its tail, which sets the response above 1 MHz
+    // fin to fout through ota1's pair and its tail, which sets the response above 1 MHz, and the
+    // time constant with which ota1's tail capacitor takes the bridge over
     parameter real C_BRIDGE       = 50.81e-15,
+    parameter real TAU_BRIDGE     = 0.0,
     parameter real VCM            = 0.9,
     parameter real STEP_NS        = 2.0
 ) (
@@ -79,9 +81,10 @@ module pemgmc_model #(
     localparam real ALPHA_OTA2 = 1.0 - $exp(-DT / TAU_OTA2);
     localparam real ALPHA_BUFFER = 1.0 - $exp(-DT / TAU_BUFFER);
     localparam real ALPHA_TEST = 1.0 - $exp(-DT / TAU_TEST);
+    localparam real ALPHA_BRIDGE = TAU_BRIDGE > 0.0 ? 1.0 - $exp(-DT / TAU_BRIDGE) : 1.0;
 
     real nan, driven;
-    real fin, fin_before, mid, fout, buffered, tested;
+    real fin, bridged, bridged_before, mid, fout, buffered, tested;
     real ib1, ib2, itune;
     real i1, i2;
     real code;
@@ -93,7 +96,8 @@ module pemgmc_model #(
         tested = 0.0;
         i1 = 0.0;
         i2 = 0.0;
-        fin_before = 0.0;
+        bridged = 0.0;
+        bridged_before = 0.0;
         nan = $bitstoreal(64'h7ff8_0000_0000_0000);
     end
 
@@ -111,9 +115,10 @@ module pemgmc_model #(
         i1 = i1 + ALPHA_OTA1 * (ib1 * $tanh(GM_PER_AMP1 * (fin - fout)) - i1);
         i2 = i2 + ALPHA_OTA2 * (ib2 * $tanh(GM_PER_AMP2 * (mid - fout)) - i2);
         mid = mid + DT / C_MID * (i1 - ib1 * GM_PER_AMP1 / GAIN1 * (mid - VCM));
+        bridged = bridged + ALPHA_BRIDGE * (fin - bridged);
         fout = fout + DT / C_FOUT * (i2 - ib2 * GM_PER_AMP2 / GAIN2 * (fout - VCM))
-             + C_BRIDGE / C_FOUT * (fin - fin_before);
-        fin_before = fin;
+             + C_BRIDGE / C_FOUT * (bridged - bridged_before);
+        bridged_before = bridged;
 
         // a long power-down leaves the integrators at vss, where the wake-up row starts them
         if (!powered) begin

@@ -11,6 +11,21 @@ set scratch [scratch_folder model_test]
 
 # complex helpers
 
+case bridge_time_constant_of_a_series_rc {
+    # 50 fF in series with 2.27 Mohm, read at 1 MHz: tau = R*C = 113.5 ns
+    set omega [expr {2 * acos(-1.0) * 1e6}]
+    set capacitance 50e-15
+    set resistance 2.27e6
+    set reactance [expr {-1.0 / ($omega * $capacitance)}]
+    set magnitude [expr {$resistance * $resistance + $reactance * $reactance}]
+    set admittance [list [expr {$resistance / $magnitude}] [expr {-$reactance / $magnitude}]]
+    near [model::bridge_time_constant $admittance $capacitance] 113.5e-9 1e-12 "tau"
+    near [model::bridge_time_constant [list 0.0 [expr {$omega * $capacitance}]] $capacitance] 0.0 1e-18 "a bare capacitor"
+    fails {model::bridge_time_constant [list [expr {-$resistance / $magnitude}] [expr {-$reactance / $magnitude}]] $capacitance} "*negative series resistance*"
+    fails {model::bridge_time_constant {0 0} $capacitance} "*no admittance*"
+    fails {model::bridge_time_constant {1e-9 x} $capacitance} "*not a finite number*"
+}
+
 case bridge_capacitance_of_a_transadmittance {
     set omega [expr {2 * $pi * 100e3}]
     near [model::bridge_capacitance [list 2e-10 [expr {$omega * 50e-15}]] $omega] 50e-15 1e-19 "bridge"
@@ -188,7 +203,7 @@ case response_of_record_bad_input_fails {
 
 set ideal [dict create TAIL1_UNIT [expr {1.0 / 99}] TAIL2_UNIT [expr {1.0 / 99}] \
     GM_PER_AMP1 13.0 GM_PER_AMP2 13.0 LAG1_DEG 0.0 LAG2_DEG 0.0 GAIN1 1e12 GAIN2 1e12 \
-    BUFFER_GAIN 1.0 BUFFER_LAG_DEG 0.0 OFFSET 0.0 C_BRIDGE 0.0]
+    BUFFER_GAIN 1.0 BUFFER_LAG_DEG 0.0 OFFSET 0.0 C_BRIDGE 0.0 TAU_BRIDGE 0.0]
 set gm [expr {13.0 * 43.0 / 99 * 1e-6}]
 set geometric [expr {$gm / (2 * $pi * 100e3)}]
 dict set ideal C_MID [expr {$geometric * sqrt(2.0)}]
@@ -226,6 +241,24 @@ case model_bridge_sets_the_floor {
         set expected [expr {20 * log10(abs(1.0 - $x * $x * $ratio) / hypot(1.0 - $x * $x, $x * sqrt(2.0)))}]
         near [model::gain_db_at $freqs $response 3e6] $expected 0.3 "gain at 3 MHz with a bridge of C_FOUT*$ratio"
     }
+}
+
+case model_bridge_pole_lifts_the_floor {
+    # the bridge through a pole at 1 MHz: C_BRIDGE/C_FOUT becomes ratio/(1 + j*f/1 MHz) above, so the
+    # gain at 3 MHz is -47.5 dB, between the bare bridge's -41.0 dB and the ideal -59.1 dB
+    set bridged $ideal
+    dict set bridged C_BRIDGE [expr {[dict get $ideal C_FOUT] / 100}]
+    dict set bridged TAU_BRIDGE [expr {1.0 / (2 * $pi * 1e6)}]
+    set swept [model::run $root $scratch band_pole $bridged 7 1e-6 1.8 2e6 3e6 2]
+    lassign [model::response_of_record [file join $scratch band_pole.txt] $swept] freqs response
+    set x 30.0
+    set ratio 0.01
+    set pole 3.0
+    # numerator 1 - x^2*ratio/(1 + j*pole), denominator 1 - x^2 + j*x*sqrt(2)
+    set k [expr {$x * $x * $ratio / (1.0 + $pole * $pole)}]
+    set numerator [expr {hypot(1.0 - $k, $k * $pole)}]
+    set expected [expr {20 * log10($numerator / hypot(1.0 - $x * $x, $x * sqrt(2.0)))}]
+    near [model::gain_db_at $freqs $response 3e6] $expected 0.3 "gain at 3 MHz with the bridge's pole"
 }
 
 case model_garbled_parameter_fails {
