@@ -16,10 +16,11 @@ set test_path_lag_deg 0.44
 set header [bench::corner_header $env(SIGNOFF_HEADER)]
 set top [bench::macro_lines $root]
 
+set search_vdd 1.8
 set deck [list "* pemgmc trim search" {*}$header \
     ".include \"$env(SIGNOFF_NETLIST)\"" {*}$top \
     ".include \"[file join $root benches lib adc_sampler.spice]\"" \
-    ".param vdd=1.8 code=7 route_in=1 route_out=1 route_tune=0 track_state=1" \
+    ".param vdd=$search_vdd code=7 route_in=1 route_out=1 route_tune=0 track_state=1" \
     ".temp 27" \
     "vsig sig 0 dc 0.9 ac {1-route_in}" \
     "vtest test_sig 0 dc 0.9 ac {route_in}" \
@@ -27,19 +28,19 @@ set deck [list "* pemgmc trim search" {*}$header \
     "vdd vdd 0 {vdd}" \
     "vrefsup refsup 0 {vdd}" \
     "xdut vdd 0 in out iref trim0 trim1 trim2 trim3 test_in test_out route_in route_out route_tune en pemgmc" \
-    ".control" "set wr_singlescale" "set wr_vecnames"]
+    ".control" "set wr_singlescale" "set wr_vecnames" ".endc" ".end"]
 
-# tester: route_in and route_out as the decoder sets them, all codes
-for {set code 0} {$code < 16} {incr code} {
-    lappend deck "alterparam code=$code" "reset" "ac dec 40 10k 1meg" "wrdata tester_$code.txt v(test_out) v(test_in) v(out)"
-}
+# each sweep is 40 points a decade on the grid of the former 10 kHz to 1 MHz sweep, six points
+# either side of 100 kHz, around the crossings of every code at the three corners (75 to 132 kHz)
+set sweep_start [expr {100e3 * 10 ** (-6 / 40.0)}]
+set sweep_stop [expr {100e3 * 10 ** (6 / 40.0)}]
+set sweep_points 13
 
-# the same search from in to out, normal mode
-lappend deck "alterparam route_in=0" "alterparam route_out=0"
-for {set code 0} {$code < 16} {incr code} {
-    lappend deck "alterparam code=$code" "reset" "ac dec 40 10k 1meg" "wrdata inout_$code.txt v(out) v(in)"
-}
-lappend deck ".endc" ".end"
+# the vectors and phase target of each path
+set paths [dict create \
+    tester [dict create vectors {v(test_out) v(test_in) v(out)} numerator v(test_out) denominator v(test_in) \
+        target_deg [expr {-90.0 - $test_path_lag_deg}]] \
+    inout [dict create vectors {v(out) v(in)} numerator v(out) denominator v(in) target_deg -90.0]]
 
 # frequencies and the response of one recorded vector over another
 proc response {file numerator denominator} {
@@ -47,21 +48,56 @@ proc response {file numerator denominator} {
     return [list [dict get $data scale] [measure::ratio [dict get $data $numerator] [dict get $data $denominator]]]
 }
 
-proc crossing_khz {file numerator denominator target_deg} {
-    lassign [response $file $numerator $denominator] freqs ratio
-    return [expr {[measure::crossing $freqs [measure::phase_deg $ratio] $target_deg] / 1e3}]
+# one code's crossing on one path, in kHz
+proc probe {session path code} {
+    global folder paths search_vdd sweep_start sweep_stop sweep_points
+    set file ${path}_$code.txt
+    file delete [file join $folder $file]
+
+    # the trim sources are altered in place, because alterparam needs a reset that reads the whole
+    # deck again, about as long as the operating point itself
+    set commands {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend commands "alter vtrim$bit dc=[expr {$search_vdd * (($code >> $bit) & 1)}]"
+    }
+    lappend commands [format "ac dec 40 %.10g %.10g" $sweep_start $sweep_stop] \
+        "wrdata $file [dict get $paths $path vectors]"
+    bench::step $session $commands
+
+    lassign [response $file [dict get $paths $path numerator] [dict get $paths $path denominator]] freqs ratio
+    if {[llength $freqs] != $sweep_points
+            || abs([lindex $freqs 0] / $sweep_start - 1) > 1e-6
+            || abs([lindex $freqs end] / $sweep_stop - 1) > 1e-6} {
+        error "$file holds [llength $freqs] points from [lindex $freqs 0] to [lindex $freqs end] Hz,\
+            not the sweep asked for"
+    }
+    set target_deg [dict get $paths $path target_deg]
+    if {[catch {measure::crossing $freqs [measure::phase_deg $ratio] $target_deg} crossing]} {
+        error [format "%s: no crossing of %.2f degrees from %.1f to %.1f kHz (%s)" \
+            $file $target_deg [expr {$sweep_start / 1e3}] [expr {$sweep_stop / 1e3}] $crossing]
+    }
+    return [expr {$crossing / 1e3}]
 }
 
-bench::simulate $folder search $deck
-
-set tester {}
-set inout {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend tester [crossing_khz tester_$code.txt v(test_out) v(test_in) [expr {-90.0 - $test_path_lag_deg}]]
-    lappend inout [crossing_khz inout_$code.txt v(out) v(in) -90.0]
+# tester first, with route_in and route_out as the decoder sets them, then in to out in normal mode
+proc search {session} {
+    global target_khz
+    set tester [trim::search [list probe $session tester] $target_khz]
+    bench::step $session {"alterparam route_in=0" "alterparam route_out=0" "reset"}
+    set inout [trim::search [list probe $session inout] $target_khz]
+    return [list $tester $inout]
 }
-set code [trim::nearest $tester $target_khz]
-set code_inout [trim::nearest $inout $target_khz]
+
+set session [bench::start $folder search $deck]
+if {[catch {search $session} found options]} {
+    catch {bench::stop $session}
+    return -options $options $found
+}
+bench::stop $session
+lassign $found tester inout
+set code [dict get $tester code]
+set code_inout [dict get $inout code]
+set tester_f0_khz [dict get $tester crossings $code]
 
 # this part's own test path lag at the chosen code
 lassign [response tester_$code.txt v(test_out) v(out)] freqs path
@@ -101,7 +137,7 @@ set pass [expr {$f0_khz >= 96.0 && $f0_khz <= 104.0 && $q >= 0.62 && $q <= 0.80 
 puts [format "code = %d" $code]
 puts [format "code_inout = %d" $code_inout]
 puts [format "code_difference = %d" [expr {abs($code - $code_inout)}]]
-puts [format "tester_f0_khz = %.3f" [lindex $tester $code]]
+puts [format "tester_f0_khz = %.3f" $tester_f0_khz]
 puts [format "test_lag_deg = %.3f" $test_lag_deg]
 puts [format "f0_track_khz = %.3f" $f0_track_khz]
 puts [format "f0_hold_khz = %.3f" $f0_hold_khz]

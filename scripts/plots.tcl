@@ -58,14 +58,11 @@ proc trim_code {corner} {
 # every record is looked for before the first run, so that a missing one stops the script early
 set thd_record [file join $root build model_records thd.txt]
 foreach corner $corners {
-    set names {command.log normal_track.txt}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend names inout_$code.txt
-    }
-    foreach name $names {
+    foreach name {command.log normal_track.txt search.sp} {
         record [file join $records trim $corner $name]
     }
 }
+set start_up [file dirname [record [file join [file dirname $records] spice .spiceinit]]]
 record $thd_record "run make model_thd"
 
 file mkdir $work $plots
@@ -130,11 +127,33 @@ draw f0_temperature [list \
 
 # f0 against trim code at 27 C and 1.8 V
 
+# the trim bench's search visits only a few codes, so every code is swept here from its search deck,
+# with the routes off as in its in/out search and under the start-up file of the same run
+proc sweep_codes {corner} {
+    set deck [split [string trimright [bench::slurp [file join $::records trim $corner search.sp]]] \n]
+    set control [lsearch -exact $deck ".control"]
+    if {$control < 0} {
+        error "the trim bench's search deck at $corner has no control section"
+    }
+    set deck [lrange $deck 0 $control]
+    lappend deck "set wr_singlescale" "set wr_vecnames" "alterparam route_in=0" "alterparam route_out=0"
+    for {set code 0} {$code < 16} {incr code} {
+        lappend deck "alterparam code=$code" "reset" "ac dec 40 10k 1meg" "wrdata inout_$code.txt v(out) v(in)"
+    }
+    lappend deck ".endc" ".end"
+    set folder [file join $::work codes_$corner]
+    file mkdir $folder
+    bench::simulate $folder codes $deck
+    return $folder
+}
+
+set env(SPICE_USERINIT_DIR) $start_up
 set plot_lines {}
 foreach corner $corners {
+    set folder [sweep_codes $corner]
     set lines {}
     for {set code 0} {$code < 16} {incr code} {
-        set data [measure::read_wrdata [record [file join $records trim $corner inout_$code.txt]]]
+        set data [measure::read_wrdata [file join $folder inout_$code.txt]]
         set phase [measure::phase_deg [measure::ratio [dict get $data v(out)] [dict get $data v(in)]]]
         set f0 [measure::crossing [dict get $data scale] $phase -90.0]
         lappend lines [format "%d %.4f" $code [expr {$f0 / 1e3}]]
