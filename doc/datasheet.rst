@@ -621,15 +621,53 @@ repeats the search of the trim bench. The ADC holds its sampler in track for the
    test_out sinks. Reject the part unless it lies within 10% of (36 + code)*iref/99 at the code
    in the trim register (0.391 to 0.478 uA at code 7 with iref at 1 uA).
 4. Send 0xB62D3 (route_in and route_out) and wait 10 us.
-5. For each code from 0 to 15, write the code to the trim register, wait 30 us, and find the
-   frequency at which test_out lags test_in by 90.44 degrees, with a tone of 20 mVpp or less
-   centred on 0.9 V. This is 90 degrees plus 0.44 degrees, the nominal lag of the test path (test
-   buffer, pad switch and 10 pF), so that only the spread of that lag enters the trim. Both
-   phases are taken at the pins.
-6. Keep the code whose crossing lies nearest 100 kHz, and on a tie the lower code.
-7. Reject the part if that code is 0 or 15, or if its crossing lies more than 1.5 kHz from
-   100 kHz.
+5. Search the codes by halving, starting from the range 0 to 15. Each step writes the upper
+   middle code of the range, (low + high + 1)/2 rounded down, to the trim register, waits 30 us,
+   and finds that code's crossing, the frequency at which test_out lags test_in by 90.44 degrees,
+   with a tone of 20 mVpp or less centred on 0.9 V. This is 90 degrees plus 0.44 degrees, the
+   nominal lag of the test path (test buffer, pad switch and 10 pF), so that only the spread of
+   that lag enters the trim. Both phases are taken at the pins. A crossing at or below 100 kHz
+   makes the visited code the low end of the range, and a crossing above 100 kHz makes the code
+   below it the high end. After four steps the range holds one code, k.
+6. If k is 0, write code 0, wait 30 us and find its crossing as a fifth step. Keep k or k + 1,
+   whichever crossing lies nearer 100 kHz, and on a tie k. Code k + 1 has already been visited
+   whenever k is below 15.
+7. Reject the part if the visited crossings do not rise with code, if the kept code is 0 or 15, or
+   if its crossing lies more than 1.5 kHz from 100 kHz.
 8. Write the code to the trim register, and send 0xB62D0 or pulse rst_n to return to normal mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - step
+     - range
+     - code visited
+   * - 1
+     - 0 to 15
+     - 8
+   * - 2
+     - 0 to 7 or 8 to 15
+     - 4 or 12
+   * - 3
+     - four codes
+     - 2, 6, 10 or 14
+   * - 4
+     - two codes
+     - the upper one (1, 3, 5 and so on to 15)
+   * - 5
+     - only when k is 0
+     - 0
+
+The search makes four trim writes and four crossing measurements, five when it ends at code 0,
+in place of sixteen, which cuts the tester's time for the search to about a quarter. Whenever the
+crossings rise with code, it keeps the code whose crossing lies nearest 100 kHz over all sixteen.
+At tt the trim bench visits codes 8, 4, 6 and 7 (crossings of 102.29, 93.54, 97.92 and
+100.12 kHz) and keeps code 7. At ss_cold it visits 8, 12, 14 and 13 and keeps 12, and at ff_hot it
+visits 8, 4, 2 and 1 and keeps 2 (revision 4f81b7a, ``signoff sim signoff/pemgmc.toml trim
+--corner tt,ss_cold,ff_hot --samples 0``, extracted core). Over the 200 samples of the yield row
+it keeps the same tester and in/out codes as the search of every code at revision e865105, and
+every sample's crossings rise with code on both paths.
 
 The trim register may be written while route_in and route_out are set, and the routes stay as
 they are. The search needs no new frame between codes.
@@ -637,11 +675,13 @@ they are. The search needs no new frame between codes.
 Limits and waits
 ~~~~~~~~~~~~~~~~
 
-The trim bench finds each crossing in an ``.ac`` analysis from 10 kHz to 1 MHz, 40 points a
-decade (one point every 5.9%), interpolating the phase linearly against the logarithm of
-frequency between the two points either side of -90.44 degrees. A tester that steps a tone needs
-only the codes' range of crossings, 75 to 132 kHz over the three corners, and must resolve each
-crossing to 0.2 kHz, a tenth of the smallest step.
+The trim bench finds each crossing in an ``.ac`` analysis from 70.8 to 141.3 kHz, 13 points at 40
+a decade (one point every 5.9%), interpolating the phase linearly against the logarithm of
+frequency between the two points either side of -90.44 degrees. The points are those of a sweep
+from 10 kHz at 40 a decade, 100 kHz among them, so a crossing reads as it would in a sweep from
+10 kHz to 1 MHz. The range holds the crossings of every code at the three corners, 75 to 132 kHz,
+and a visited crossing outside it stops the bench with an error. A tester that steps a tone needs
+only this range, and must resolve each crossing to 0.2 kHz, a tenth of the smallest step.
 
 One code moves the crossing by 1.86 to 2.62% (the trim bench's tester crossings at tt, ss_cold and
 ff_hot), so the nearest code lies within 1.31% of 100 kHz whenever 100 kHz lies inside the range of
@@ -843,8 +883,9 @@ Curves
 
 .. figure:: plots/f0_code.png
 
-   f0 against trim code at 27 C and 1.8 V at each corner, from the -90 degree crossings of the trim
-   bench's in/out records (extracted core, other cells schematic).
+   f0 against trim code at 27 C and 1.8 V at each corner, from the -90 degree crossings of out/in
+   with every code swept from the trim bench's search deck by ``make plots`` (extracted core, other
+   cells schematic).
 
 .. figure:: plots/thd_amplitude.png
 

@@ -193,6 +193,20 @@ Bench faults
   equalled f0 at 0 C at ss_cold). The sweep now sets 27 C after each reset, and the supply slope
   reads 0.19% at ss_cold and 0.18% at ff_hot (``signoff sim`` of the tempco bench), against 0.22 and
   0.13% before.
+* The trim bench ran 32 ``.ac`` sweeps a sample, every code on the tester's path and on the in/out
+  path, each from 10 kHz to 1 MHz and after a ``reset`` that reads the whole deck again, and the
+  yield row's 200 samples took about nine tenths of CI's CPU time. In scratch runs of one sample's
+  search deck the operating point and the reset took about 0.35 and 0.25 s of CPU a code, and the
+  81 points of a sweep about 0.04 s. The bench
+  now halves the codes, four crossings a path or five when the search ends at code 0, in one
+  ngspice in pipe mode that alters the trim sources without a reset, and sweeps 70.8 to 141.3 kHz
+  on the points of the former sweep. One yield sample took 20.1 and 22.1 s before and 5.7 and
+  5.9 s after (two samples of ``signoff sim signoff/pemgmc.toml trim --corner tt --samples 2
+  --at vdd=1.62 --at temp=27 -j 1``, since one sample is refused), and the 200 samples with
+  ``-j 4`` took 19 minutes 12 seconds (75 CPU-minutes) before and 5 minutes 29 seconds
+  (22 CPU-minutes) after, on an 8-core 2.6 GHz machine shared with other work (revision e865105
+  against 4f81b7a, extracted core). Every figure that the bench prints is unchanged in all 200
+  samples and at tt, ss_cold and ff_hot.
 * ``signoff sim --at vdd=1.62,temp=27`` is read as a sweep of one name. The spread target gives one
   ``--at`` for each name.
 * The spread tests keep ngspice logs as cases, which the project's ``*.log`` rule hid from git. The

@@ -176,7 +176,9 @@ Curves
 records are those of the last whole sign-off run (``build/signoff/pemgmc/spec/trim``), or of
 another folder of the same layout given as ``PLOT_RECORDS``, for example the folder of
 ``signoff sim signoff/pemgmc.toml trim --corner tt,ss_cold,ff_hot --samples 0``. The trimmed code
-of each corner is read from the trim bench's log. The temperature points are three
+of each corner is read from the trim bench's log. The trim bench's search visits only four or five
+codes, so the script sweeps every code from its search deck under the run's start-up file
+(``spice/.spiceinit`` beside the records). The temperature points are three
 ``signoff sim`` runs of the tempco bench made by the script, one at each corner with
 ``--at code=N`` at that corner's trimmed code. CI draws no plots.
 
@@ -193,7 +195,8 @@ of each corner is read from the trim bench's log. The temperature points are thr
      - tempco bench at each corner, corner's supply
      - extracted core, other cells schematic
    * - ``plots/f0_code.png``, f0 against trim code at 27 C and 1.8 V
-     - trim bench, ``inout_CODE.txt`` at each corner, -90 degree crossing
+     - trim bench's ``search.sp`` at each corner, swept by the script at every code with the routes
+       off, -90 degree crossing
      - extracted core, other cells schematic
    * - ``plots/thd_amplitude.png``, THD at 20 kHz against amplitude
      - ``make model_thd`` at each parameter set (``build/model_records/thd.txt``)
