@@ -10,8 +10,8 @@ set corner_temp $env(SIGNOFF_TEMP)
 set target_khz 100.0
 
 # the tester searches for -90 degrees less the nominal lag of its own path (test buffer, pad switch
-# and 10 pF), so that only the spread of that lag remains; 0.44 degrees is test_lag_deg at tt
-set test_path_lag_deg 0.44
+# and 10 pF), so that only the spread of that lag remains; 0.49 degrees is test_lag_deg at tt
+set test_path_lag_deg 0.49
 
 set header [bench::corner_header $env(SIGNOFF_HEADER)]
 set top [bench::macro_lines $root]

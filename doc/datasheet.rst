@@ -623,8 +623,8 @@ repeats the search of the trim bench. The ADC holds its sampler in track for the
 4. Send 0xB62D3 (route_in and route_out) and wait 10 us.
 5. Search the codes by halving, starting from the range 0 to 15. Each step writes the upper
    middle code of the range, (low + high + 1)/2 rounded down, to the trim register, waits 30 us,
-   and finds that code's crossing, the frequency at which test_out lags test_in by 90.44 degrees,
-   with a tone of 20 mVpp or less centred on 0.9 V. This is 90 degrees plus 0.44 degrees, the
+   and finds that code's crossing, the frequency at which test_out lags test_in by 90.49 degrees,
+   with a tone of 20 mVpp or less centred on 0.9 V. This is 90 degrees plus 0.49 degrees, the
    nominal lag of the test path (test buffer, pad switch and 10 pF), so that only the spread of
    that lag enters the trim. Both phases are taken at the pins. A crossing at or below 100 kHz
    makes the visited code the low end of the range, and a crossing above 100 kHz makes the code
@@ -677,7 +677,7 @@ Limits and waits
 
 The trim bench finds each crossing in an ``.ac`` analysis from 70.8 to 141.3 kHz, 13 points at 40
 a decade (one point every 5.9%), interpolating the phase linearly against the logarithm of
-frequency between the two points either side of -90.44 degrees. The points are those of a sweep
+frequency between the two points either side of -90.49 degrees. The points are those of a sweep
 from 10 kHz at 40 a decade, 100 kHz among them, so a crossing reads as it would in a sweep from
 10 kHz to 1 MHz. The range holds the crossings of every code at the three corners, 75 to 132 kHz,
 and a visited crossing outside it stops the bench with an error. A tester that steps a tone needs

@@ -695,7 +695,7 @@ C {lab_pin.sym} 480 1100 0 0 {name=l138 lab=pgate}
 C {lab_pin.sym} 520 1130 0 1 {name=l139 lab=vbig}
 C {lab_pin.sym} 520 1100 0 1 {name=l140 lab=vdd}
 T {big reference, 18 iu} 560 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=Mpc
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=Mpc[2:0]
 W=1
 L=4
 nf=1
@@ -713,7 +713,7 @@ C {lab_pin.sym} 1020 1070 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 980 1100 0 0 {name=l142 lab=pgate}
 C {lab_pin.sym} 1020 1130 0 1 {name=l143 lab=vcasc}
 C {lab_pin.sym} 1020 1100 0 1 {name=l144 lab=vdd}
-T {cascode bias} 1060 1090 0 0 0.2 0.2 {}
+T {cascode bias, three units: the test buffer's 220 cascode fingers couple the tone into vcasc, and a stiffer line keeps the test path's lag down} 1060 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=Mpn[1:0]
 W=1
 L=4
@@ -733,7 +733,7 @@ C {lab_pin.sym} 1480 1100 0 0 {name=l146 lab=pgate}
 C {lab_pin.sym} 1520 1130 0 1 {name=l147 lab=vcn}
 C {lab_pin.sym} 1520 1100 0 1 {name=l148 lab=vdd}
 T {vcn feed, 9 iu} 1560 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mg
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mg[2:0]
 W=0.42
 L=20
 nf=1
@@ -751,7 +751,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l149 lab=vcasc}
 C {lab_pin.sym} -20 1300 0 0 {name=l150 lab=vcasc}
 C {lab_pin.sym} 20 1330 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l152 lab=vss}
-T {cascode bias: tamid near 0.12 v at ss, lower bias raises the knee} 60 1290 0 0 0.2 0.2 {}
+T {cascode bias: tamid near 0.12 v at ss, lower bias raises the knee; three diodes for the three units keep the level} 60 1290 0 0 0.2 0.2 {}
 T {buffer tails} 0 1450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1650 0 0 {name=Mbr
 W=1
@@ -1293,3 +1293,13 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 4400 1270 0 0 {name=l_Cw11_0 lab=vcb}
 C {lab_pin.sym} 4400 1330 0 0 {name=l_Cw11_1 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1600 0 0 {name=Cvcasc
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4400 1570 0 0 {name=l_Cvcasc_0 lab=vcasc}
+C {lab_pin.sym} 4400 1630 0 0 {name=l_Cvcasc_1 lab=vss}
+T {1 pF holds vcasc against the test buffer's cascode, and keeps it rising after vcb and iref on wake} 4440 1590 0 0 0.2 0.2 {}
