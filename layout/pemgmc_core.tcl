@@ -30,7 +30,7 @@ set riser_width 0.4
 set finger_space 0.6
 set row_margin 0.5
 set ring_width 0.85
-set ring_space 0.8
+set ring_space 0.5
 set region_gap 1.3
 
 # the pocket's gate tracks rise to metal4 side by side, so they sit wider apart
@@ -39,7 +39,7 @@ set line_pitch 0.8
 
 # deep n-well pocket of the input pair
 set well_overlap 0.4
-set tap_gap 0.5
+set tap_gap 0.4
 set ota_gap 4.5
 
 # column bundle between the otas and the mim array, left to right
@@ -215,8 +215,10 @@ proc row_width {fingers gates {pitch ""}} {
 }
 
 # one row of fingers, each {kind source gate drain}, centred on cx; the gates go to one channel,
-# sources and drains to the other
-proc draw_row {cx origin_y fingers gates pitch below above} {
+# sources and drains to the other, except that the gates of a net in bars are joined by a metal1 bar
+# through their contacts, which keeps a mirror's diode node off the channel
+array set bar {}
+proc draw_row {cx origin_y fingers gates pitch below above bars} {
     if {$gates eq "below"} {
         lassign [list $below $above] gate_channel side_channel
     } else {
@@ -247,8 +249,12 @@ proc draw_row {cx origin_y fingers gates pitch below above} {
             paint_net metal1 $net [expr {$strip_x - 0.13}] [lindex $span 0] [expr {$strip_x + 0.13}] [lindex $span 1]
             via1 $net $strip_x $y
         }
-        set y [track_y $gate_channel $gate]
         set contact [expr {$origin_y + [dict get $shape gate_y]}]
+        if {$gate in $bars} {
+            lappend joined($gate) $origin_x
+            continue
+        }
+        set y [track_y $gate_channel $gate]
         if {$gates eq "below"} {
             set span [list [expr {$y - 0.32}] $contact]
         } else {
@@ -257,10 +263,15 @@ proc draw_row {cx origin_y fingers gates pitch below above} {
         paint_net metal1 $gate [expr {$origin_x - 0.13}] [lindex $span 0] [expr {$origin_x + 0.13}] [lindex $span 1]
         via1 $gate $origin_x $y
     }
+    foreach net [array names joined] {
+        set x1 [tcl::mathfunc::min {*}$joined($net)]
+        set x2 [tcl::mathfunc::max {*}$joined($net)]
+        set ::bar($net) [list $contact $x1 $x2]
+    }
 }
 
 # channels and rows stacked upwards from y, rows centred on cx; returns the top
-# items: {channel name tracks ?pitch?} or {row fingers gates ?pitch? ?offset?}
+# items: {channel name tracks ?pitch?} or {row fingers gates ?pitch? ?offset? ?bars?}
 proc stack {cx y items} {
     set placed {}
     foreach item $items {
@@ -279,7 +290,7 @@ proc stack {cx y items} {
             set y [expr {$y + $slot * $pitch}]
             lappend placed [list channel $name]
         } else {
-            lassign $item - fingers gates pitch offset
+            lassign $item - fingers gates pitch offset bars
             set kinds [lmap finger $fingers {lindex $finger 0}]
             set low [tcl::mathfunc::min {*}[lmap kind $kinds {expr {$kind eq "" ? 0 : [dict get $::shape($kind,$gates) lly]}}]]
             set high [tcl::mathfunc::max {*}[lmap kind $kinds {expr {$kind eq "" ? 0 : [dict get $::shape($kind,$gates) ury]}}]]
@@ -287,16 +298,16 @@ proc stack {cx y items} {
             if {$offset eq ""} {
                 set offset 0
             }
-            lappend placed [list row $fingers $gates $origin_y $pitch $offset]
+            lappend placed [list row $fingers $gates $origin_y $pitch $offset $bars]
             set y [expr {$origin_y + $high + $::row_margin}]
         }
     }
     for {set index 0} {$index < [llength $placed]} {incr index} {
-        lassign [lindex $placed $index] kind fingers gates origin_y pitch offset
+        lassign [lindex $placed $index] kind fingers gates origin_y pitch offset bars
         if {$kind eq "row"} {
             set below [lindex $placed $index-1 1]
             set above [lindex $placed $index+1 1]
-            draw_row [expr {$cx + $offset}] $origin_y $fingers $gates $pitch $below $above
+            draw_row [expr {$cx + $offset}] $origin_y $fingers $gates $pitch $below $above $bars
         }
     }
     return $y
@@ -357,7 +368,7 @@ proc tie {net y x1 x2} {
     via1 $net [expr {$x2 - $half}] $y
 }
 
-# a metal3 riser joining a net's tracks in several channels
+# a metal3 riser joining a net's tracks in several channels, and its gate bar if it has one
 # x goes where the tracks need the least extension, as near the hint as that allows
 proc riser {net ys hint} {
     set spans {}
@@ -367,6 +378,11 @@ proc riser {net ys hint} {
             lindex $point 0
         }]
         lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    if {[info exists ::bar($net)]} {
+        lassign $::bar($net) bar_y bar_x1 bar_x2
+        lappend spans [list $bar_x1 $bar_x2]
+        lappend ys $bar_y
     }
     set best {}
     foreach candidate [concat $hint {*}$spans] {
@@ -382,7 +398,20 @@ proc riser {net ys hint} {
     }
     set x [lindex $best 0]
     foreach y $ys {
+        if {[info exists bar_y] && $y == $bar_y} {
+            continue
+        }
         via2 $net $x $y
+    }
+
+    # on the bar: via1 and via2 lying along it, on a metal2 pad of their own
+    if {[info exists bar_y]} {
+        set x1 [expr {min($bar_x1, $x - 0.32) - 0.13}]
+        set x2 [expr {max($bar_x2, $x + 0.32) + 0.13}]
+        paint_net metal1 $net $x1 [expr {$bar_y - 0.13}] $x2 [expr {$bar_y + 0.13}]
+        paint_net metal2 $net [expr {$x - 0.4}] [expr {$bar_y - 0.16}] [expr {$x + 0.4}] [expr {$bar_y + 0.16}]
+        paint_rect via1 [expr {$x - 0.29}] [expr {$bar_y - 0.13}] [expr {$x + 0.29}] [expr {$bar_y + 0.13}]
+        lappend ::via2_at [list $net $x $bar_y]
     }
     set half [expr {$::riser_width / 2}]
     paint_net metal3 $net [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
@@ -441,7 +470,7 @@ proc draw_ota {name x0 y0 inp inn out tail} {
     set m4 [list pmirror vdd $d1 $x2]
     set m5 [list pmirror vdd $d2 $x3]
     set m6 [list pmirror vdd $d2 $x4]
-    set mpd1 [list pswitch vdd en $d1]
+    set mpd1 [list pswitch $d1 en vdd]
     set mpd2 [list pswitch vdd en $d2]
     set mnd3 [list nswitch vss en_b $d3]
 
@@ -464,7 +493,7 @@ proc draw_ota {name x0 y0 inp inn out tail} {
     # nmos rows: cascodes below, mirror above with d3 on top, next to the pmos rows
     # both on one pitch, the cascodes 0.795 um to the left, so that no strip of one row comes within
     # 0.5 um of a strip of the other
-    set ncascode_row [concat [with_dummies vss [list $m7c $m8c $m8c $m7c]] [list $mnd3]]
+    set ncascode_row [concat [with_dummies vss [list $m8c $m7c $m7c $m8c]] [list $mnd3]]
     set nmirror_row [concat [with_dummies vss [list $m7 $m8 $m8 $m7]] [list {}]]
     set npitch [expr {[dict get $::shape(nmirror,above) urx] - [dict get $::shape(nmirror,above) llx] + 0.8}]
     set noffset -0.795
@@ -476,9 +505,9 @@ proc draw_ota {name x0 y0 inp inn out tail} {
     set nmos_top [stack $nmos_cx [expr {$y0 + $margin}] [list \
         [list channel $name.ngates [list vss en_b vcn]] \
         [list row $ncascode_row below $npitch $noffset] \
-        [list channel $name.nshared [list $d3 $out $x6 $x5 vss]] \
-        [list row $nmirror_row above $npitch] \
-        [list channel $name.mgates [list [list vss $d3 vss]]]]]
+        [list channel $name.nshared [list $out $x6 $x5 vss $d3]] \
+        [list row $nmirror_row above $npitch 0 [list $d3]] \
+        [list channel $name.mgates [list vss]]]]
     set nmos_top [expr {$nmos_top + $margin}]
 
     # the pmos nwell starts 1.65 um under the pocket's top and clears the nmos ring by a micron
@@ -486,8 +515,8 @@ proc draw_ota {name x0 y0 inp inn out tail} {
 
     # pmos rows: mirror below, cascodes above, on one pitch; each mirror group between its own dummies,
     # the two power-down switches over the inner dummies, where d1 and d2 meet them
-    set mirror_row [concat [with_dummies vdd [list $m4 $m3 $m3 $m4]] [with_dummies vdd [list $m6 $m5 $m5 $m6]]]
-    set cascode_row [list [list pcascode vdd vdd vdd] $m4c $m3c $m3c $m4c $mpd1 $mpd2 $m6c $m5c $m5c $m6c \
+    set mirror_row [concat [with_dummies vdd [list $m4 $m3 $m3 $m4]] [with_dummies vdd [list $m5 $m6 $m6 $m5]]]
+    set cascode_row [list [list pcascode vdd vdd vdd] $m4c $m3c $m3c $m4c $mpd1 $mpd2 $m5c $m6c $m6c $m5c \
         [list pcascode vdd vdd vdd]]
     set ppitch [expr {[dict get $::shape(pmirror,below) urx] - [dict get $::shape(pmirror,below) llx] + $::finger_space}]
     set pmos_w [expr {max([row_width $mirror_row below $ppitch], [row_width $cascode_row above $ppitch]) + 2 * ($margin + $o)}]
@@ -495,9 +524,9 @@ proc draw_ota {name x0 y0 inp inn out tail} {
     set pmos_cx [expr {$x0 + $pmos_w / 2}]
     set ring_bottom [expr {$band_top - $o - $w}]
     set pmos_top [stack $pmos_cx [expr {$ring_bottom + $margin}] [list \
-        [list channel $name.pgates [list vdd [list $d1 $d2]]] \
-        [list row $mirror_row below $ppitch] \
-        [list channel $name.pshared [list vdd [list $x1 $x3] [list $d1 $d3] [list $x2 $x4] $d2 $out]] \
+        [list channel $name.pgates [list vdd]] \
+        [list row $mirror_row below $ppitch 0 [list $d1 $d2]] \
+        [list channel $name.pshared [list vdd $out [list $x1 $x3] $d2 [list $x2 $x4] [list $d1 $d3]]] \
         [list row $cascode_row above $ppitch] \
         [list channel $name.cgates [list vdd vcp en]]]]
     set ring_top [expr {$pmos_top + $margin}]
@@ -531,9 +560,9 @@ proc draw_ota {name x0 y0 inp inn out tail} {
     }
 
     # mirror diode nodes: one short riser each
-    set d1_x [riser $d1 [list [track_y $name.drains $d1] [track_y $name.pgates $d1] [track_y $name.pshared $d1]] $pocket_cx]
-    set d2_x [riser $d2 [list [track_y $name.drains $d2] [track_y $name.pgates $d2] [track_y $name.pshared $d2]] $pocket_cx]
-    set d3_x [riser $d3 [list [track_y $name.pshared $d3] [track_y $name.mgates $d3] [track_y $name.nshared $d3]] $nmos_cx]
+    set d1_x [riser $d1 [list [track_y $name.drains $d1] [track_y $name.pshared $d1]] $pocket_cx]
+    set d2_x [riser $d2 [list [track_y $name.drains $d2] [track_y $name.pshared $d2]] [lindex $::bar($d2) 1]]
+    set d3_x [riser $d3 [list [track_y $name.pshared $d3] [track_y $name.nshared $d3]] $nmos_cx]
 
     set dnwell_w [expr {$pocket_w - 2 * $o}]
     set dnwell_h [expr {$band_top - $y0 - 2 * $o}]
