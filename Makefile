@@ -28,11 +28,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# the core's layout, drawn afresh on every call because it takes under a second
+# the core's layout and abstract view, drawn afresh on every call because it takes under a second
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pemgmc_core.tcl
 	@test -s build/layout/pemgmc_core.gds
+	@test -s build/layout/pemgmc_core.lef
 
 layout_png: layout
 	$(PYTHON_EXE) -c 'import os, klayout.lay as lay; \
