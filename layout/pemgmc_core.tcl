@@ -103,8 +103,8 @@ proc land_line {net x y} {
 }
 
 # one ota: the pair's pocket and the nmos rows side by side, the pmos rows over both
-# the pocket's top side of vdd taps is the pmos ring's bottom side, so d1 and d2 rise a few microns
-# from the pair to the mirror, and d3 drops as far to the nmos mirror
+# the pocket's top side of vdd taps is also the pmos ring's bottom side, so d1 and d2 rise only a few
+# microns from the pair to their mirror, and d3 drops about as far to the nmos mirror
 proc draw_ota {name x0 y0 inp inn out tail} {
     foreach net {d1 d2 d3 x1 x2 x3 x4 x5 x6} {
         set $net $name.$net
@@ -170,7 +170,7 @@ proc draw_ota {name x0 y0 inp inn out tail} {
 
     # pmos rows: mirror below with its gates on bars, cascodes above, on one pitch; each mirror group
     # between its own dummies, and the two power-down switches over the inner dummies
-    # d1, d3 and d2 sit next to the cascodes and two tracks apart, since d2 moves against the other two
+    # the diode-node tracks lie next to the cascodes, d2 two tracks from d1 and d3, which move against it
     set mirror_row [concat [with_dummies vdd [list $m4 $m3 $m3 $m4]] [with_dummies vdd [list $m5 $m6 $m6 $m5]]]
     set cascode_row [list [list pcascode vdd vdd vdd] $m4c $m3c $m3c $m4c $mpd1 $mpd2 $m5c $m6c $m6c $m5c \
         [list pcascode vdd vdd vdd]]
