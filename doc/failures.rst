@@ -333,3 +333,74 @@ Power-down bench without a reference
 The first no-reference phase set the reference's supply to 0 V with ``alter`` ahead of
 ``reset``, which returned the source to its deck value, so the phase read 14 uA and 0.454 V on
 iref. The ``alter`` now follows the ``reset``, and the phase reads 0.48 nA at tt.
+
+Supply surge on wake
+--------------------
+
+On en rising, iref charged its gate line from the reference's 1 uA while the reference cascode
+waited for vcasc, which one pmos unit charges across about 2 pF of cascode gates. iref rose to
+0.51 V against 0.454 V, and vbig went to the rail because its own cascode also sat on vcasc. When
+vcasc arrived, the buffer's and the test buffer's tail sinks conducted hundreds of microamps. A wake
+out of normal operation (wake bench, en low for 50 us, tt, revision a82db81) read 200.8 uA above
+the settled 14.0 uA with the routes off and 322.4 uA above 54.2 uA with route_out set, and out fell
+to 0.62 V. The reference cascode and vbig's cascode now take their gate from vcb, a diode of their
+own fed by one unit, which drives only those two small gates and is up before vcasc. The same wake
+read 0.21 and 0.81 uA (``signoff sim`` of the wake bench at tt, revision 8560b5b).
+
+Test path lag after the wake repair
+-----------------------------------
+
+With vbig's cascode moved off vcasc, the trim bench's test path lag at tt rose from 0.441 to
+0.756 degrees, over the 0.6 degree row. The test buffer's 220 cascode fingers couple the tone at
+ttail into vcasc, and vbig's cascode on vcasc had partly cancelled that disturbance. Feeding vcasc
+from four units into four diodes brought the lag to 0.47 degrees, but vcasc then rose while iref
+and pgate still overshot, and the wake with route_out set read a 30.3 uA surge. In hand runs at
+tt with signoff's start-up file, three units with 1 pF on vcasc gave 0.49 degrees, a surge under 1 uA and a 40.0 us wake-up,
+against 0.52 degrees, 0.2 uA and 42.5 us for two units with 1 pF. The DAC now has three units,
+three diodes and a 22 x 22 um MIM on vcasc. ``signoff sim`` of the trim, wake and power-down
+benches read a lag of 0.487, 0.453 and 0.523 degrees, a surge of 0.90, 0.20 and 2.02 uA and a
+wake-up of 39.9, 53.9 and 34.4 us at tt, ss_cold and ff_hot (revision 17fb898, core as drawn
+before its tail capacitor). The tester's nominal path lag became 0.49 degrees.
+
+Tail capacitors and the second harmonic
+---------------------------------------
+
+The first cut of the stopband repair put two 25 x 25 um units (2.53 pF) on each OTA's tail. In
+``signoff sim`` of the THD bench on the schematic core at tt, the second harmonic rose from -82.1 to -45.6 dB and
+THD from -47.95 to -43.57 dB, because the tail capacitor takes a share of the tail current as the
+common mode moves, which modulates the pair's gm at the signal frequency. Hand runs of the top
+and THD decks with ideal capacitors on each tail in turn (without signoff's start-up file, see
+below) showed that ota2's tail capacitor changed the gain at 3 MHz by less
+than 1 dB, because ota2's bridge starts from mid, which C1 has already filtered. One 2 pF MIM on
+ota1's tail alone gives -59.5, -59.5 and -58.7 dB at 3 MHz at tt, ss_cold and ff_hot on the
+schematic core with an ideal capacitor, with THD of -46.1, -45.5 and -47.3 dB for 1.9 pF.
+
+The pocket junction in the schematic
+------------------------------------
+
+The kit's pwell to deep n-well diode with the pocket's area (329.6 um2) and perimeter (74.5 um)
+on each tail stopped ngspice's operating point in every deck that starts from one (idd, psrr,
+startup and routes at tt): gmin and source stepping both failed. 10 um2 converged, but to a point
+with tail1 20 mV low and 0.5 uA more supply current while the diode itself carried 1.4 pA, and
+100 um2 failed again. Magic's extraction has no device for this junction either, so signoff's LVS
+refuses an OTA schematic that holds it. The macro netlist now holds each junction as its
+capacitance at the tail's bias, 126 fF from each tail to vdd for the redrawn pocket (410.5 um2,
+82.5 um), and the item stays in the pending list with its reason.
+
+Model out of band with the tail capacitor
+-----------------------------------------
+
+With ota1's tail capacitor, the model bench on the schematic core at tt read the model at
+-49.19 dB at 1 MHz against the transistors' -42.62 dB, 6.57 dB apart against the 2 dB row. The
+capacitor takes the bridge over above about 1 MHz, while the model added C_BRIDGE*d(fin)/dt at
+every frequency. The model bench now also drives fin at 1 MHz, reads the bridge there as a
+capacitance in series with a resistance, and the model passes fin through the pole of that time
+constant before the bridge. The same run then read 0.16 dB.
+
+Scratch runs without signoff's start-up file
+--------------------------------------------
+
+Decks copied out of a ``signoff sim`` run folder and run by hand read 16.35 uA of supply current
+where the bench had read 14.06 uA, because the hand runs left out the start-up file that signoff
+writes (ngbehavior=hsa among others). Hand runs now point SPICE_USERINIT_DIR at a folder with the
+same lines.

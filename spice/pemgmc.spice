@@ -15,10 +15,10 @@ xdac vdd vss iref trim0 trim1 trim2 trim3 out_on tune_on tail1 tail2 btail ttail
 xbuf vdd vss fout out out btail bcasc en en_b pemgmc_buffer
 xtbuf vdd vss out tbuf ttail out_on pemgmc_test_buffer
 
-* each input pair's p-well pocket on deep n-well, as drawn in the core (329.6 um2, 74.5 um)
-* the kit's pwell to deep n-well diode of that size gives 104 fF at the tail's bias, but it stalls
+* each input pair's p-well pocket on deep n-well, as drawn in the core (410.5 um2, 82.5 um)
+* the kit's pwell to deep n-well diode of that size gives 126 fF at the tail's bias, but it stalls
 * ngspice's operating point and no OTA schematic that holds it can match the layout, so its
-* capacitance stands here between the tail and vdd, on top of the core's extracted 47 fF overlap
-cpocket1 tail1 vdd 104f
-cpocket2 tail2 vdd 104f
+* capacitance stands here between the tail and vdd, on top of the core's extracted 44 fF overlap
+cpocket1 tail1 vdd 126f
+cpocket2 tail2 vdd 126f
 .ends pemgmc
