@@ -5,23 +5,23 @@ module pemgmc_model #(
     parameter real TAIL1_UNIT     = 0.01008122,   // tail current per code unit, per ampere of iref
     parameter real TAIL2_UNIT     = 0.01008122,
     parameter real TUNE_UNIT      = 0.01010416,
-    parameter real GM_PER_AMP1    = 11.76592,     // gm / Ib below the lag's pole, 1/V
-    parameter real GM_PER_AMP2    = 11.76219,
-    parameter real LAG1_DEG       = 1.760017,     // gm phase lag at 100 kHz
-    parameter real LAG2_DEG       = 1.398315,
+    parameter real GM_PER_AMP1    = 11.75637,     // gm / Ib below the lag's pole, 1/V
+    parameter real GM_PER_AMP2    = 11.7618,
+    parameter real LAG1_DEG       = 1.15343,     // gm phase lag at 100 kHz
+    parameter real LAG2_DEG       = 0.775777,
     // gm over the node's own conductance; negative where the inverting input has the larger gm
-    parameter real GAIN1          = 2206.942,
-    parameter real GAIN2          = -5364.248,
-    parameter real C_MID          = 11.58241e-12, // node capacitance, C1 with its wiring and devices
-    parameter real C_FOUT         = 5.321816e-12,
-    parameter real BUFFER_GAIN    = 0.9986892,
-    parameter real BUFFER_LAG_DEG = 0.8296131,    // at 100 kHz, sampler in track
+    parameter real GAIN1          = 2397.946,
+    parameter real GAIN2          = -927.9039,
+    parameter real C_MID          = 11.57959e-12, // node capacitance, C1 with its wiring and devices
+    parameter real C_FOUT         = 5.31340e-12,
+    parameter real BUFFER_GAIN    = 0.9986954,
+    parameter real BUFFER_LAG_DEG = 0.8298936,    // at 100 kHz, sampler in track
     parameter real TEST_LAG_DEG   = 0.41,         // test buffer, pad switch and 10 pF at 100 kHz
     parameter real OFFSET         = 81.64e-6,     // out - in at dc, volts
     // fin to fout through ota1's pair and its tail, which sets the response above 1 MHz, and the
     // time constant with which ota1's tail capacitor takes the bridge over
-    parameter real C_BRIDGE       = 50.81e-15,
-    parameter real TAU_BRIDGE     = 0.0,
+    parameter real C_BRIDGE       = 47.06e-15,
+    parameter real TAU_BRIDGE     = 213.55e-9,
     parameter real VCM            = 0.9,
     parameter real STEP_NS        = 2.0
 ) (
