@@ -15,13 +15,16 @@ units)::
     H(s) = 1 / (1 + s*tau1 + s^2*tau1*tau2),   tau_i = C_i/gm,   gm = kappa*Ib/(2*UT)
 
 The corner is therefore f0 = gm/(2*pi*sqrt(C1*C2)), and Q = sqrt(C2/C1) is 0.667 from the
-capacitor ratio alone. The excess phase of the OTAs raises Q to 0.718 to 0.731 after trim. Each
+capacitor ratio alone. The excess phase of the OTAs raises Q to 0.701 to 0.712 after trim. Each
 OTA is a wide-output-range amplifier with an nfet_01v8 input pair in weak inversion, in a p-well
 of its own whose body is tied to the pair's tail, and low-voltage cascoded mirrors, which keep its
-current gain independent of the supply.
+current gain independent of the supply. A 2 pF MIM on the first OTA's tail holds the tail still
+above 1 MHz, so that the input pair's gate capacitance no longer carries fin past the filter to
+fout, and the attenuation keeps falling to 10 MHz, where a power-management chip's switching
+ripple lies.
 
 The trim DAC copies the 1 uA PTAT reference into both tails as Ib = Iu*(36 + code), with
-Iu = iref/99, so that a typical part trims to code 7 and one code moves f0 by 1.86 to 2.62%.
+Iu = iref/99, so that a typical part trims to code 7 and one code moves f0 by 1.89 to 2.63%.
 Because Ib rises with UT, tau and f0 stay nearly flat over temperature. A cascoded follower with a
 loop gain of 633 to 715 buffers fout onto out. For production test, the test-mode decoder sets a
 mux that feeds the filter from test_in in place of in, and that routes either the output (through
@@ -44,7 +47,7 @@ is zero, out and test_out are high impedance, and the decoder keeps its routes.
                         |   tbuf          +-------------+
                         +-- route_in, route_out, route_tune (from the test-mode decoder)
 
-The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision e24a11f,
+The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision 9c9c0ff,
 which runs ``signoff run`` on the models configuration (signoff/pemgmc.toml) and on the drawn
 core's configuration (signoff/pemgmc_core.toml). In that run the filter core is simulated as
 drawn and extracted by Magic (capacitance only), and the trim DAC, both buffers and the test mux
@@ -89,7 +92,7 @@ Pins
      - CMOS, vss to vdd
    * - en
      - input
-     - power-down, active low. The bias chain restarts from iref on en rising
+     - power-down, active low. The bias chain restarts from iref on en rising, and out is usable 60 us later
      - CMOS, vss to vdd
    * - test_clk
      - input
@@ -141,44 +144,50 @@ Modes
      - iref pin
    * - normal
      - en high, no route
-     - 14.01, 14.04, 14.75 uA
+     - 14.15, 14.16, 14.91 uA
      - filter output of in
      - high impedance
      - 0.454, 0.496, 0.399 V
    * - trim search
      - en high, route_in and route_out
-     - 54.3, 55.0, 56.7 uA
+     - 54.5, 55.1, 56.8 uA
      - filter output of test_in
      - out through the test buffer
      - as normal
    * - tuning current
      - en high, route_tune
-     - 14.40, 14.85, 14.98 uA
+     - 13.97, 13.91, 14.76 uA
      - filter output of in
      - sinks (36 + code)*iref/99
      - as normal
    * - power-down
      - en low, routes kept
-     - 0.13, 0.08, 4.49 nA
+     - 0.14, 0.08, 4.50 nA
      - high impedance
      - high impedance
      - grounded, 1.1, 1.1, 1.3 mV with the reference on
    * - no reference
      - en high, iref = 0
-     - 0.48, 0.22, 4.45 nA
+     - 0.49, 0.22, 4.49 nA
      - not driven
      - not driven
-     - 0.2, 0.1, 0.3 mV
+     - 0.03, 0.02, 0.12 mV
 
 Each triple is tt, ss_cold and ff_hot. The supply currents of the three routed modes come from
 the routes bench (one transient through the decoder in d_cosim), and those of the power-down and
 no-reference modes from the power-down bench. With en low the chip's reference, if it stays on,
 flows to vss through the grounded iref line from the reference's own supply.
 
-On en rising, out settles within 1 mV of its final value 35.5, 48.2 and 27.7 us later at tt,
-ss_cold and ff_hot (power-down bench, after 250 us off and with mid and fout started at vss). The
-ADC must not use out before then. After the supply ramps up, out is within 5 mV of its final
-value 30.7 to 46.5 us after the ramp starts (startup bench).
+On en rising the bias lines come up in order. The reference cascode and vbig's cascode have a
+fast gate line of their own, so iref and vbig never overshoot while the cascode line vcasc rises,
+and no tail sink conducts more than its settled current. On a wake out of normal operation (en low
+for 50 us) the supply current, as a 100 ns mean, rises at most 0.95, 0.22 and 2.04 uA above its
+settled value at tt, ss_cold and ff_hot, the worse of the routes off and route_out set, and out
+stays between 0.883 and 1.003 V (wake bench). After a long power-down, out settles within 1 mV of
+its final value 45.0, 58.5 and 39.7 us after en rises at tt, ss_cold and ff_hot, the worse of mid
+and fout started at vss and at vdd (power-down bench, after 250 us off). The ADC must wait 60 us
+after en rises before it uses out. After the supply ramps up, out is within 5 mV of its final
+value 32.5 to 50.5 us after the ramp starts (startup bench).
 
 Operating conditions
 --------------------
@@ -235,23 +244,23 @@ row is not judged.
      - source
    * - f0 after trim, worse of track and hold (kHz)
      - 96 to 104
-     - 100.68
-     - 98.59
-     - 101.06
+     - 101.64
+     - 99.42
+     - 102.15
      - trim
      - extracted core
    * - f0 with the sampler in track, in hold (kHz)
      -
-     - 100.10, 100.68
-     - 98.59, 99.17
-     - 100.51, 101.06
+     - 101.03, 101.64
+     - 99.42, 100.03
+     - 101.56, 102.15
      - trim
      - extracted core
    * - Q, worse of track and hold
      - 0.62 to 0.80
-     - 0.724
-     - 0.718
-     - 0.731
+     - 0.703
+     - 0.701
+     - 0.712
      - trim
      - extracted core
    * - trim code, tester and in/out
@@ -263,9 +272,9 @@ row is not judged.
      - extracted core
    * - tester path lag at 100 kHz (deg)
      - 0.6 max
-     - 0.441
-     - 0.432
-     - 0.452
+     - 0.487
+     - 0.454
+     - 0.524
      - trim
      - extracted core
    * - DC gain error out/in at 1 kHz (%)
@@ -277,16 +286,16 @@ row is not judged.
      - extracted core
    * - yield at 1.62 V and 27 C, 200 samples
      - 0.97 min
-     - 0.995
+     - 1.000
      - not run
      - not run
      - trim
      - extracted core, with mismatch
    * - THD, 100 mVpp at 20 kHz, harmonics 2 to 15, sampler clocked (dB)
      - -40 max
-     - -47.93
-     - -49.17
-     - -48.38
+     - -44.55
+     - -43.35
+     - -46.26
      - thd
      - extracted core
    * - sampler kick at fs - f, fs + f (dBc)
@@ -298,37 +307,51 @@ row is not judged.
      - extracted core
    * - output noise, 10 Hz to 1 MHz, estimated by .noise with the sampler in track (uVrms)
      - 400 max
-     - 121.3
-     - 111.1
-     - 136.4
+     - 120.2
+     - 110.3
+     - 134.9
      - noise
      - extracted core
    * - supply current, iref excluded (uA)
      - 20 max at tt
-     - 14.01
+     - 14.15
      - not run
      - not run
      - idd
      - extracted core
    * - PSRR at 1 MHz, stretch row (dB)
      - 30 min
-     - 48.3
-     - 49.4
-     - 46.8
+     - 47.7
+     - 48.2
+     - 46.6
      - psrr
      - extracted core
    * - gain at 10 kHz into the sampler (dB)
      - -0.5 to 0.5
-     - -0.043
      - -0.045
-     - -0.039
+     - -0.047
+     - -0.040
      - top
      - extracted core
    * - gain at 1 MHz into the sampler (dB)
      - -30 max
-     - -46.5
-     - -47.7
-     - -44.2
+     - -43.9
+     - -45.8
+     - -41.8
+     - top
+     - extracted core
+   * - gain at 3 MHz into the sampler in track (dB)
+     - -55 max
+     - -59.8
+     - -61.0
+     - -58.1
+     - top
+     - extracted core
+   * - gain at 10 MHz into the sampler in track (dB)
+     - -55 max
+     - -67.7
+     - -65.8
+     - -65.3
      - top
      - extracted core
    * - output buffer phase margin, worse of track and hold (deg)
@@ -340,31 +363,45 @@ row is not judged.
      - extracted core
    * - test buffer phase margin (deg)
      - 60 min
-     - 102.9
-     - 103.5
-     - 102.2
+     - 101.7
+     - 102.4
+     - 100.9
      - stab
      - extracted core
    * - start-up settling after a 10 us supply ramp (us)
      - 100 max
-     - 38.1
-     - 46.5
-     - 30.7
+     - 40.9
+     - 50.5
+     - 32.5
      - startup
      - extracted core
    * - supply current with en low, 50 us after 200 us off (nA)
      - 100 max
-     - 0.13
+     - 0.14
      - 0.08
-     - 4.49
+     - 4.50
      - power_down
      - extracted core
-   * - wake-up from en rising, out within 1 mV (us)
+   * - wake-up from en rising, out within 1 mV, worse of mid and fout at vss and at vdd (us)
      - 100 max
-     - 35.5
-     - 48.2
-     - 27.7
+     - 45.0
+     - 58.5
+     - 39.7
      - power_down
+     - extracted core
+   * - supply surge on wake out of normal operation, largest 100 ns mean above the settled current, worse of routes off and route_out set (uA)
+     - 20 max
+     - 0.95
+     - 0.22
+     - 2.04
+     - wake
+     - extracted core
+   * - out during that wake, lowest and highest (V)
+     -
+     - 0.883, 0.981
+     - 0.884, 0.936
+     - 0.885, 1.003
+     - wake
      - extracted core
    * - out leakage with en low, held at 0.5 and 1.3 V (nA)
      - 1 max
@@ -382,22 +419,22 @@ row is not judged.
      - extracted core
    * - f0 spread over 0 to 70 C at code 7 (%)
      - 3 max
-     - 1.03
-     - 1.14
-     - 0.85
+     - 1.02
+     - 1.12
+     - 0.83
      - tempco
      - extracted core
    * - f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%)
      - 1 max
-     - 0.15
      - 0.16
-     - 0.15
+     - 0.16
+     - 0.16
      - tempco
      - extracted core
    * - f0 shift over the input range, codes 7 and 15, 0 and 70 C (%)
      - 1 max
      - not run
-     - 0.21
+     - 0.20
      - not run
      - headroom
      - extracted core
@@ -408,13 +445,13 @@ row is not judged.
      - not run
      - headroom
      - extracted core
-   * - OTA gm lag at 100 kHz (deg)
+   * - OTA gm lag at 100 kHz, larger of the two drawn OTAs (deg)
      - 1.2 max
-     - 0.93
-     - 0.92
-     - 0.95
-     - ota
-     - schematic
+     - 1.153
+     - 1.157
+     - 1.184
+     - model
+     - extracted core
    * - output buffer transconductance (uS)
      - 130 min
      - 150.3
@@ -452,37 +489,37 @@ row is not judged.
      - schematic
    * - core Q at code 7, tails from the DAC
      - 0.62 to 0.80
-     - 0.709
-     - 0.704
-     - 0.716
+     - 0.692
+     - 0.689
+     - 0.697
      - core
      - extracted core
    * - model f0 against the transistors, worst of codes 0, 7 and 15, code 7 in brackets (%)
      - 3 max
-     - 0.48 (0.08)
-     - 0.61 (0.09)
-     - 0.24 (0.09)
+     - 0.54 (0.03)
+     - 0.70 (0.02)
+     - 0.35 (0.05)
      - model
      - model against extracted core
    * - model Q at code 7, transistors in brackets
      - 0.62 to 0.80
-     - 0.720 (0.724)
-     - 0.714 (0.717)
-     - 0.728 (0.732)
+     - 0.704 (0.708)
+     - 0.700 (0.703)
+     - 0.710 (0.714)
      - model
      - model against extracted core
    * - model gain at 200 kHz against the transistors at code 7 (dB)
      - 0.5 max
-     - 0.046
-     - 0.015
-     - 0.056
+     - 0.034
+     - 0.003
+     - 0.049
      - model
      - model against extracted core
    * - model gain at 1 MHz against the transistors at code 7 (dB)
      - 2 max
-     - 0.36
-     - 0.87
-     - 0.08
+     - 0.15
+     - 0.46
+     - 0.09
      - model
      - model against extracted core
    * - test routes through the co-simulated decoder, failures
@@ -493,10 +530,9 @@ row is not judged.
      - routes
      - extracted core, decoder RTL in d_cosim
 
-The one yield sample that misses (sample 22) has an untrimmed output offset of 23.9 mV against
-the 20 mV row. Over the 200 samples the trimmed f0 is 100.09 kHz with a sigma of 0.94 kHz (98.63
-to 101.73 kHz), Q is 0.724 with a sigma of 0.026 (0.660 to 0.790), and the offset is 0.10 mV with
-a sigma of 6.19 mV (``make spread`` on that run's records).
+Every one of the 200 yield samples passes. Over them the trimmed f0 is 100.26 kHz with a sigma of
+0.89 kHz (98.67 to 101.59 kHz), Q is 0.706 with a sigma of 0.027 (0.636 to 0.781), and the
+untrimmed offset is -0.59 mV with a sigma of 6.13 mV (-19.13 to 15.48 mV) (``make spread`` on that run's records).
 
 Test-mode interface
 -------------------
@@ -614,7 +650,7 @@ The code is chosen once for each part at 27 C and 1.8 V, with iref at 1 uA, and 
 repeats the search of the trim bench. The ADC holds its sampler in track for the whole search
 (see below), and en stays high.
 
-1. Power the part and wait 100 us. out settles within 5 mV 30.7 to 46.5 us after the supply ramp
+1. Power the part and wait 100 us. out settles within 5 mV 32.5 to 50.5 us after the supply ramp
    starts (startup bench).
 2. Pulse rst_n low for at least 10 ns, and release it with test_clk stopped.
 3. Send 0xB62D4 (route_tune), hold test_out at 0.9 V, wait 10 us, and measure the current that
@@ -662,10 +698,9 @@ repeats the search of the trim bench. The ADC holds its sampler in track for the
 The search makes four trim writes and four crossing measurements, five when it ends at code 0,
 in place of sixteen, which cuts the tester's time for the search to about a quarter. Whenever the
 crossings rise with code, it keeps the code whose crossing lies nearest 100 kHz over all sixteen.
-At tt the trim bench visits codes 8, 4, 6 and 7 (crossings of 102.29, 93.54, 97.92 and
-100.12 kHz) and keeps code 7. At ss_cold it visits 8, 12, 14 and 13 and keeps 12, and at ff_hot it
-visits 8, 4, 2 and 1 and keeps 2 (revision 4f81b7a, ``signoff sim signoff/pemgmc.toml trim
---corner tt,ss_cold,ff_hot --samples 0``, extracted core). Over the 200 samples of the yield row
+At tt the trim bench visits codes 8, 4, 6 and 7 and keeps code 7. At ss_cold it visits 8, 12, 10
+and 11 and keeps 12, and at ff_hot it visits 8, 4, 2 and 1 and keeps 2 (the run of revision
+9c9c0ff, extracted core). Over the 200 samples of the yield row
 it keeps the same tester and in/out codes as the search of every code at revision e865105, and
 every sample's crossings rise with code on both paths.
 
@@ -679,20 +714,22 @@ The trim bench finds each crossing in an ``.ac`` analysis from 70.8 to 141.3 kHz
 a decade (one point every 5.9%), interpolating the phase linearly against the logarithm of
 frequency between the two points either side of -90.49 degrees. The points are those of a sweep
 from 10 kHz at 40 a decade, 100 kHz among them, so a crossing reads as it would in a sweep from
-10 kHz to 1 MHz. The range holds the crossings of every code at the three corners, 75 to 132 kHz,
+10 kHz to 1 MHz. The range holds the crossings of every code at the three corners, 76.3 to 133.6 kHz,
 and a visited crossing outside it stops the bench with an error. A tester that steps a tone needs
 only this range, and must resolve each crossing to 0.2 kHz, a tenth of the smallest step.
 
-One code moves the crossing by 1.86 to 2.62% (the trim bench's tester crossings at tt, ss_cold and
-ff_hot), so the nearest code lies within 1.31% of 100 kHz whenever 100 kHz lies inside the range of
-codes. The chosen codes' crossings are 100.12, 99.44 and 100.19 kHz at tt, ss_cold and ff_hot, and
-98.92 to 101.10 kHz over the 200 mismatch samples of the yield row, which chose codes 3 to 11.
+One code moves the crossing by 1.89 to 2.63% (every code swept by ``make plots`` on the records of
+the run of 9c9c0ff, at tt, ss_cold and ff_hot), so the nearest code lies within 1.32% of 100 kHz
+whenever 100 kHz lies inside the range of codes. The chosen codes' crossings are 101.03, 100.29 and
+101.18 kHz at tt, ss_cold and ff_hot, and 98.86 to 101.10 kHz over the 200 mismatch samples of the
+yield row, which chose codes 3 to 11.
 A crossing more than 1.5 kHz away, or a code at either end, means that the part's corner lies
 outside the trim range, or that its test path is faulty. The window for the tuning current is the
-routes bench's own check, which reads 0.440, 0.444 and 0.438 of iref at tt, ss_cold and ff_hot.
+routes bench's own check, which reads 0.435, 0.435 and 0.435 of iref at tt, ss_cold and ff_hot.
 
 The waits come from the settling record of ``make records`` at tt, ss_cold and ff_hot, run on
-revision 0203c14, whose circuits are those of e24a11f.
+revision 0203c14, whose circuits are those of e24a11f. The record has not been run again since the
+core was redrawn and the trim DAC's cascode lines were changed.
 After route_in and route_out are set, test_out is within 1 mV of its level 3.7, 4.4 and 3.0 us
 later, while the test buffer slews its 10 pF from the level at which test_out floated. After
 route_tune, the sunk current is within 1% of its final value 3.4, 4.0 and 2.2 us later. After a
@@ -703,8 +740,8 @@ the procedure hold twice these figures or more.
 
 The crossing depends on the tone's amplitude. A larger tone compresses the first OTA near the
 corner, where its input swing is about 1.2 times the tone, and lowers the crossing. Through the
-model at the tt set, the crossing falls by 0.29% with a 20 mVpp tone, 1.76% with 50 mVpp and
-6.17% with 100 mVpp (``make model_search``, recorded in the model records).
+model at the tt set, the crossing falls by 0.29% with a 20 mVpp tone, 1.73% with 50 mVpp and
+6.09% with 100 mVpp (``make model_search``, recorded in the model records).
 
 ADC sampler during the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -743,9 +780,9 @@ rtl/pemgmc_test_decoder.sv is compiled with it.
 
 Each OTA is Ib*tanh(GM_PER_AMP*dv) with Ib = TAILn_UNIT*iref*(36 + code), lagged by one pole that
 gives the OTA's measured phase at 100 kHz, into its node capacitance. fin also reaches fout through
-C_BRIDGE, the gate capacitance of the first OTA's pair and its tail, which adds C_BRIDGE*d(fin)/dt
-to fout's current. It puts a notch near 1 MHz and holds the attenuation above it near
-20*log10(C_BRIDGE/C_FOUT), as the transistors do. The buffer is a gain and a pole, OFFSET is added
+C_BRIDGE, the gate capacitance of the first OTA's pair and its tail. fin passes through one pole
+of time constant TAU_BRIDGE, and C_BRIDGE times the rate of change of that copy is added to fout's
+current, because ota1's tail capacitor takes the bridge over above about 1 MHz. The buffer is a gain and a pole, OFFSET is added
 at out, and each node is clipped to vss and vdd. An unknown trim code or a missing reference leaves
 the filter without tail current.
 
@@ -770,6 +807,9 @@ the filter without tail current.
    * - C_BRIDGE
      - capacitance from fin to fout, read as the current into fout with fin driven and mid and
        fout held
+   * - TAU_BRIDGE
+     - time constant of the bridge's pole, R*C_BRIDGE with R the real part of the bridge's
+       impedance at 1 MHz
    * - BUFFER_GAIN, BUFFER_LAG_DEG
      - output buffer gain, and its lag at 100 kHz with the sampler in track
    * - TEST_LAG_DEG
@@ -783,7 +823,7 @@ the filter without tail current.
 
 The defaults are the tt set. The model bench takes each parameter except TEST_LAG_DEG, VCM and
 STEP_NS from block runs at a corner, and writes the set to model_parameters.txt in its run folder,
-one override a line (for example ``.C_MID(1.158241e-11)``). A chip simulation joins the lines with
+one override a line (for example ``.C_MID(1.157959e-11)``). A chip simulation joins the lines with
 commas into the instance's parameter list, as benches/model_tb.sv does with a macro::
 
     signoff sim signoff/pemgmc.toml model --corner ss_cold --samples 0 --out build/model
@@ -811,7 +851,7 @@ the decoder resets.
 With en low the tails are off, out and test_out read 0.0, and mid and fout are held at vss, the
 state after a long power-down from which the wake-up row starts. The routes are kept. On en rising
 the model's out is within 1 mV of its final value after 30.8 us at the tt set (decoder bench),
-against 35.5, 48.2 and 27.7 us for the transistors at tt, ss_cold and ff_hot. The model leaves out
+against 45.0, 58.5 and 39.7 us for the transistors at tt, ss_cold and ff_hot. The model leaves out
 the bias chain's restart and the leakage that moves mid and fout while en is low, so a chip
 simulation should wait the transistors' figure.
 
@@ -820,10 +860,14 @@ Accuracy
 
 The model has no sampler kick, no noise and no supply dependence, since vdd and vss only clip its
 nodes. It has no temperature input, because each corner's set carries its own temperature, and its
-buffer lag is the track value. At tt its f0 lies 0.08% from the transistors' at code 7 and 0.48%
-at worst over codes 0, 7 and 15, and at the other corners within 0.09% at code 7 and 0.61% over the
-three codes. Out of band at code 7, its gain lies within 0.06 dB of the transistors' at 200 kHz
-and within 0.87 dB at 1 MHz at every corner (model rows above). The f0 error grows towards the
+buffer lag is the track value. At tt its f0 lies 0.03% from the transistors' at code 7 and 0.54%
+at worst over codes 0, 7 and 15, and at the other corners within 0.05% at code 7 and 0.70% over the
+three codes. Out of band at code 7, its gain lies within 0.05 dB of the transistors' at 200 kHz
+and within 0.46 dB at 1 MHz at every corner (model rows above). The bridge from fin to fout
+through ota1's pair passes through one pole, the time constant with which ota1's tail capacitor
+takes the bridge over (214 ns at the tt set), so the model follows the transistors' stopband up to
+about 1 MHz. Above that it leaves out the bridge's own zero, and the stopband rows are judged on
+the transistors alone. The f0 error grows towards the
 ends of the trim range because the model holds gm/Ib and the lag of code 7 while the
 transistors' gm/Ib falls slightly as the tail current rises.
 
@@ -845,8 +889,9 @@ Views
      - spice/pemgmc_core.spice, spice/pemgmc.spice, spice/pemgmc_top.spice
      - filter core, analog macro, and top cell with the decoder in d_cosim
    * - layout script
-     - layout/pemgmc_core.tcl
-     - Magic script that draws pemgmc_core (``make layout`` writes build/layout/pemgmc_core.gds)
+     - layout/pemgmc_core.tcl, layout/draw.tcl
+     - Magic script that draws pemgmc_core, and its drawing helpers (``make layout`` writes
+       build/layout/pemgmc_core.gds and its abstract view build/layout/pemgmc_core.lef)
    * - RTL
      - rtl/pemgmc_test_decoder.sv
      - test-mode decoder
@@ -868,13 +913,65 @@ Views
      - the output buffer's saturation margins (schematic) and the tester's settling times,
        ``make records``
 
+Core layout
+~~~~~~~~~~~
+
+The filter core is drawn by its layout script at 173.5 x 113.7 um (19,730 um2, the script's
+printout and the core configuration's area figure). Each OTA's pocket and nmos rows sit side by
+side under its pmos rows, so the mirror diode nodes d1, d2 and d3 carry 11.1, 16.5 and 12.0 fF of
+extracted wiring, and d1 and d2 never share a neighbouring track. ota1 sits on ota2, its tail
+capacitor lies under ota1, and the 4 x 4 MIM array lies to the right, with the C1 centroid 2.15 um
+from C2's. fin and fout couple by 0.32 fF. Every via junction has two cuts or more. Each pocket is
+410.5 um2 of deep n-well with an 82.5 um perimeter.
+
+Every port is a pin on the cell's edge, where the macro's floorplan meets it, and Magic writes the
+abstract view (LEF, pins and obstructions) with the GDS. Positions are in um from the lower left
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 58
+
+   * - pin
+     - edge
+     - metal
+     - position
+   * - fin
+     - left
+     - metal2
+     - y 39.15 to 39.45
+   * - fout
+     - right
+     - metal4
+     - y 56.9 to 57.9
+   * - mid
+     - top
+     - metal3
+     - x 61.03 to 61.83
+   * - vdd
+     - top
+     - metal4
+     - x 41.63 to 52.03
+   * - vss
+     - bottom
+     - metal4
+     - x 159.53 to 172.03
+   * - tail1
+     - bottom
+     - metal4
+     - x 16.9 to 18.1
+   * - vcp, vcn, en, tail2, en_b
+     - bottom
+     - metal3
+     - x 52.63 to 53.43, 54.03 to 54.83, 55.43 to 56.23, 56.83 to 57.63, 59.63 to 60.43
+
 Curves
 ------
 
 .. figure:: plots/response.png
 
    Response out/in after trim at tt, ss_cold and ff_hot, sampler in track, from the trim bench's
-   records of the run of revision e24a11f (extracted core, other cells schematic).
+   records of the run of revision 9c9c0ff (extracted core, other cells schematic).
 
 .. figure:: plots/f0_temperature.png
 
@@ -894,5 +991,6 @@ Curves
 
 .. figure:: pemgmc_core_layout.png
 
-   The drawn core, 168.6 x 143.4 um (24,177 um2, the layout script's printout), with C2 in the
-   middle four MIM units of the 4 x 4 array (``make layout_png``).
+   The drawn core, 173.5 x 113.7 um (19,730 um2, the layout script's printout), with C2 in the
+   middle four MIM units of the 4 x 4 array and ota1's tail capacitor under ota1
+   (``make layout_png``).

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete failing cases through it. A second
 review of the plan added S1 and S2, a review of the first circuit's netlists and records added V1
 to V6, and a review of the changed plan added P1 to P4. A review of the signed-off macro added D1
-to D10, and a review of the plan for the drawn macro and its power-down mode added E1 to E5. The table keeps each case that held, its
-severity, the fix and the bench or run that covers it. Figures are from one whole ``signoff run``
+to D10, a review of the plan for the drawn macro and its power-down mode added E1 to E5, and a
+review of the power-down landing added F1 to F7. The table keeps each case that held, its severity, the fix and the bench or run that covers it. Figures are from one whole ``signoff run``
 of each configuration, with the filter core extracted from its layout and the other cells from
 their schematics, without mismatch unless the yield row is named.
 
@@ -24,8 +24,9 @@ their schematics, without mismatch unless the yield row is named.
      - high
      - C1:C2 = 9:4 from 1.25 pF MIM units. Mirror poles of at least 70*f0, so each OTA lags at most
        1.2 degrees at 100 kHz.
-     - ota bench, project row ``ota_lag`` (1.08 to 1.11 degrees). trim bench ``q`` (0.715 to 0.727).
-       The yield row prints each sample's q (sigma 0.027, 199 of 200 samples pass).
+     - Project row ``ota_lag`` on the drawn OTAs through the model bench (1.153 to 1.184 degrees).
+       trim bench ``q`` (0.701 to 0.712). The yield row prints each sample's q (sigma 0.027, 200 of
+       200 samples pass).
    * - R2
      - With route_out the slow buffer drove 10 pF through a switch, so the tester read the crossing
        5 to 13% low and trimmed 2 to 4 codes high.
@@ -232,7 +233,8 @@ their schematics, without mismatch unless the yield row is named.
      - medium
      - The missing roll-off was the bridge from fin through ota1's pair and tail to fout, about 51 fF,
        which puts a notch near 1 MHz. The model bench reads it as the current into fout with fin
-       driven and mid and fout held, and the model adds C_BRIDGE*d(fin)/dt to fout.
+       driven and mid and fout held, and the model adds C_BRIDGE*d(fin)/dt to fout. Since F7 the
+       bridge passes through the pole of ota1's tail capacitor, fitted at 1 MHz.
      - Project rows ``model_band_200k`` (0.5 dB) and ``model_band_1meg`` (2 dB), model against
        transistors at code 7 at every corner. The model test ``model_bridge_sets_the_floor`` checks
        the gain at 3 MHz against the closed form with and without a bridge.
@@ -278,7 +280,8 @@ their schematics, without mismatch unless the yield row is named.
      - After a long power-down mid and fout have leaked towards a rail, and the wake-up row ignored
        it.
      - major
-     - The wake-up bench starts from mid and fout at vss after 250 us off.
+     - The wake-up bench starts from mid and fout at vss after 250 us off, and since F2 also from
+       vdd.
      - Project row ``wake_up``.
    * - E4
      - Block benches read device probes that extraction renames and splits.
@@ -292,3 +295,58 @@ their schematics, without mismatch unless the yield row is named.
      - moderate
      - The power-down rows share one short bench, and its planted fault reruns that bench alone.
      - The closing note's time of each configuration.
+   * - F1
+     - On en rising, iref overshot and vbig went to the rail while vcasc came up last, so the
+       buffer's and the test buffer's tail sinks drew 183 to 647 uA for about half a microsecond.
+     - medium
+     - The reference cascode and vbig's cascode take their gate from vcb, a diode of their own fed
+       by one unit, which is up before vcasc. vcasc comes from three units into three diodes with
+       1 pF, which keeps the test path's lag at 0.454 to 0.524 degrees.
+     - Project row ``wake_peak_idd`` (wake bench, worse of routes off and route_out set):
+       0.95, 0.22 and 2.04 uA at tt, ss_cold and ff_hot. out stays within 0.883 to 1.003 V during the wake.
+   * - F2
+     - After a long power-down mid and fout may sit at vdd, and the wake-up row started them only at
+       vss.
+     - low
+     - The power-down bench wakes from both starts and the row takes the worse.
+     - Project row ``wake_up``: 45.0, 58.5 and 39.7 at tt, ss_cold and ff_hot us.
+   * - F3
+     - The pocket's p-well to deep n-well junction was missing from the schematic.
+     - low
+     - The macro netlist holds each pocket's junction as its capacitance at the tail's bias, 126 fF
+       for the redrawn 410.5 um2 pocket. The kit's diode itself stalls ngspice's operating point,
+       and signoff's LVS refuses an OTA schematic that holds it, since Magic extracts no such
+       device. That part stays in the pending list with its reason.
+     - Row ``psrr``: 47.7, 48.2 and 46.6 at tt, ss_cold and ff_hot, with the junctions dB.
+   * - F4
+     - The drawn OTAs lagged 1.76 degrees at 100 kHz, against a 1.2 degree row that saw only the
+       schematic, because the mirror diode nodes carried 35 to 44 fF of wiring and d1 and d2 ran
+       side by side.
+     - medium
+     - Each pocket sits under its own pmos rows. d1, d2 and d3 carry 11.1, 16.5 and 12.0 fF, d1 and
+       d2 couple by 0.08 fF, and the row reads the OTAs' lag from the model bench on the extracted
+       core.
+     - Project row ``ota_lag``: 1.153, 1.157 and 1.184 degrees at tt, ss_cold and ff_hot. Planted fault ``core_mirror_dummies_on_d1``.
+   * - F5
+     - No port of the core reached its edge, and the core had no abstract view.
+     - medium
+     - Every port is a pin on the edge that the macro's floorplan will meet: fin on the left,
+       fout on the right, the tails, bias lines, en and en_b at the bottom, mid and vdd at the top
+       and vss at the bottom. Magic writes the LEF into build/layout.
+     - The lef check of the core configuration.
+   * - F6
+     - Every metal2 to metal3 junction of the core was a single via2.
+     - low
+     - Every via1, via2 and via3 junction has two cuts or more (273, 41 and 42 junctions). The fin
+       and fout gate tracks have the tail between them, and couple by 0.32 fF against 3.55 fF.
+     - The layout script and its GDS, and the core configuration's DRC and LVS.
+   * - F7
+     - Above 1 MHz the attenuation stopped near 42 dB, because the first pair's gate capacitance
+       bridged fin through the tail to fout.
+     - medium
+     - A 2 pF MIM on ota1's tail holds it still above 1 MHz. ota2's tail needs none, because its
+       bridge starts from mid. The capacitor takes some tail current as the common mode moves, so
+       THD reads -44.6, -43.4 and -46.3 dB against -47.9 to -49.2 dB before. The model's bridge gained the pole of
+       that capacitor.
+     - Project rows ``stopband_3mhz`` (-59.8, -61.0 and -58.1 dB) and ``stopband_10mhz`` (-67.7, -65.8 and -65.3 dB), and
+       ``model_band_1meg`` (0.15, 0.46 and 0.09 dB).

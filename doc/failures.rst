@@ -404,3 +404,30 @@ Decks copied out of a ``signoff sim`` run folder and run by hand read 16.35 uA o
 where the bench had read 14.06 uA, because the hand runs left out the start-up file that signoff
 writes (ngbehavior=hsa among others). Hand runs now point SPICE_USERINIT_DIR at a folder with the
 same lines.
+
+Drawn OTAs lagging
+------------------
+
+The first drawing of the core stacked each OTA as pocket, nmos rows and pmos rows, and ran every
+net to a bundle of metal3 columns. The mirror diode nodes d1, d2 and d3 carried 43.8, 37.1 and
+35.1 fF of wiring, d1 and d2 ran side by side for 54 um, and the model bench on the extracted core
+read a lag of 1.76 degrees for ota1 at tt against 0.93 on the schematic. The redrawn core puts each
+pocket beside its nmos rows and under its pmos rows, so that d1 and d2 rise a few microns to their
+mirror, and keeps the tail between d1 and d2 and between the fin and fout gate tracks. The wiring
+is now 11.1, 16.5 and 12.0 fF, d1 and d2 couple by 0.08 fF, and ota1 lags 1.153, 1.157 and
+1.184 degrees at tt, ss_cold and ff_hot (run of revision 9c9c0ff). With every core wire removed
+from the extracted netlist the lag reads 0.937 degrees, and about half of what remains on each
+diode node lies inside the kit's device cells, so routing alone cannot bring ff_hot much further
+below the 1.2 degree row.
+
+Planted fault for the drawn OTAs' lag
+-------------------------------------
+
+Once the lag row read the drawn OTAs, the planted long mirror in the OTA schematic no longer
+reached it. The same length typed into the layout script broke the drawing itself (LVS found four
+unmatched diode nodes), because the script's rows are placed for the drawn mirror's size, and the
+model bench then read no transconductance at all. The fault for the lag row is now a slip in the
+layout alone, the dummies of the first mirror group tied to d1, which LVS drops as shorted dummies
+and which raises the lag to 1.30 to 1.33 degrees. Moving d2 into the track beside d1 in the
+pmos channel changed the lag by only 0.002 degrees, because that channel is short. The schematic's
+long mirror stays as a fault of the core configuration, where LVS catches it.

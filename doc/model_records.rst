@@ -69,45 +69,45 @@ first to reach -40 dB.
      - ss_cold (dB)
      - ff_hot (dB)
    * - 50
-     - -75.6
-     - -71.1
+     - -75.7
+     - -71.2
      - -81.1
    * - 100
-     - -63.5
-     - -58.9
+     - -63.6
+     - -59.0
      - -69.0
    * - 200
-     - -51.0
-     - -46.3
-     - -56.6
+     - -51.1
+     - -46.5
+     - -56.7
    * - 300
-     - -43.3
-     - -38.5
-     - -49.2
+     - -43.4
+     - -38.6
+     - -49.3
    * - 500
-     - -32.5
-     - -27.8
-     - -38.9
+     - -32.6
+     - -27.9
+     - -39.0
    * - 700
      - -25.2
-     - -22.2
-     - -31.1
+     - -22.3
+     - -31.2
    * - 1000
-     - -20.6
+     - -20.7
      - -20.2
-     - -23.1
+     - -23.2
    * - amplitude at -40 dB (mVpp)
-     - 351
-     - 277
-     - 473
+     - 353
+     - 279
+     - 475
    * - specification, -40 dB at 100 mVpp
      - met
      - met
      - met
    * - model f0 at code 7 (kHz)
-     - 100.2
-     - 89.0
-     - 113.2
+     - 101.1
+     - 89.7
+     - 114.4
 
 .. model_thd end
 
@@ -143,28 +143,28 @@ holds that OTA at its tail current for most of the rise, which becomes a slew.
      - overshoot (%)
      - settling to 1% (us)
    * - model, 10 mV step
-     - 3.36
-     - 3.74
-     - 10.11
+     - 3.41
+     - 3.53
+     - 10.15
    * - model, 100 mV step
-     - 4.03
-     - 2.83
-     - 10.81
+     - 4.07
+     - 2.70
+     - 10.84
    * - model, 500 mV step
      - 11.21
-     - 0.74
-     - 15.97
-   * - ideal section, 100 kHz, model's Q (0.720)
-     - 3.36
-     - 4.80
-     - 10.45
+     - 0.71
+     - 15.98
+   * - ideal section, 100 kHz, model's Q (0.704)
+     - 3.43
+     - 4.20
+     - 10.49
    * - ideal Butterworth, 100 kHz, Q 0.707
      - 3.42
      - 4.32
      - 10.48
 
-The model's own f0 at code 7 is 100.18 kHz and its Q is 0.720 (model testbench at tt, 27 C, 1.8 V).
-The 10 mV step's overshoot belongs to a pole Q of 0.692.
+The model's own f0 at code 7 is 101.05 kHz and its Q is 0.704 (model testbench at tt, 27 C, 1.8 V).
+The 10 mV step's overshoot belongs to a pole Q of 0.686.
 
 .. model_step end
 
@@ -228,22 +228,22 @@ lowers its transconductance as the tone grows, so the crossing falls.
      - crossing (kHz)
      - shift from 2 mVpp (%)
    * - 2
-     - 100.18
+     - 101.05
      - 0.00
    * - 20
-     - 99.89
+     - 100.76
      - -0.29
    * - 50
-     - 98.42
-     - -1.76
+     - 99.30
+     - -1.73
    * - 100
-     - 94.00
-     - -6.17
+     - 94.90
+     - -6.09
    * - 150
-     - 88.50
-     - -11.65
+     - 89.39
+     - -11.54
    * - 200
-     - 83.02
-     - -17.12
+     - 83.88
+     - -16.99
 
 .. model_search end
