@@ -482,22 +482,24 @@ proc measure::value_at {times values t} {
     return [expr {$v0 + ([lindex $values $k+1] - $v0) * ($t - $t0) / ([lindex $times $k+1] - $t0)}]
 }
 
-proc measure::window_checked {times from to what} {
+# a record and a window inside it, checked and read as numbers
+proc measure::window_record {times values from to what} {
+    set times [scale_checked $times $values "$what record" 0]
+    set values [numbers $values "$what value"]
+    set from [number $from "$what start"]
+    set to [number $to "$what end"]
     if {$from >= $to} {
         error "$what window from $from to $to is empty"
     }
     if {$from < [lindex $times 0] || $to > [lindex $times end]} {
         error "$what window $from to $to lies outside the record, [lindex $times 0] to [lindex $times end]"
     }
+    return [list $times $values $from $to]
 }
 
 # mean of a record from one time to another
 proc measure::window_mean {times values from to} {
-    set times [scale_checked $times $values "mean record" 0]
-    set values [numbers $values "mean value"]
-    set from [number $from "mean start"]
-    set to [number $to "mean end"]
-    window_checked $times $from $to mean
+    lassign [window_record $times $values $from $to mean] times values from to
     set integrals [cumulative $times $values]
     set area [expr {[integral_to $times $values $integrals $to] - [integral_to $times $values $integrals $from]}]
     return [expr {$area / ($to - $from)}]
@@ -507,16 +509,12 @@ proc measure::window_mean {times values from to} {
 # between the points of the record and those points less the width, the mean is a quadratic in the
 # window's start, so its largest value is at one of those points or where the slope is zero
 proc measure::peak_mean {times values from to width} {
-    set times [scale_checked $times $values "peak record" 0]
-    set values [numbers $values "peak value"]
-    set from [number $from "peak start"]
-    set to [number $to "peak end"]
+    lassign [window_record $times $values $from $to peak] times values from to
     set width [number $width "peak width"]
     if {$width <= 0} {
         error "peak window width must be positive, got $width"
     }
     set last_start [expr {$to - $width}]
-    window_checked $times $from $to peak
     if {$last_start < $from} {
         error "peak window of $width does not fit between $from and $to"
     }
@@ -558,11 +556,7 @@ proc measure::peak_mean {times values from to width} {
 
 # lowest and highest value from one time to another, the ends interpolated
 proc measure::extremes {times values from to} {
-    set times [scale_checked $times $values "extremes record" 0]
-    set values [numbers $values "extremes value"]
-    set from [number $from "extremes start"]
-    set to [number $to "extremes end"]
-    window_checked $times $from $to extremes
+    lassign [window_record $times $values $from $to extremes] times values from to
     set low [value_at $times $values $from]
     set high $low
     foreach value [list [value_at $times $values $to] {*}$values] t [list $to {*}$times] {
