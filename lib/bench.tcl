@@ -30,11 +30,16 @@ proc bench::macro_lines {root} {
     return $top
 }
 
-proc bench::simulate {folder name lines} {
+proc bench::write_deck {folder name lines} {
     set deck_path [file join $folder $name.sp]
     set channel [open $deck_path w]
     puts $channel [join $lines \n]
     close $channel
+    return $deck_path
+}
+
+proc bench::simulate {folder name lines} {
+    set deck_path [write_deck $folder $name $lines]
     set log_path [file join $folder $name.log]
     # ngspice writes its records into the folder that it runs in
     set here [pwd]
@@ -63,10 +68,7 @@ proc bench::check_log {name log log_path {faults {^\s*(Error|ERROR)\M|simulation
 # ngspice in pipe mode, for searches whose next run depends on the last one's result
 proc bench::start {folder name lines} {
     variable sessions
-    set deck_path [file join $folder $name.sp]
-    set channel [open $deck_path w]
-    puts $channel [join $lines \n]
-    close $channel
+    set deck_path [write_deck $folder $name $lines]
     set log_path [file join $folder $name.log]
     set log [open $log_path w]
 
