@@ -28,21 +28,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# the core's layout and abstract view, drawn afresh on every call because it takes under a second
+# every drawn block's layout and abstract view, drawn afresh on every call because each takes seconds
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/pemgmc_*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pemgmc_core.tcl
-	@test -s build/layout/pemgmc_core.gds
-	@test -s build/layout/pemgmc_core.lef
+	@for cell in $(LAYOUT_CELLS); do \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl || exit 1; \
+	    test -s build/layout/$$cell.gds && test -s build/layout/$$cell.lef || exit 1; \
+	done
 
+# a picture of each drawn block
 layout_png: layout
-	$(PYTHON_EXE) -c 'import os, klayout.lay as lay; \
-	  view = lay.LayoutView(); \
-	  view.load_layout("build/layout/pemgmc_core.gds", 0); \
-	  view.load_layer_props(os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp"); \
-	  view.max_hier(); \
-	  view.zoom_fit(); \
-	  view.save_image("doc/pemgmc_core_layout.png", 800, 500)'
+	@for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # mismatch spread of the trim bench at the yield row's point
 # the simulation's verdict is ignored so that the table is printed when the yield misses,
