@@ -284,30 +284,6 @@ C {lab_pin.sym} 1380 600 0 0 {name=l54 lab=route_tune}
 C {lab_pin.sym} 1420 630 0 1 {name=l55 lab=route_tune_b}
 C {lab_pin.sym} 1420 600 0 1 {name=l56 lab=vdd}
 T {inverter: 0.35 um long, at 0.15 um it leaks 20 na at ff_hot} 1510 580 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 770 0 1 {name=l57 lab=route_in_b}
-C {lab_pin.sym} 0 830 0 1 {name=l58 lab=vss}
-T {wire estimate, gate runs to the switches} 30 790 0 0 0.2 0.2 {}
-C {capa.sym} 700 800 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 700 770 0 1 {name=l59 lab=route_out_b}
-C {lab_pin.sym} 700 830 0 1 {name=l60 lab=vss}
-T {wire estimate, gate runs to the switches} 730 790 0 0 0.2 0.2 {}
-C {capa.sym} 1400 800 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 770 0 1 {name=l61 lab=route_tune_b}
-C {lab_pin.sym} 1400 830 0 1 {name=l62 lab=vss}
-T {wire estimate, gate runs to the switches} 1430 790 0 0 0.2 0.2 {}
 T {power-down gating} 0 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=Mout_en_n
 W=0.42
@@ -455,18 +431,3 @@ C {lab_pin.sym} 1420 1430 0 1 {name=l_Mtune_on_p_0 lab=vdd}
 C {lab_pin.sym} 1380 1460 0 0 {name=l_Mtune_on_p_1 lab=route_tune_b}
 C {lab_pin.sym} 1420 1490 0 1 {name=l_Mtune_on_p_2 lab=tune_on}
 C {lab_pin.sym} 1420 1460 0 1 {name=l_Mtune_on_p_3 lab=vdd}
-C {capa.sym} 2100 800 0 0 {name=Cw4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2100 770 0 1 {name=l_cw4_0 lab=out_on}
-C {lab_pin.sym} 2100 830 0 1 {name=l_cw4_1 lab=vss}
-T {wire estimate, gated routes run to the dac and the test buffer} 2130 790 0 0 0.2 0.2 {}
-C {capa.sym} 2300 800 0 0 {name=Cw5
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2300 770 0 1 {name=l_cw5_0 lab=tune_on}
-C {lab_pin.sym} 2300 830 0 1 {name=l_cw5_1 lab=vss}
