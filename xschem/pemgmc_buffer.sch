@@ -227,22 +227,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=C1 model=cap_mim_m3_1 W=24 L
 C {lab_pin.sym} 800 420 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 800 480 0 1 {name=l46 lab=vss}
 T {compensation: 1.2 pf keeps 60 deg in hold with margin for the mim spread} 840 490 0 0 0.2 0.2 {}
-C {capa.sym} 0 450 0 0 {name=Cw1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 420 0 1 {name=l47 lab=d1}
-C {lab_pin.sym} 0 480 0 1 {name=l48 lab=vss}
-T {wire estimate, mirror gate line} 20 490 0 0 0.2 0.2 {}
-C {capa.sym} 400 450 0 0 {name=Cw2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 420 0 1 {name=l49 lab=out}
-C {lab_pin.sym} 400 480 0 1 {name=l50 lab=vss}
-T {wire estimate, cascode drain to mim} 420 490 0 0 0.2 0.2 {}
 T {power-down} 1400 300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=Mcasc_off
 W=0.42
