@@ -1,5 +1,7 @@
 # device sizes, as in the schematic
 # pair and its cascodes: 10 um fingers, 24 a side for the pair and 6 for each cascode
+# the pair is drawn in two-finger cells with the drain between the fingers, which halves the drain
+# junction and strips on x1 and x2, where the buffer's second pole sits
 set pair_w 10
 set pair_l 0.35
 set pair_fingers 24
@@ -52,7 +54,6 @@ box 0 0 1um 1um
 set units_per_um [lindex [box values] 2]
 
 set devices [dict create \
-    pair [list sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l] \
     ncascode [list sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l] \
     nbias [list sky130_fd_pr__nfet_01v8_lvt $nbias_w $nbias_l] \
     nswitch [list sky130_fd_pr__nfet_01v8 $switch_w $switch_l] \
@@ -65,6 +66,49 @@ dict for {kind device} $devices {
     foreach {gates contacts} {below {botc 1 topc 0} above {botc 0 topc 1}} {
         set cells($kind,$gates) [generate $model w $w l $l nf 1 guard 0 {*}$contacts]
         set shape($kind,$gates) [measure $cells($kind,$gates) $gates]
+    }
+}
+
+# the pair's two-finger cell: source strips at both ends, the drain strip in the middle and a gate
+# contact under each finger
+set pair_cell [generate sky130_fd_pr__nfet_01v8_lvt w $pair_w l $pair_l nf 2 guard 0 botc 1 topc 0]
+box 0 0 0 0
+getcell $pair_cell child 0 0 parent 0 0
+identify probe
+select cell probe
+lassign [selected_bbox] pair_llx pair_lly pair_urx pair_ury
+select top cell
+expand
+lassign [metal1_in -0.005 $pair_lly 0.005 $pair_ury] - pair_strip_y1 - -
+lassign [metal1_in $pair_llx -0.005 [expr {$pair_llx / 2}] 0.005] left_x1 - left_x2 -
+set pair_strip [expr {-($left_x1 + $left_x2) / 2}]
+lassign [metal1_in [expr {-$pair_strip}] $pair_lly -0.005 [expr {$pair_strip_y1 - 0.01}]] gate_x1 gate_y1 gate_x2 gate_y2
+set pair_gate [expr {-($gate_x1 + $gate_x2) / 2}]
+set pair_gate_y [expr {($gate_y1 + $gate_y2) / 2}]
+select cell probe
+delete
+set pair_pitch [expr {$pair_urx - $pair_llx + $finger_space}]
+
+# one pair row, gates below, of cells {source gate drain} on the pair pitch about cx
+proc draw_pair_row {cx origin_y cells gate_channel side_channel} {
+    set count [llength $cells]
+    for {set slot 0} {$slot < $count} {incr slot} {
+        lassign [lindex $cells $slot] source gate drain
+        set x [expr {$cx + ($slot - ($count - 1) / 2.0) * $::pair_pitch}]
+        box 0 0 0 0
+        getcell $::pair_cell child 0 0 parent [um $x] [um $origin_y]
+        foreach {offset net} [list -$::pair_strip $source 0 $drain $::pair_strip $source] {
+            set y [track_y $side_channel $net]
+            paint_net metal1 $net [expr {$x + $offset - 0.13}] [expr {$origin_y + $::pair_strip_y1}] \
+                [expr {$x + $offset + 0.13}] [expr {$y + 0.32}]
+            via1 $net [expr {$x + $offset}] $y
+        }
+        foreach offset [list -$::pair_gate $::pair_gate] {
+            set y [track_y $gate_channel $gate]
+            paint_net metal1 $gate [expr {$x + $offset - 0.13}] [expr {$y - 0.32}] \
+                [expr {$x + $offset + 0.13}] [expr {$origin_y + $::pair_gate_y}]
+            via1 $gate [expr {$x + $offset}] $y
+        }
     }
 }
 
@@ -90,12 +134,12 @@ proc draw_unit {x y w l net} {
 }
 
 # fingers
-# m1c is listed drain first, so that the cascode row meets x1 with x2 at its group edges and d1 and
-# out each only with itself
-set a [list pair tail inp x1]
-set b [list pair tail inn x2]
+# the cascodes are listed drain first, so that the cascode row meets x1 with out at its group edges;
+# extracted, this keeps about half a degree more phase margin than x1 beside x2 or d1 beside x2
+set a {tail inp x1}
+set b {tail inn x2}
 set m1c [list ncascode d1 vcb x1]
-set m2c [list ncascode x2 vcb out]
+set m2c [list ncascode out vcb x2]
 set mb [list nbias tail vcb vcb]
 set mvcb_off [list nswitch vss en_b vcb]
 set m3 [list pmirror vdd d1 y1]
@@ -117,34 +161,38 @@ set margin [expr {$w + $ring_space}]
 # row above, and x1 and x2 never lie next to each other or to d1 and out in antiphase
 set pair_row1 {}
 set pair_row2 {}
-for {set group 0} {$group < $pair_fingers / 4} {incr group} {
+for {set group 0} {$group < $pair_fingers / 8} {incr group} {
     lappend pair_row1 $a $b $b $a
     lappend pair_row2 $b $a $a $b
 }
-set pair_row1 [with_dummies tail $pair_row1]
-set pair_row2 [with_dummies tail $pair_row2]
+set dummy {tail tail tail}
+set pair_row1 [list $dummy {*}$pair_row1 $dummy]
+set pair_row2 [list $dummy {*}$pair_row2 $dummy]
 set cascode_row {}
 for {set group 0} {$group < $ncascode_fingers / 2} {incr group} {
     lappend cascode_row $m1c $m2c $m2c $m1c
 }
 set cascode_row [concat [list $mb $mvcb_off] [with_dummies vss $cascode_row]]
 
-# the second pair row sits one strip to the right, so that its dummies' gate strips run down onto the
+# the second pair row sits one gate to the right, so that its dummies' gate strips run down onto the
 # first row's dummy strips at the tail track and clear every other strip
-set pair_offset [dict get $shape(pair,below) right]
+set pair_offset $pair_gate
+set pair_width [expr {[llength $pair_row1] * $pair_pitch - $finger_space}]
 set nmos_x1 [expr {[column_x tail] + $column_width / 2 + 1.0}]
-set nmos_w [expr {max([row_width $pair_row1 below] + 2 * $pair_offset, [row_width $cascode_row below]) + 2 * $margin}]
+set nmos_w [expr {max($pair_width + 2 * $pair_offset, [row_width $cascode_row below]) + 2 * $margin}]
 set nmos_x2 [expr {$nmos_x1 + $nmos_w}]
 set nmos_cx [expr {($nmos_x1 + $nmos_x2) / 2}]
 set y0 0.4
-set nmos_top [stack $nmos_cx [expr {$y0 + $margin}] [list \
-    [list channel gates [list inp tail inn]] \
-    [list row $pair_row1 below] \
-    [list channel drains1 [list x1 tail x2 {} inp inn]] \
-    [list row $pair_row2 below "" $pair_offset] \
+set y [stack $nmos_cx [expr {$y0 + $margin}] [list [list channel gates [list inp tail inn]]]]
+set row1_y [expr {$y + $row_margin - $pair_lly}]
+set y [stack $nmos_cx [expr {$row1_y + $pair_ury + $row_margin}] [list [list channel drains1 [list x1 tail x2 {} inp inn]]]]
+set row2_y [expr {$y + $row_margin - $pair_lly}]
+set nmos_top [stack $nmos_cx [expr {$row2_y + $pair_ury + $row_margin}] [list \
     [list channel drains2 [list x1 tail x2 {} vcb vss en_b]] \
     [list row $cascode_row below] \
     [list channel drains3 [list vcb tail d1 x1 vss x2 out]]]]
+draw_pair_row $nmos_cx $row1_y $pair_row1 gates drains1
+draw_pair_row [expr {$nmos_cx + $pair_offset}] $row2_y $pair_row2 drains1 drains2
 set nmos_top [expr {$nmos_top + $margin}]
 
 # pmos rows: mirror below with its gates on a bar, cascodes above on the same pitch, the bias pair
