@@ -1015,70 +1015,6 @@ C {lab_pin.sym} 1620 1990 0 1 {name=l213 lab=ubias}
 C {lab_pin.sym} 1580 2020 0 0 {name=l214 lab=route_tune_b}
 C {lab_pin.sym} 1620 2050 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1620 2020 0 1 {name=l216 lab=vss}
-C {capa.sym} 0 2200 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 2170 0 1 {name=l225 lab=iref}
-C {lab_pin.sym} 0 2230 0 1 {name=l226 lab=vss}
-T {wire estimate} 20 2240 0 0 0.2 0.2 {}
-C {capa.sym} 200 2200 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 200 2170 0 1 {name=l227 lab=vcasc}
-C {lab_pin.sym} 200 2230 0 1 {name=l228 lab=vss}
-T {wire estimate} 220 2240 0 0 0.2 0.2 {}
-C {capa.sym} 400 2200 0 0 {name=Cw3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 2170 0 1 {name=l229 lab=pgate}
-C {lab_pin.sym} 400 2230 0 1 {name=l230 lab=vss}
-T {wire estimate} 420 2240 0 0 0.2 0.2 {}
-C {capa.sym} 600 2200 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 2170 0 1 {name=l231 lab=vbig}
-C {lab_pin.sym} 600 2230 0 1 {name=l232 lab=vss}
-T {wire estimate} 620 2240 0 0 0.2 0.2 {}
-C {capa.sym} 800 2200 0 0 {name=Cw5
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 2170 0 1 {name=l233 lab=tbias}
-C {lab_pin.sym} 800 2230 0 1 {name=l234 lab=vss}
-T {wire estimate} 820 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2200 0 0 {name=Cw7
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 2170 0 1 {name=l237 lab=ubias}
-C {lab_pin.sym} 1200 2230 0 1 {name=l238 lab=vss}
-T {wire estimate} 1220 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2200 0 0 {name=Cw9
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1600 2170 0 1 {name=l241 lab=vcp}
-C {lab_pin.sym} 1600 2230 0 1 {name=l242 lab=vss}
-T {wire estimate} 1620 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2200 0 0 {name=Cw10
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1800 2170 0 1 {name=l243 lab=vcn}
-C {lab_pin.sym} 1800 2230 0 1 {name=l244 lab=vss}
-T {wire estimate} 1820 2240 0 0 0.2 0.2 {}
 T {power-down} 0 2400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=Men_p
 W=1
@@ -1286,13 +1222,6 @@ C {lab_pin.sym} 1580 2620 0 0 {name=l_Mvcb_off_1 lab=en_b}
 C {lab_pin.sym} 1620 2650 0 1 {name=l_Mvcb_off_2 lab=vss}
 C {lab_pin.sym} 1620 2620 0 1 {name=l_Mvcb_off_3 lab=vss}
 T {fast cascode line to vss} 1660 2610 0 0 0.2 0.2 {}
-C {capa.sym} 4400 1300 0 0 {name=Cw11
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 4400 1270 0 0 {name=l_Cw11_0 lab=vcb}
-C {lab_pin.sym} 4400 1330 0 0 {name=l_Cw11_1 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1600 0 0 {name=Cvcasc
 model=cap_mim_m3_1
 W=22
