@@ -8,8 +8,8 @@ set cascode_l 0.5
 # trim switches
 set switch_w 1
 set switch_l 0.5
-# output and test buffer tail sinks, 1 um fingers as in the schematic
-set sink_w 1
+# output and test buffer tail sinks, 4 um fingers as in the schematic
+set sink_w 4
 set sink_l 0.5
 # vcasc capacitor, 1 pF
 set cap_w 22
@@ -53,7 +53,7 @@ set devices [dict create \
     switch [list sky130_fd_pr__nfet_01v8 $switch_w $switch_l] \
     diode [list sky130_fd_pr__nfet_01v8_lvt 0.42 20] \
     ndiode [list sky130_fd_pr__nfet_01v8 1 20] \
-    nlvt [list sky130_fd_pr__nfet_01v8_lvt 1 0.5] \
+    nlvt [list sky130_fd_pr__nfet_01v8_lvt $sink_w $sink_l] \
     n1 [list sky130_fd_pr__nfet_01v8 1 0.5] \
     n2 [list sky130_fd_pr__nfet_01v8 2 0.5] \
     nhalf [list sky130_fd_pr__nfet_01v8 0.5 0.5] \
@@ -377,7 +377,7 @@ proc draw_sink {x origin_y fingers gates source gate drain side_channel gate_cha
         set net [expr {$strip % 2 ? $drain : $source}]
         set strip_x [expr {$x - $half + $strip * $::strip_pitch}]
         set y [track_y $side_channel $net]
-        set end [expr {$origin_y - $sign * 0.655}]
+        set end [expr {$origin_y - $sign * ($::sink_w / 2 + 0.155)}]
         if {$gates eq "above"} {
             lassign [list [expr {$y - 0.32}] [expr {$end + 0.3}]] y1 y2
         } else {
@@ -386,11 +386,14 @@ proc draw_sink {x origin_y fingers gates source gate drain side_channel gate_cha
         paint_net metal1 $net [expr {$strip_x - 0.13}] $y1 [expr {$strip_x + 0.13}] $y2
         via1 $net $strip_x $y
     }
-    set bar_y [expr {$origin_y + $sign * 0.62}]
+    set bar_y [expr {$origin_y + $sign * ($::sink_w / 2 + 0.12)}]
     paint_net metal1 $gate [expr {$x - $half + 0.165}] [expr {$bar_y - 0.115}] [expr {$x + $half - 0.165}] [expr {$bar_y + 0.115}]
     set y [track_y $gate_channel $gate]
-    # stubs every eighth finger, offset by four between rows whose gate tracks share a channel
-    for {set finger [expr {$gates eq "above" ? 0 : 4}]} {$finger < $fingers} {incr finger 8} {
+    # stubs every eighth finger counted from the middle one, offset by four between rows whose gate
+    # tracks share a channel
+    set first [expr {$gates eq "above" ? 0 : 4}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        if {($finger - ($fingers - 1) / 2 - $first) % 8} continue
         set gate_x [expr {$x - $half + ($finger + 0.5) * $::strip_pitch}]
         paint_net metal1 $gate [expr {$gate_x - 0.13}] [expr {min($y, $bar_y) - 0.32}] [expr {$gate_x + 0.13}] \
             [expr {max($y, $bar_y) + 0.32}]
@@ -399,16 +402,16 @@ proc draw_sink {x origin_y fingers gates source gate drain side_channel gate_cha
     return [expr {2 * $half + 0.3}]
 }
 
-# sinks in facing pairs round a channel of vss, the middle node and the output, the test buffer's
-# in four rows of 110 fingers and the output buffer's in four of 61; the upper row of a pair puts
-# its output strips where the lower has vss, so that facing strips are of one net or a track apart
-set sink_h 1.57
+# sinks in facing pairs round a channel of vss, the middle node and the output: the test buffer's
+# in two rows of 55 fingers, the output buffer's in one of 15 under three of 15; the upper row of a
+# pair puts its output strips where the lower has vss, so that facing strips are of one net or a
+# track apart
+set sink_h [expr {$sink_w + 0.57}]
 set y $nmos_top
 set rows {
-    {s1 {vss ttmid ttail} {{110 tbias vss ttmid}} {{110 vcasc ttail ttmid}} s2 {vcasc tbias}}
-    {s3 {vss ttmid ttail} {{110 tbias vss ttmid}} {{110 vcasc ttail ttmid}} s4 {vcasc vbig}}
-    {s5 {vss btmid btail} {{61 vbig vss btmid}} {{61 vcasc btail btmid}} s6 {vcasc}}
-    {s7 {btail btmid} {{61 vcasc btail btmid}} {{61 vcasc btail btmid}} s8 {vcasc vss}}
+    {s1 {vss ttmid ttail} {{55 tbias vss ttmid}} {{55 vcasc ttail ttmid}} s2 {vcasc vbig}}
+    {s3 {vss btmid btail} {{15 vbig vss btmid}} {{15 vcasc btail btmid} {15 vcasc btail btmid} {15 vcasc btail btmid}}
+        s4 {vcasc vss}}
 }
 set gate_channel lower
 foreach row $rows {
@@ -420,9 +423,9 @@ foreach row $rows {
         if {$gates eq "above"} {
             set y [channel $next [expr {$high_y + $sink_h / 2 + $row_margin}] $next_tracks]
         }
-        set width [expr {-0.3}]
+        set width -0.6
         foreach device $list {
-            set width [expr {$width + [lindex $device 0] * $strip_pitch + 0.6}]
+            set width [expr {$width + [lindex $device 0] * $strip_pitch + 0.9}]
         }
         set x [expr {$cx - $width / 2}]
         foreach device $list {
@@ -439,11 +442,11 @@ set sink_top $y
 # nmos ring round the cascodes, the small devices and the sinks
 set nmos_y2 [expr {$sink_top + $inset}]
 draw_ring psubdiff psubdiffcont $ring_x1 $nmos_y1 $ring_x2 $nmos_y2
-foreach {channel} {collector upper diodes middle lower s1 s3 s5 s8} {
+foreach {channel} {collector upper diodes middle lower s1 s3 s4} {
     tie vss [track_y $channel vss] $ring_x1 $ring_x2
 }
 foreach {channel first last} {collector vss tail2 upper trim3 vcn diodes vss vcasc middle vss en_b lower vss tbias \
-        s1 vss ttail s2 vcasc tbias s3 vss ttail s4 vcasc vbig s5 vss btail s6 vcasc vcasc s7 btail btmid} {
+        s1 vss ttail s2 vcasc vbig s3 vss btail s4 vcasc vss} {
     set y [expr {([track_y $channel $first] + [track_y $channel $last]) / 2}]
     tap_strip $y [expr {$ring_x1 + 0.5}] [expr {$ring_x2 - 0.5}]
 }
@@ -455,6 +458,7 @@ foreach name {pb pc pn pb pd pcb pc pd pb pn pc pb} {
     lappend pmos [list punit vdd pgate $drain]
 }
 set pmos_row [with_dummies vdd $pmos]
+set vbig_row [with_dummies vdd [lrepeat 12 [list punit vdd pgate vbig]]]
 set pswitch_row {
     {pdiode vdd vcp vcp} {p1 vdd route_out route_out_b} {p1 vdd route_tune route_tune_b} {p1 vdd en en_b}
     {psmall vdd en pgate} {psmall vdd en vcp}
@@ -465,6 +469,8 @@ set pmos_w [expr {[row_width $pmos_row below] + 2 * ($inset + $o)}]
 set pmos_y1 [expr {$nmos_y2 + $region_gap + $o}]
 set pmos_cx [expr {$pmos_x1 + $pmos_w / 2}]
 set pmos_top [stack $pmos_cx [expr {$pmos_y1 + $inset}] [list \
+    [list channel p0 {vdd vbig}] \
+    [list row $vbig_row above] \
     [list channel pgates {vdd pgate}] \
     [list row $pmos_row below] \
     [list channel pshared {vbig vcasc vcn vcb pgate vdd}] \
@@ -475,7 +481,7 @@ set pmos_y2 [expr {$pmos_top + $inset}]
 set pmos_x2 [expr {$pmos_x1 + $pmos_w}]
 paint_rect nwell [expr {$pmos_x1 - $o}] [expr {$pmos_y1 - $o}] [expr {$pmos_x2 + $o}] [expr {$pmos_y2 + $o}]
 draw_ring nsubdiff nsubdiffcont $pmos_x1 $pmos_y1 $pmos_x2 $pmos_y2
-foreach channel {pgates pshared pswitch ptop} {
+foreach channel {p0 pgates pshared pswitch ptop} {
     tie vdd [track_y $channel vdd] $pmos_x1 $pmos_x2
 }
 
@@ -493,12 +499,12 @@ paint_net metal4 vcasc [expr {$strap_x - $half - 0.005}] [expr {$cap_y + 0.195}]
 paint_rect mimcc [expr {$strap_x - $half}] [expr {$cap_y + 0.2}] [expr {$strap_x + $half}] [expr {$cap_y + $cap_w - 0.2}]
 
 # the strap runs down past the plate to vcasc's track under it, and the plate drops onto vss's
-set vcasc_y [track_y s8 vcasc]
+set vcasc_y [track_y s4 vcasc]
 paint_net metal4 vcasc [expr {$strap_x - $half}] [expr {$vcasc_y - 0.4}] [expr {$strap_x + $half}] [expr {$cap_y + 1.0}]
 via2 vcasc $strap_x $vcasc_y
 via3 vcasc $strap_x $vcasc_y
 set plate_x [expr {$cap_x - $m + 0.5}]
-set vss_y [track_y s8 vss]
+set vss_y [track_y s4 vss]
 via2 vss $plate_x $vss_y
 paint_net metal3 vss [expr {$plate_x - 0.2}] [expr {$vss_y - 0.3}] [expr {$plate_x + 0.2}] [expr {$cap_y - $m + 0.5}]
 
@@ -540,11 +546,10 @@ foreach x [list [expr {$ring_x1 + $inset + 0.4 + 4 * 1.2}] [expr {$ring_x2 - $in
 # risers between the channels, 6 um apart; those that reach the pmos rows stay clear of the capacitor
 set x 12
 foreach {net channels} {
-    vcb {upper diodes middle lower pshared} vcn {upper diodes middle pshared} vbig {middle lower s4 pshared}
+    vcb {upper diodes middle lower pshared} vcn {upper diodes middle pshared} vbig {middle lower s2 p0 pshared}
     route_out_b {middle lower pswitch} route_tune_b {middle lower pswitch} en_b {middle lower pswitch}
     route_out {lower ptop} route_tune {lower ptop} en {lower ptop}
-    vcasc {upper diodes middle s2 s4 s6 s8 pshared} tbias {middle lower s2} ttmid {s1 s3} ttail {s1 s3}
-    btmid {s5 s7} btail {s5 s7}
+    vcasc {upper diodes middle s2 s4 pshared} tbias {middle lower}
 } {
     riser_at $net [lmap channel $channels {track_y $channel $net}] $x
     set x [expr {$x + 6}]
@@ -580,7 +585,7 @@ foreach {net channel direction use} {iref collector input analog trim0 upper inp
     reach $net $y 0.4
     dict set pins $net [list metal2 [list 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]] $direction $use]
 }
-foreach {net channel} {btail s5 ttail s1 bcasc collector itune collector} {
+foreach {net channel} {btail s3 ttail s1 bcasc collector itune collector} {
     set y [track_y $channel $net]
     reach $net $y [expr {$cell_right - 0.4}]
     dict set pins $net [list metal2 [list [expr {$cell_right - 1.0}] [expr {$y - 0.15}] $cell_right [expr {$y + 0.15}]] \
@@ -616,7 +621,7 @@ foreach net {vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tai
 }
 
 # inner nets that the benches probe
-foreach {net channel} {tamid collector tbmid collector btmid s5} {
+foreach {net channel} {tamid collector tbmid collector btmid s3} {
     set y [track_y $channel $net]
     box [um [expr {$cx - 0.2}]] [um [expr {$y - 0.1}]] [um [expr {$cx + 0.2}]] [um [expr {$y + 0.1}]]
     label $net c metal2

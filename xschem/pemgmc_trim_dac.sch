@@ -676,7 +676,7 @@ C {lab_pin.sym} -20 1100 0 0 {name=l134 lab=pgate}
 C {lab_pin.sym} 20 1130 0 1 {name=l135 lab=pgate}
 C {lab_pin.sym} 20 1100 0 1 {name=l136 lab=vdd}
 T {diode: long l for matching} 60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1100 0 0 {name=Mpb[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 500 1100 0 0 {name=Mpb[15:0]
 W=1
 L=4
 nf=1
@@ -694,7 +694,7 @@ C {lab_pin.sym} 520 1070 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 480 1100 0 0 {name=l138 lab=pgate}
 C {lab_pin.sym} 520 1130 0 1 {name=l139 lab=vbig}
 C {lab_pin.sym} 520 1100 0 1 {name=l140 lab=vdd}
-T {big reference, 18 iu} 560 1090 0 0 0.2 0.2 {}
+T {big reference, 72 iu, so that the sinks run 4 um fingers} 560 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=Mpc[2:0]
 W=1
 L=4
@@ -754,7 +754,7 @@ C {lab_pin.sym} 20 1300 0 1 {name=l152 lab=vss}
 T {cascode bias: tamid near 0.12 v at ss, lower bias raises the knee; three diodes for the three units keep the level} 60 1290 0 0 0.2 0.2 {}
 T {buffer tails} 0 1450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1650 0 0 {name=Mbr
-W=1
+W=4
 L=0.5
 nf=1
 mult=1
@@ -773,7 +773,7 @@ C {lab_pin.sym} 20 1680 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 20 1650 0 1 {name=l156 lab=vss}
 T {big reference finger, weak inversion} 60 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1550 0 0 {name=Mbrc
-W=1
+W=4
 L=0.5
 nf=1
 mult=1
@@ -792,9 +792,9 @@ C {lab_pin.sym} 20 1580 0 1 {name=l159 lab=bmid}
 C {lab_pin.sym} 20 1550 0 1 {name=l160 lab=vss}
 T {big reference cascode finger, gate on vcb so vbig never rails before vcasc is up} 60 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1650 0 0 {name=Mbt
-W=61
+W=60
 L=0.5
-nf=61
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -809,11 +809,11 @@ C {lab_pin.sym} 520 1620 0 1 {name=l161 lab=btmid}
 C {lab_pin.sym} 480 1650 0 0 {name=l162 lab=vbig}
 C {lab_pin.sym} 520 1680 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 520 1650 0 1 {name=l164 lab=vss}
-T {btail: 61 fingers of 18 iu, 11 ua for 130 us at ff_hot} 560 1640 0 0 0.2 0.2 {}
+T {btail: 15 fingers of 72 iu, 10.8 ua for 130 us at ff_hot} 560 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1550 0 0 {name=Mbtc
-W=183
+W=180
 L=0.5
-nf=183
+nf=45
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -832,7 +832,7 @@ T {three fingers a sink finger: low vgs leaves the sink 0.05 v over vdsat at ss_
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1650 0 0 {name=Mtt
 W=220
 L=0.5
-nf=220
+nf=55
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -847,11 +847,11 @@ C {lab_pin.sym} 1020 1620 0 1 {name=l169 lab=ttmid}
 C {lab_pin.sym} 980 1650 0 0 {name=l170 lab=tbias}
 C {lab_pin.sym} 1020 1680 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1020 1650 0 1 {name=l172 lab=vss}
-T {ttail: 220 fingers, 40 ua while route_out} 1060 1640 0 0 0.2 0.2 {}
+T {ttail: 55 fingers, 40 ua while route_out} 1060 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1550 0 0 {name=Mttc
 W=220
 L=0.5
-nf=220
+nf=55
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
