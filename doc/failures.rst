@@ -431,3 +431,82 @@ layout alone, the dummies of the first mirror group tied to d1, which LVS drops 
 and which raises the lag to 1.30 to 1.33 degrees. Moving d2 into the track beside d1 in the
 pmos channel changed the lag by only 0.002 degrees, because that channel is short. The schematic's
 long mirror stays as a fault of the core configuration, where LVS catches it.
+
+Tail sinks in one-micron fingers
+--------------------------------
+
+The trim DAC mirrored the output buffer's tail (61 fingers) and the test buffer's (220 fingers),
+with their cascodes (183 and 220 fingers), from a 1 um reference finger. Magic extracts every
+finger as a device of its own, so the first drawing of the DAC extracted as 1146 devices against
+340 in the schematic. The trim bench at tt took 52 s against 7 s, which would have put the yield
+row alone over 20 minutes of CI, and the dac bench took 10 minutes a corner. The reference finger
+is now 4 um wide and carries four times the current (16 pmos units in place of 4), and the sinks
+and cascodes run 4 um fingers: 15 and 45 for the output buffer, 55 and 55 for the test buffer. The
+DAC extracts as 632 devices, the trim bench takes 22 s and the dac bench 111 s at tt. The output
+buffer's tail is 60 in place of 61 reference fingers, 1.6% less current, and the macro draws about
+0.55 uA more.
+
+Rows of facing strips and close vias in the DAC
+-----------------------------------------------
+
+The DAC's channels take metal1 strips from the row below and the row above. Where strips of two
+nets met at one x they came within 0.04 um, and where unit risers in neighbouring slots landed on
+neighbouring tracks their via2 pads came within 0.17 um. An empty track now separates the diode
+row from the small-device row and the pmos row from the pmos switches, a riser takes a slot only
+where its neighbours land at least two tracks away, and the upper row of each pair of sinks puts
+its output strips where the lower row has vss. The row of three output-buffer cascodes over one
+sink was first placed 0.3 um off centre, because the row's width counted one gap too few, which
+put the facing strips side by side. Adjacent vss (and vdd) tracks of neighbouring channels tied to
+the ring one track apart and failed via and metal2 spacing until the channels were reordered.
+
+Latch-up spacing in the drawn blocks
+------------------------------------
+
+Units and sinks of the DAC lay up to 45 um from the nearest substrate tap, and the middle of the
+output buffer's pair and cascode rows over 15 um, which breaks the kit's LU.2 rule (984 errors in
+the DAC). A substrate tap strip on local interconnect now runs along the middle of every channel
+of the DAC and the empty track of the buffer's middle channel, joined to the ring at both ends.
+
+Buffer phase margin on the drawn pair
+-------------------------------------
+
+The first drawing of the output buffer read 59.35 degrees of phase margin at ff_hot against the
+60 degree row. The pair's drains x1 and x2, where the second pole sits, carried 88 to 96 fF of
+wiring, about 48 fF of it coupling to the tail from 48 separate finger strips, and the separate
+fingers doubled the drain junction against the schematic's shared diffusion. Two-finger pair cells
+that share their drain bring x1 and x2 to 72 to 75 fF, and listing the cascodes drain first puts
+x1 beside out at each group's edge, which keeps about 0.4 degrees more than x1 beside x2. The
+margin is 61.4 degrees at ff_hot and 63.3 at tt on the extracted buffer.
+
+Hidden open through the substrate
+---------------------------------
+
+The vss of the DAC's rows above the unit array reached the array's vss, which carries the port,
+only through the substrate taps, and LVS reported the open. Two metal3 risers, one at each side,
+now join the array's top vss track to the rows' vss.
+
+Drawn widths from a finger count
+--------------------------------
+
+The test buffer's enable switch was drawn as two fingers of 4 um where the schematic has W = 8 as
+two fingers, because the script divided the wrong total. LVS read W = 4 against 8, and while LVS
+failed the planted fault was also reported as not caught, because no LVS item went from pass to
+fail. Both widths now come from the schematic's totals.
+
+Block benches too slow for a block configuration
+------------------------------------------------
+
+The buffer bench (72 s at tt) and the test mux bench (55 s a corner) hold many figures, most of
+them outside their block's row. Each block configuration runs a short deck that keeps only the
+part behind its row and prints the figure the same way: buffer_gm.sp for the transconductance
+and test_mux_ron.sp for the on-resistance, 2 s each.
+
+DAC faults planted in a schematic that is no longer simulated
+-------------------------------------------------------------
+
+The trim DAC's two circuit faults were patches on its schematic (tail2's fixed array indexed
+[18:2], and the switch that grounds iref in power-down left out). With the DAC drawn, the models
+configuration simulates its extracted layout and no longer reads the schematic, so neither patch
+would move its row. They are now slips in the layout script: an itune row of the unit array typed
+with tail2's letter, which lowers Q to 0.607 in the model bench at tt, and the iref switch drawn
+with its drain on ubias, which leaves 199.6 uA flowing with en low at tt.
