@@ -37,6 +37,12 @@ vgmin gminp 0 dc 0.9 ac 1
 vgmout gmout 0 0.9
 xdacgm vddgm vss iref_gm trim0 trim1 trim2 trim3 route route tail1 tail2 gmtail ttail itune vcpgm vcngm gmcasc en en_bgm pemgmc_trim_dac
 xbufgm vddgm vss gminp vcm gmout gmtail gmcasc en en_bgm pemgmc_buffer
+
+* bias levels at tt as the first guess of every operating point, which otherwise needs gmin stepping
+.nodeset v(iref)=0.45 v(xdac.pgate)=0.81 v(xdac.vcb)=0.58 v(xdac.vcasc)=0.58 v(xdac.vbig)=0.47 v(vcp)=1.16 v(vcn)=0.67
+.nodeset v(tail)=0.44 v(casc)=0.98 v(xbuf.d1)=1.10 v(xbuf.vcb)=1.07
+.nodeset v(iref_gm)=0.45 v(xdacgm.pgate)=0.81 v(xdacgm.vcb)=0.58 v(xdacgm.vcasc)=0.58 v(xdacgm.vbig)=0.47 v(vcpgm)=1.16 v(vcngm)=0.67
+.nodeset v(gmtail)=0.44 v(gmcasc)=0.98 v(xbufgm.d1)=1.10 v(xbufgm.vcb)=1.07
 biref_gm refsup iref_gm i={1u*(1 + ptat*((temper+273.15)/300.15 - 1))*min(max(v(refsup)/vdd, 0), 1)*(1 - exp(-max(v(refsup) - v(iref_gm), 0)/0.01))}
 
 * loop break at inn

@@ -29,6 +29,10 @@ vin inp 0 dc 0.9 ac 1
 vout out 0 0.9
 xbuf vdd vss inp vcm out tail casc en en_b pemgmc_buffer
 
+* bias levels at tt as the first guess of every operating point, which otherwise needs gmin stepping
+.nodeset v(iref)=0.45 v(xdac.pgate)=0.81 v(xdac.vcb)=0.58 v(xdac.vcasc)=0.58 v(xdac.vbig)=0.47 v(vcp)=1.16 v(vcn)=0.67
+.nodeset v(tail)=0.44 v(casc)=0.98 v(xbuf.d1)=1.10 v(xbuf.vcb)=1.07
+
 .control
 ac dec 10 10k 1meg
 let gm_ac = mag(i(vout))

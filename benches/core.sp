@@ -24,6 +24,11 @@ rsig sig fin 1k
 xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
 xcore vdd 0 fin fout mid tail1 tail2 vcp vcn en en_b pemgmc_core
 
+* bias levels at tt as the first guess of every operating point, which otherwise needs gmin stepping
+.nodeset v(iref)=0.45 v(xdac.pgate)=0.81 v(xdac.vcb)=0.58 v(xdac.vcasc)=0.58 v(xdac.vbig)=0.47 v(vcp)=1.16 v(vcn)=0.67
+.nodeset v(tail1)=0.42 v(tail2)=0.42 v(mid)=0.9 v(fout)=0.9 v(xcore.xota1_d1)=1.33 v(xcore.xota1_d2)=1.33
+.nodeset v(xcore.xota1_d3)=0.54 v(xcore.xota2_d1)=1.33 v(xcore.xota2_d2)=1.33 v(xcore.xota2_d3)=0.54
+
 * buffer, test buffer and tuning outputs of the dac, held near their usual levels
 vbtail btail_load 0 0.5
 rbtail btail btail_load 1k

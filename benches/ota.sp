@@ -23,6 +23,9 @@ ven en 0 {vdd}
 xdac vdd 0 iref trim0 trim1 trim2 trim3 route_out route_tune tail ota2_tail btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
 xota vdd 0 inp inn out tail vcp vcn en en_b pemgmc_ota
 
+* bias levels at tt as the first guess of every operating point, which otherwise needs gmin stepping
+.nodeset v(iref)=0.45 v(xdac.pgate)=0.81 v(xdac.vcb)=0.58 v(xdac.vcasc)=0.58 v(xdac.vbig)=0.47 v(vcp)=1.16 v(vcn)=0.67
+
 * the dac's other outputs, held near their usual levels
 vtail2 ota2_tail 0 0.3
 vbtail btail_load 0 0.5

@@ -16,6 +16,12 @@ xmux vdd 0 in test_in fin tbuf itune test_out route_in route_out route_tune en o
 xcore vdd 0 fin fout mid tail1 tail2 vcp vcn en en_b pemgmc_core
 xdac vdd 0 iref trim0 trim1 trim2 trim3 out_on tune_on tail1 tail2 btail ttail itune vcp vcn bcasc en en_b pemgmc_trim_dac
 xbuf vdd 0 fout inn out btail bcasc en en_b pemgmc_buffer
+
+* bias levels at tt as the first guess of every operating point, which otherwise needs gmin stepping
+.nodeset v(iref)=0.45 v(xdac.pgate)=0.81 v(xdac.vcb)=0.58 v(xdac.vcasc)=0.58 v(xdac.vbig)=0.47 v(vcp)=1.16 v(vcn)=0.67
+.nodeset v(tail1)=0.42 v(tail2)=0.42 v(mid)=0.9 v(fout)=0.9 v(xcore.xota1_d1)=1.33 v(xcore.xota1_d2)=1.33
+.nodeset v(xcore.xota1_d3)=0.54 v(xcore.xota2_d1)=1.33 v(xcore.xota2_d2)=1.33 v(xcore.xota2_d3)=0.54
+.nodeset v(btail)=0.44 v(bcasc)=0.98 v(xbuf.d1)=1.10 v(xbuf.vcb)=1.07
 xtbuf vdd 0 out tbuf ttail out_on pemgmc_test_buffer
 
 * closed for dc, open for ac

@@ -620,8 +620,8 @@ foreach net {vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tai
     incr index
 }
 
-# inner nets that the benches probe
-foreach {net channel} {tamid collector tbmid collector btmid s3} {
+# inner nets that the benches probe or give a first guess
+foreach {net channel} {tamid collector tbmid collector btmid s3 pgate pgates vcb upper vcasc upper vbig middle} {
     set y [track_y $channel $net]
     box [um [expr {$cx - 0.2}]] [um [expr {$y - 0.1}]] [um [expr {$cx + 0.2}]] [um [expr {$y + 0.1}]]
     label $net c metal2
