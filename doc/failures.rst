@@ -510,3 +510,17 @@ configuration simulates its extracted layout and no longer reads the schematic, 
 would move its row. They are now slips in the layout script: an itune row of the unit array typed
 with tail2's letter, which lowers Q to 0.607 in the model bench at tt, and the iref switch drawn
 with its drain on ubias, which leaves 199.6 uA flowing with en low at tt.
+
+Output leakage through narrow mirror fingers
+--------------------------------------------
+
+With every block extracted, the out_leak row read 1.30 nA at ff_hot against 0.65 nA with the
+output buffer's schematic. The nmos cascodes, drawn as six separate fingers each, gave out twice
+the schematic's drain junction, and they were redrawn as two-finger cells that share their drain
+(W = 60 in eight 7.5 um fingers, 8.7 um2 on out), which left the row at 1.30 nA. The leakage came
+from the pmos mirror, drawn as two 4 um fingers a side where the schematic has one 8 um device: in
+the kit's model a 4 um pfet_01v8_lvt finger leaks about twice as much per width at ff and 70 C, and
+with en low about 1.5 nA flowed from vdd through XM4 and XM4C into out held at 0.5 V. The mirror
+is now one 8 um finger a side between dummies, with an n-tap strip along the shared channel for
+the taller fingers, and the row reads 0.61 nA at ff_hot. The phase margin at ff_hot rose from
+61.2 to 62.1 degrees.
