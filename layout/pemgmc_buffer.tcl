@@ -1,11 +1,12 @@
 # device sizes, as in the schematic
-# pair and its cascodes: 10 um fingers, 24 a side for the pair and 6 for each cascode
-# the pair is drawn in two-finger cells with the drain between the fingers, which halves the drain
-# junction and strips on x1 and x2, where the buffer's second pole sits
+# pair: 10 um fingers, 24 a side; cascodes: 7.5 um fingers, 8 a side
+# both are drawn in two-finger cells with the drain between the fingers, which halves the drain
+# junction and strips on x1 and x2, where the buffer's second pole sits, and on d1 and out
 set pair_w 10
 set pair_l 0.35
 set pair_fingers 24
-set ncascode_fingers 6
+set ncascode_w 7.5
+set ncascode_fingers 8
 # pmos mirror and cascodes in two fingers each for their abba rows
 set pmirror_w 8
 set pmirror_l 2
@@ -54,7 +55,6 @@ box 0 0 1um 1um
 set units_per_um [lindex [box values] 2]
 
 set devices [dict create \
-    ncascode [list sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l] \
     nbias [list sky130_fd_pr__nfet_01v8_lvt $nbias_w $nbias_l] \
     nswitch [list sky130_fd_pr__nfet_01v8 $switch_w $switch_l] \
     pmirror [list sky130_fd_pr__pfet_01v8_lvt [expr {$pmirror_w / 2.0}] $pmirror_l] \
@@ -69,45 +69,53 @@ dict for {kind device} $devices {
     }
 }
 
-# the pair's two-finger cell: source strips at both ends, the drain strip in the middle and a gate
-# contact under each finger
-set pair_cell [generate sky130_fd_pr__nfet_01v8_lvt w $pair_w l $pair_l nf 2 guard 0 botc 1 topc 0]
-box 0 0 0 0
-getcell $pair_cell child 0 0 parent 0 0
-identify probe
-select cell probe
-lassign [selected_bbox] pair_llx pair_lly pair_urx pair_ury
-select top cell
-expand
-lassign [metal1_in -0.005 $pair_lly 0.005 $pair_ury] - pair_strip_y1 - -
-lassign [metal1_in $pair_llx -0.005 [expr {$pair_llx / 2}] 0.005] left_x1 - left_x2 -
-set pair_strip [expr {-($left_x1 + $left_x2) / 2}]
-lassign [metal1_in [expr {-$pair_strip}] $pair_lly -0.005 [expr {$pair_strip_y1 - 0.01}]] gate_x1 gate_y1 gate_x2 gate_y2
-set pair_gate [expr {-($gate_x1 + $gate_x2) / 2}]
-set pair_gate_y [expr {($gate_y1 + $gate_y2) / 2}]
-select cell probe
-delete
-set pair_pitch [expr {$pair_urx - $pair_llx + $finger_space}]
+# two-finger cells: source strips at both ends, the drain strip in the middle and a gate contact
+# under each finger
+proc two_finger_cell {w} {
+    set cell [generate sky130_fd_pr__nfet_01v8_lvt w $w l $::pair_l nf 2 guard 0 botc 1 topc 0]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    identify probe
+    select cell probe
+    lassign [selected_bbox] llx lly urx ury
+    select top cell
+    expand
+    lassign [metal1_in -0.005 $lly 0.005 $ury] - strip_y1 - -
+    lassign [metal1_in $llx -0.005 [expr {$llx / 2}] 0.005] left_x1 - left_x2 -
+    set strip [expr {-($left_x1 + $left_x2) / 2}]
+    lassign [metal1_in [expr {-$strip}] $lly -0.005 [expr {$strip_y1 - 0.01}]] gate_x1 gate_y1 gate_x2 gate_y2
+    select cell probe
+    delete
+    return [dict create name $cell llx $llx lly $lly urx $urx ury $ury strip $strip strip_y1 $strip_y1 \
+        gate [expr {-($gate_x1 + $gate_x2) / 2}] gate_y [expr {($gate_y1 + $gate_y2) / 2}] \
+        pitch [expr {$urx - $llx + $::finger_space}]]
+}
+set pair_cell [two_finger_cell $pair_w]
+set cascode_cell [two_finger_cell $ncascode_w]
+foreach key {lly ury gate pitch} {
+    set pair_$key [dict get $pair_cell $key]
+}
 
-# one pair row, gates below, of cells {source gate drain} on the pair pitch about cx
-proc draw_pair_row {cx origin_y cells gate_channel side_channel} {
+# one row of two-finger cells {source gate drain}, gates below, on the cell's pitch about cx
+proc draw_two_finger_row {cell cx origin_y cells gate_channel side_channel} {
+    dict with cell {}
     set count [llength $cells]
     for {set slot 0} {$slot < $count} {incr slot} {
-        lassign [lindex $cells $slot] source gate drain
-        set x [expr {$cx + ($slot - ($count - 1) / 2.0) * $::pair_pitch}]
+        lassign [lindex $cells $slot] source gate_net drain
+        set x [expr {$cx + ($slot - ($count - 1) / 2.0) * $pitch}]
         box 0 0 0 0
-        getcell $::pair_cell child 0 0 parent [um $x] [um $origin_y]
-        foreach {offset net} [list -$::pair_strip $source 0 $drain $::pair_strip $source] {
+        getcell $name child 0 0 parent [um $x] [um $origin_y]
+        foreach {offset net} [list -$strip $source 0 $drain $strip $source] {
             set y [track_y $side_channel $net]
-            paint_net metal1 $net [expr {$x + $offset - 0.13}] [expr {$origin_y + $::pair_strip_y1}] \
+            paint_net metal1 $net [expr {$x + $offset - 0.13}] [expr {$origin_y + $strip_y1}] \
                 [expr {$x + $offset + 0.13}] [expr {$y + 0.32}]
             via1 $net [expr {$x + $offset}] $y
         }
-        foreach offset [list -$::pair_gate $::pair_gate] {
-            set y [track_y $gate_channel $gate]
-            paint_net metal1 $gate [expr {$x + $offset - 0.13}] [expr {$y - 0.32}] \
-                [expr {$x + $offset + 0.13}] [expr {$origin_y + $::pair_gate_y}]
-            via1 $gate [expr {$x + $offset}] $y
+        foreach offset [list -$gate $gate] {
+            set y [track_y $gate_channel $gate_net]
+            paint_net metal1 $gate_net [expr {$x + $offset - 0.13}] [expr {$y - 0.32}] \
+                [expr {$x + $offset + 0.13}] [expr {$origin_y + $gate_y}]
+            via1 $gate_net [expr {$x + $offset}] $y
         }
     }
 }
@@ -134,12 +142,10 @@ proc draw_unit {x y w l net} {
 }
 
 # fingers
-# the cascodes are listed drain first, so that the cascode row meets x1 with out at its group edges;
-# extracted, this keeps about half a degree more phase margin than x1 beside x2 or d1 beside x2
 set a {tail inp x1}
 set b {tail inn x2}
-set m1c [list ncascode d1 vcb x1]
-set m2c [list ncascode out vcb x2]
+set m1c {x1 vcb d1}
+set m2c {x2 vcb out}
 set mb [list nbias tail vcb vcb]
 set mvcb_off [list nswitch vss en_b vcb]
 set m3 [list pmirror vdd d1 y1]
@@ -168,18 +174,29 @@ for {set group 0} {$group < $pair_fingers / 8} {incr group} {
 set dummy {tail tail tail}
 set pair_row1 [list $dummy {*}$pair_row1 $dummy]
 set pair_row2 [list $dummy {*}$pair_row2 $dummy]
+
+# the cascodes in abba groups of two-finger cells between dummies on vss, with mb and the vcb switch
+# packed on their left
+# x1 and x2 strips meet at four cell edges; a free slot at each would gain under 0.1 degree of phase
+# margin at ff_hot
 set cascode_row {}
-for {set group 0} {$group < $ncascode_fingers / 2} {incr group} {
+for {set group 0} {$group < $ncascode_fingers / 4} {incr group} {
     lappend cascode_row $m1c $m2c $m2c $m1c
 }
-set cascode_row [concat [list $mb $mvcb_off] [with_dummies vss $cascode_row]]
+set cascode_row [list {vss vss vss} {*}$cascode_row {vss vss vss}]
+set vcb_row [list $mb $mvcb_off]
+set vcb_width [row_width $vcb_row below]
+set cascode_width [expr {[llength $cascode_row] * [dict get $cascode_cell pitch] - $finger_space}]
+set row3_width [expr {$vcb_width + $finger_space + $cascode_width}]
+set row3_low [tcl::mathfunc::min [dict get $cascode_cell lly] {*}[lmap kind {nbias nswitch} {dict get $shape($kind,below) lly}]]
+set row3_high [tcl::mathfunc::max [dict get $cascode_cell ury] {*}[lmap kind {nbias nswitch} {dict get $shape($kind,below) ury}]]
 
 # the second pair row sits one gate to the right, so that its dummies' gate strips run down onto the
 # first row's dummy strips at the tail track and clear every other strip
 set pair_offset $pair_gate
 set pair_width [expr {[llength $pair_row1] * $pair_pitch - $finger_space}]
 set nmos_x1 [expr {[column_x tail] + $column_width / 2 + 1.0}]
-set nmos_w [expr {max($pair_width + 2 * $pair_offset, [row_width $cascode_row below]) + 2 * $margin}]
+set nmos_w [expr {max($pair_width + 2 * $pair_offset, $row3_width) + 2 * $margin}]
 set nmos_x2 [expr {$nmos_x1 + $nmos_w}]
 set nmos_cx [expr {($nmos_x1 + $nmos_x2) / 2}]
 set y0 0.4
@@ -187,12 +204,15 @@ set y [stack $nmos_cx [expr {$y0 + $margin}] [list [list channel gates [list inp
 set row1_y [expr {$y + $row_margin - $pair_lly}]
 set y [stack $nmos_cx [expr {$row1_y + $pair_ury + $row_margin}] [list [list channel drains1 [list x1 tail x2 {} inp inn]]]]
 set row2_y [expr {$y + $row_margin - $pair_lly}]
-set nmos_top [stack $nmos_cx [expr {$row2_y + $pair_ury + $row_margin}] [list \
-    [list channel drains2 [list x1 tail x2 {} vcb vss en_b]] \
-    [list row $cascode_row below] \
-    [list channel drains3 [list vcb tail d1 x1 vss x2 out]]]]
-draw_pair_row $nmos_cx $row1_y $pair_row1 gates drains1
-draw_pair_row [expr {$nmos_cx + $pair_offset}] $row2_y $pair_row2 drains1 drains2
+set y [stack $nmos_cx [expr {$row2_y + $pair_ury + $row_margin}] [list [list channel drains2 [list x1 tail x2 {} vcb vss en_b]]]]
+set row3_y [expr {$y + $row_margin - $row3_low}]
+set nmos_top [stack $nmos_cx [expr {$row3_y + $row3_high + $row_margin}] [list [list channel drains3 [list vcb tail d1 x1 vss x2 out]]]]
+draw_two_finger_row $pair_cell $nmos_cx $row1_y $pair_row1 gates drains1
+draw_two_finger_row $pair_cell [expr {$nmos_cx + $pair_offset}] $row2_y $pair_row2 drains1 drains2
+set row3_x1 [expr {$nmos_cx - $row3_width / 2}]
+draw_row [expr {$row3_x1 + $vcb_width / 2}] $row3_y $vcb_row below "" drains2 drains3 {}
+set cascode_cx [expr {$row3_x1 + $vcb_width + $finger_space + $cascode_width / 2}]
+draw_two_finger_row $cascode_cell $cascode_cx $row3_y $cascode_row drains2 drains3
 set nmos_top [expr {$nmos_top + $margin}]
 
 # pmos rows: mirror below with its gates on a bar, cascodes above on the same pitch, the bias pair
@@ -237,8 +257,6 @@ foreach channel {pgates pshared cgates bias} {
 
 # risers: the pair's drains next to the cascodes, d1 from the cascodes to the mirror bar, out on the
 # right, vcb on the left over the bias devices
-set centres [finger_centres $cascode_row below ""]
-set cascode_cx [expr {$nmos_cx + ([lindex $centres 2] + [lindex $centres end]) / 2}]
 riser x1 [list [track_y drains1 x1] [track_y drains2 x1] [track_y drains3 x1]] [expr {$cascode_cx - 2.0}]
 riser x2 [list [track_y drains1 x2] [track_y drains2 x2] [track_y drains3 x2]] [expr {$cascode_cx + 2.0}]
 riser inp [list [track_y gates inp] [track_y drains1 inp]] [expr {$nmos_cx - 12.0}]
@@ -280,7 +298,10 @@ set strap_x1 [expr {$nmos_x2 - $w}]
 set vss_pad [list $strap_x1 0 $right [expr {$cap_y - $m}]]
 paint_net metal3 vss {*}$vss_pad
 paint_net metal4 vss $strap_x1 0 $right 2.0
+set ties [lmap channel {drains2 drains3} {track_y $channel vss}]
 for {set y [expr {$y0 + 1.5}]} {$y < $nmos_top - 1.5} {set y [expr {$y + 3.0}]} {
+    # the vss ties already join the ring here, and a via beside them would leave a metal2 notch
+    if {[tcl::mathfunc::min {*}[lmap tie $ties {expr {abs($y - $tie)}}]] < 1.0} continue
     via1 vss [expr {$nmos_x2 - $w / 2}] $y
     via2 vss [expr {$nmos_x2 - $w / 2}] $y
 }

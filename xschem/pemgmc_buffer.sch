@@ -92,7 +92,7 @@ T {cascode: wide, leaves 0.07 v at 1.15 v in, ss} 760 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1C
 W=60
 L=0.35
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ T {pair cascode: weak inversion, lifts the gain to about 1000} 60 -20 0 0 0.2 0.
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2C
 W=60
 L=0.35
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
