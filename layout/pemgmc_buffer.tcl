@@ -7,7 +7,9 @@ set pair_l 0.35
 set pair_fingers 24
 set ncascode_w 7.5
 set ncascode_fingers 8
-# pmos mirror and cascodes in two fingers each for their abba rows
+# pmos mirror in one 8 um finger a side, because with en low a 4 um finger of this pfet leaks about
+# twice as much per width at ff and 70 C, which out would carry; cascodes in two fingers each for
+# their abba row
 set pmirror_w 8
 set pmirror_l 2
 set pcascode_w 16
@@ -57,7 +59,7 @@ set units_per_um [lindex [box values] 2]
 set devices [dict create \
     nbias [list sky130_fd_pr__nfet_01v8_lvt $nbias_w $nbias_l] \
     nswitch [list sky130_fd_pr__nfet_01v8 $switch_w $switch_l] \
-    pmirror [list sky130_fd_pr__pfet_01v8_lvt [expr {$pmirror_w / 2.0}] $pmirror_l] \
+    pmirror [list sky130_fd_pr__pfet_01v8_lvt $pmirror_w $pmirror_l] \
     pcascode [list sky130_fd_pr__pfet_01v8_lvt [expr {$pcascode_w / 2.0}] $pcascode_l] \
     pbias [list sky130_fd_pr__pfet_01v8_lvt $pbias_w $pbias_l] \
     pswitch [list sky130_fd_pr__pfet_01v8 $switch_w $switch_l]]
@@ -217,7 +219,7 @@ set nmos_top [expr {$nmos_top + $margin}]
 
 # pmos rows: mirror below with its gates on a bar, cascodes above on the same pitch, the bias pair
 # over them; the diode node and out keep three tracks apart
-set mirror_row [with_dummies vdd [list $m4 $m3 $m3 $m4]]
+set mirror_row [with_dummies vdd [list $m4 $m3]]
 set pcascode_row [concat [list $mcasc_off] [with_dummies vdd [list $m4c $m3c $m3c $m4c]] [list $md1_off]]
 set bias_row [list $mpb $mpm]
 set ppitch [expr {[dict get $shape(pmirror,below) urx] - [dict get $shape(pmirror,below) llx] + $finger_space}]
@@ -254,6 +256,13 @@ draw_ring nsubdiff nsubdiffcont [expr {$pmos_x1 + $o}] $ring_bottom [expr {$pmos
 foreach channel {pgates pshared cgates bias} {
     tie vdd [track_y $channel vdd] [expr {$pmos_x1 + $o}] [expr {$pmos_x2 - $o}]
 }
+# an n-tap strip along the shared channel's vdd track keeps the tall mirror fingers within 15 um of a tap
+set tap_y [track_y pshared vdd]
+set tap_x1 [expr {$pmos_x1 + $o + $w / 2}]
+set tap_x2 [expr {$pmos_x2 - $o - $w / 2}]
+paint_rect nsubdiff $tap_x1 [expr {$tap_y - 0.3}] $tap_x2 [expr {$tap_y + 0.3}]
+paint_rect nsubdiffcont [expr {$tap_x1 + $w / 2}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - $w / 2}] [expr {$tap_y + 0.085}]
+paint_rect locali $tap_x1 [expr {$tap_y - 0.2}] $tap_x2 [expr {$tap_y + 0.2}]
 
 # risers: the pair's drains next to the cascodes, d1 from the cascodes to the mirror bar, out on the
 # right, vcb on the left over the bias devices
