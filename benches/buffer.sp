@@ -168,7 +168,7 @@ alter vpre dc = $&vsup
 echo "tran: sampler tracks 0.5 to 1.5 us of every 5 us, precharged to 0.9 V in hold"
 foreach vin_dc 1.15 0.75
   alter vin dc = $vin_dc
-  tran 1n 7u
+  tran 1n 7u 0 5n
   meas tran vend find v(out) at=6.49u
   meas tran vdip min v(out) from=5.5u to=6.5u
   meas tran vpeak max v(out) from=5.5u to=6.5u

@@ -28,12 +28,12 @@ ac lin 1 10meg 10meg
 let stop_10mhz_db = db(v(out)/v(in))
 print stop_10mhz_db
 
-tran 20n 300u 0 20n
+tran 20n 300u 0 100n
 wrdata top_pass.txt v(in) v(out)
 alterparam amp_pass=0
 alterparam amp_stop=0.05
 reset
-tran 2n 40u 0 2n
+tran 2n 40u 0 10n
 wrdata top_stop.txt v(in) v(out)
 
 * sampler kick at the tone's crest: out held at 0.95 V, error at the end of the sixth track

@@ -47,8 +47,11 @@ case macro_body_of_the_project {
     if {[lsearch -regexp $body {^xcore\s}] < 0} {
         error "the body of pemgmc has no xcore line: $body"
     }
-    if {[lsearch -regexp $body {^\s*(\*|\.)}] >= 0} {
-        error "the body keeps a comment or a dot line"
+    if {[lsearch -regexp $body {^\s*(\*|\.(subckt|ends|include)\M)}] >= 0} {
+        error "the body keeps a comment, its own .subckt or .ends, or an include"
+    }
+    if {[lsearch -regexp $body {^\.nodeset\s}] < 0} {
+        error "the body lost the first guesses of its operating points"
     }
 }
 
