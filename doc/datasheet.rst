@@ -26,7 +26,7 @@ ripple lies.
 The trim DAC copies the 1 uA PTAT reference into both tails as Ib = Iu*(36 + code), with
 Iu = iref/99, so that a typical part trims to code 7 and one code moves f0 by 1.89 to 2.63%.
 Because Ib rises with UT, tau and f0 stay nearly flat over temperature. A cascoded follower with a
-loop gain of 633 to 715 buffers fout onto out. For production test, the test-mode decoder sets a
+loop gain of 675 to 717 buffers fout onto out. For production test, the test-mode decoder sets a
 mux that feeds the filter from test_in in place of in, and that routes either the output (through
 the test buffer) or the DAC's tuning current to test_out. With en low every current of the macro
 is zero, out and test_out are high impedance, and the decoder keeps its routes.
@@ -47,11 +47,11 @@ is zero, out and test_out are high impedance, and the decoder keeps its routes.
                         |   tbuf          +-------------+
                         +-- route_in, route_out, route_tune (from the test-mode decoder)
 
-The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision 9c9c0ff,
-which runs ``signoff run`` on the models configuration (signoff/pemgmc.toml) and on the drawn
-core's configuration (signoff/pemgmc_core.toml). In that run the filter core is simulated as
-drawn and extracted by Magic (capacitance only), and the trim DAC, both buffers and the test mux
-from their schematics. A figure from another run names that run.
+The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision 0274352,
+which runs ``signoff run`` on the models configuration (signoff/pemgmc.toml) and on the
+configuration of each drawn block. In that run every block of the macro (filter core, trim DAC,
+output buffer, test buffer and test mux) is simulated as drawn and extracted by Magic (capacitance
+only). A figure from another run names that run.
 
 Pins
 ----
@@ -79,12 +79,12 @@ Pins
    * - out
      - output
      - buffered filter output to the ADC sampler, high impedance with en low
-     - follows in, 0.9 V common mode. With en low it leaks at most 0.66 nA held at 0.5 or 1.3 V
+     - follows in, 0.9 V common mode. With en low it leaks at most 0.62 nA held at 0.5 or 1.3 V
    * - iref
      - input
      - PTAT reference current, sunk by the macro. Grounded through a switch while en is low
      - 1 uA at 27 C. The pin sits at 0.40 to 0.50 V, so the reference must hold its current up to
-       0.55 V. Without a reference current the macro draws 0.22 to 4.45 nA and out and test_out
+       0.55 V. Without a reference current the macro draws 0.42 to 5.75 nA and out and test_out
        are not driven
    * - trim0 to trim3
      - input
@@ -118,7 +118,7 @@ Pins
      - output
      - out through the test buffer under route_out, the tuning current under route_tune, high
        impedance otherwise and with en low
-     - out less 0.47 to 0.58 V (source follower, small-signal gain 0.87 to 0.88) under route_out,
+     - out less 0.47 to 0.58 V (source follower, small-signal gain 0.86 to 0.88) under route_out,
        held at 0.9 V by the tester under route_tune. Off, it leaks at most 0.04 nA held at 0.5 or
        1.3 V
 
@@ -144,34 +144,34 @@ Modes
      - iref pin
    * - normal
      - en high, no route
-     - 14.15, 14.16, 14.91 uA
+     - 14.45, 13.03, 16.62 uA
      - filter output of in
      - high impedance
      - 0.454, 0.496, 0.399 V
    * - trim search
      - en high, route_in and route_out
-     - 54.5, 55.1, 56.8 uA
+     - 54.8, 49.4, 63.1 uA
      - filter output of test_in
      - out through the test buffer
      - as normal
    * - tuning current
      - en high, route_tune
-     - 13.97, 13.91, 14.76 uA
+     - 14.06, 12.50, 16.33 uA
      - filter output of in
      - sinks (36 + code)*iref/99
      - as normal
    * - power-down
      - en low, routes kept
-     - 0.14, 0.08, 4.50 nA
+     - 0.29, 0.22, 4.75 nA
      - high impedance
      - high impedance
-     - grounded, 1.1, 1.1, 1.3 mV with the reference on
+     - grounded, 1.1, 1.0, 1.2 mV with the reference on
    * - no reference
      - en high, iref = 0
-     - 0.49, 0.22, 4.49 nA
+     - 0.82, 0.42, 5.75 nA
      - not driven
      - not driven
-     - 0.03, 0.02, 0.12 mV
+     - 0.06, 0.04, 0.19 mV
 
 Each triple is tt, ss_cold and ff_hot. The supply currents of the three routed modes come from
 the routes bench (one transient through the decoder in d_cosim), and those of the power-down and
@@ -181,13 +181,13 @@ flows to vss through the grounded iref line from the reference's own supply.
 On en rising the bias lines come up in order. The reference cascode and vbig's cascode have a
 fast gate line of their own, so iref and vbig never overshoot while the cascode line vcasc rises,
 and no tail sink conducts more than its settled current. On a wake out of normal operation (en low
-for 50 us) the supply current, as a 100 ns mean, rises at most 0.95, 0.22 and 2.04 uA above its
+for 50 us) the supply current, as a 100 ns mean, rises at most 0.47, 0.22 and 1.06 uA above its
 settled value at tt, ss_cold and ff_hot, the worse of the routes off and route_out set, and out
-stays between 0.883 and 1.003 V (wake bench). After a long power-down, out settles within 1 mV of
-its final value 45.0, 58.5 and 39.7 us after en rises at tt, ss_cold and ff_hot, the worse of mid
+stays between 0.884 and 1.044 V (wake bench). After a long power-down, out settles within 1 mV of
+its final value 44.4, 56.0 and 39.4 us after en rises at tt, ss_cold and ff_hot, the worse of mid
 and fout started at vss and at vdd (power-down bench, after 250 us off). The ADC must wait 60 us
 after en rises before it uses out. After the supply ramps up, out is within 5 mV of its final
-value 32.5 to 50.5 us after the ramp starts (startup bench).
+value 12.1 to 16.6 us after the ramp starts (startup bench).
 
 Operating conditions
 --------------------
@@ -244,295 +244,295 @@ row is not judged.
      - source
    * - f0 after trim, worse of track and hold (kHz)
      - 96 to 104
-     - 101.64
-     - 99.42
-     - 102.15
+     - 101.56
+     - 99.20
+     - 98.99
      - trim
-     - extracted core
+     - extracted
    * - f0 with the sampler in track, in hold (kHz)
      -
-     - 101.03, 101.64
-     - 99.42, 100.03
-     - 101.56, 102.15
+     - 100.94, 101.56
+     - 99.20, 99.89
+     - 98.99, 99.51
      - trim
-     - extracted core
+     - extracted
    * - Q, worse of track and hold
      - 0.62 to 0.80
-     - 0.703
-     - 0.701
+     - 0.704
+     - 0.702
      - 0.712
      - trim
-     - extracted core
+     - extracted
    * - trim code, tester and in/out
      - 1 to 14
      - 7, 7
      - 12, 12
-     - 2, 2
+     - 1, 2
      - trim
-     - extracted core
+     - extracted
    * - tester path lag at 100 kHz (deg)
      - 0.6 max
-     - 0.487
-     - 0.454
-     - 0.524
+     - 0.460
+     - 0.450
+     - 0.476
      - trim
-     - extracted core
+     - extracted
    * - DC gain error out/in at 1 kHz (%)
      - 1 max
-     - 0.181
-     - 0.231
-     - 0.155
+     - 0.178
+     - 0.210
+     - 0.163
      - trim
-     - extracted core
+     - extracted
    * - yield at 1.62 V and 27 C, 200 samples
      - 0.97 min
      - 1.000
      - not run
      - not run
      - trim
-     - extracted core, with mismatch
+     - extracted, with mismatch
    * - THD, 100 mVpp at 20 kHz, harmonics 2 to 15, sampler clocked (dB)
      - -40 max
-     - -44.55
-     - -43.35
-     - -46.26
+     - -44.43
+     - -43.01
+     - -46.63
      - thd
-     - extracted core
+     - extracted
    * - sampler kick at fs - f, fs + f (dBc)
      -
-     - -51.7, -50.5
-     - -53.1, -52.2
-     - -52.1, -50.9
+     - -51.5, -50.3
+     - -51.9, -51.0
+     - -52.8, -51.6
      - thd
-     - extracted core
+     - extracted
    * - output noise, 10 Hz to 1 MHz, estimated by .noise with the sampler in track (uVrms)
      - 400 max
-     - 120.2
-     - 110.3
-     - 134.9
+     - 120.1
+     - 110.2
+     - 134.6
      - noise
-     - extracted core
+     - extracted
    * - supply current, iref excluded (uA)
      - 20 max at tt
-     - 14.15
+     - 14.45
      - not run
      - not run
      - idd
-     - extracted core
+     - extracted
    * - PSRR at 1 MHz, stretch row (dB)
      - 30 min
+     - 48.1
      - 47.7
-     - 48.2
-     - 46.6
+     - 48.1
      - psrr
-     - extracted core
+     - extracted
    * - gain at 10 kHz into the sampler (dB)
      - -0.5 to 0.5
      - -0.045
-     - -0.047
-     - -0.040
+     - -0.048
+     - -0.039
      - top
-     - extracted core
+     - extracted
    * - gain at 1 MHz into the sampler (dB)
      - -30 max
      - -43.9
-     - -45.8
+     - -45.7
      - -41.8
      - top
-     - extracted core
+     - extracted
    * - gain at 3 MHz into the sampler in track (dB)
      - -55 max
-     - -59.8
-     - -61.0
-     - -58.1
+     - -60.1
+     - -61.4
+     - -58.3
      - top
-     - extracted core
+     - extracted
    * - gain at 10 MHz into the sampler in track (dB)
      - -55 max
-     - -67.7
      - -65.8
-     - -65.3
+     - -64.1
+     - -63.0
      - top
-     - extracted core
+     - extracted
    * - output buffer phase margin, worse of track and hold (deg)
      - 60 min
-     - 65.4
-     - 67.2
-     - 63.5
+     - 64.5
+     - 66.9
+     - 62.1
      - stab
-     - extracted core
+     - extracted
    * - test buffer phase margin (deg)
      - 60 min
-     - 101.7
-     - 102.4
+     - 101.6
+     - 102.0
      - 100.9
      - stab
-     - extracted core
+     - extracted
    * - start-up settling after a 10 us supply ramp (us)
      - 100 max
-     - 40.9
-     - 50.5
-     - 32.5
+     - 12.1
+     - 12.3
+     - 16.6
      - startup
-     - extracted core
+     - extracted
    * - supply current with en low, 50 us after 200 us off (nA)
      - 100 max
-     - 0.14
-     - 0.08
-     - 4.50
+     - 0.29
+     - 0.22
+     - 4.75
      - power_down
-     - extracted core
+     - extracted
    * - wake-up from en rising, out within 1 mV, worse of mid and fout at vss and at vdd (us)
      - 100 max
-     - 45.0
-     - 58.5
-     - 39.7
+     - 44.4
+     - 56.0
+     - 39.4
      - power_down
-     - extracted core
+     - extracted
    * - supply surge on wake out of normal operation, largest 100 ns mean above the settled current, worse of routes off and route_out set (uA)
      - 20 max
-     - 0.95
+     - 0.47
      - 0.22
-     - 2.04
+     - 1.06
      - wake
-     - extracted core
+     - extracted
    * - out during that wake, lowest and highest (V)
      -
-     - 0.883, 0.981
-     - 0.884, 0.936
-     - 0.885, 1.003
+     - 0.885, 0.968
+     - 0.884, 0.931
+     - 0.886, 1.044
      - wake
-     - extracted core
+     - extracted
    * - out leakage with en low, held at 0.5 and 1.3 V (nA)
      - 1 max
-     - 0.004
-     - 0.002
-     - 0.663
+     - 0.017
+     - 0.011
+     - 0.613
      - power_down
-     - extracted core
+     - extracted
    * - test_out leakage with en low and route_out set (nA)
      - 1 max
-     - 0.002
-     - 0.002
+     - 0.019
+     - 0.016
      - 0.038
      - power_down
-     - extracted core
+     - extracted
    * - f0 spread over 0 to 70 C at code 7 (%)
      - 3 max
-     - 1.02
-     - 1.12
-     - 0.83
+     - 0.90
+     - 1.13
+     - 0.80
      - tempco
-     - extracted core
+     - extracted
    * - f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%)
      - 1 max
      - 0.16
      - 0.16
      - 0.16
      - tempco
-     - extracted core
+     - extracted
    * - f0 shift over the input range, codes 7 and 15, 0 and 70 C (%)
      - 1 max
      - not run
-     - 0.20
+     - 0.21
      - not run
      - headroom
-     - extracted core
+     - extracted
    * - output offset over the input range (mV)
      - 20 max
      - not run
-     - 1.75
+     - 1.47
      - not run
      - headroom
-     - extracted core
+     - extracted
    * - OTA gm lag at 100 kHz, larger of the two drawn OTAs (deg)
      - 1.2 max
      - 1.153
-     - 1.157
+     - 1.156
      - 1.184
      - model
-     - extracted core
+     - extracted
    * - output buffer transconductance (uS)
      - 130 min
-     - 150.3
-     - 163.7
-     - 139.2
+     - 147.3
+     - 142.8
+     - 151.3
      - buffer
-     - schematic
+     - extracted
    * - test path bandwidth into 10 pF (MHz)
      - 10 min
-     - 16.69
-     - 16.35
-     - 16.66
+     - 16.56
+     - 16.22
+     - 16.54
      - test_buffer
-     - schematic
+     - extracted
    * - largest error of the trim law (%)
      - 0.3 max
-     - 0.189
-     - 0.187
-     - 0.180
+     - 0.217
+     - 0.216
+     - 0.204
      - dac
-     - schematic
+     - extracted
    * - input switch on-resistance (kohm)
      - 10 max
-     - 2.88
-     - 6.63
-     - 1.39
+     - 2.74
+     - 6.51
+     - 1.33
      - test_mux
-     - schematic
+     - extracted
    * - leakage of an off path of the test mux (nA)
      - 1 max
-     - 0.001
-     - 0.001
-     - 0.002
+     - 0.019
+     - 0.016
+     - 0.019
      - test_mux
-     - schematic
+     - extracted
    * - core Q at code 7, tails from the DAC
      - 0.62 to 0.80
      - 0.692
      - 0.689
      - 0.697
      - core
-     - extracted core
+     - extracted core, DAC schematic (core configuration)
    * - model f0 against the transistors, worst of codes 0, 7 and 15, code 7 in brackets (%)
      - 3 max
-     - 0.54 (0.03)
-     - 0.70 (0.02)
-     - 0.35 (0.05)
+     - 0.57 (0.02)
+     - 0.73 (0.02)
+     - 0.37 (0.05)
      - model
-     - model against extracted core
+     - model against extracted
    * - model Q at code 7, transistors in brackets
      - 0.62 to 0.80
-     - 0.704 (0.708)
-     - 0.700 (0.703)
+     - 0.705 (0.709)
+     - 0.702 (0.704)
      - 0.710 (0.714)
      - model
-     - model against extracted core
+     - model against extracted
    * - model gain at 200 kHz against the transistors at code 7 (dB)
      - 0.5 max
-     - 0.034
-     - 0.003
-     - 0.049
+     - 0.038
+     - 0.002
+     - 0.050
      - model
-     - model against extracted core
+     - model against extracted
    * - model gain at 1 MHz against the transistors at code 7 (dB)
      - 2 max
-     - 0.15
-     - 0.46
-     - 0.09
+     - 0.16
+     - 0.50
+     - 0.08
      - model
-     - model against extracted core
+     - model against extracted
    * - test routes through the co-simulated decoder, failures
      - 0
      - 0
      - 0
      - 0
      - routes
-     - extracted core, decoder RTL in d_cosim
+     - extracted, decoder RTL in d_cosim
 
-Every one of the 200 yield samples passes. Over them the trimmed f0 is 100.26 kHz with a sigma of
-0.89 kHz (98.67 to 101.59 kHz), Q is 0.706 with a sigma of 0.027 (0.636 to 0.781), and the
-untrimmed offset is -0.59 mV with a sigma of 6.13 mV (-19.13 to 15.48 mV) (``make spread`` on that run's records).
+Every one of the 200 yield samples passes. Over them the trimmed f0 is 100.12 kHz with a sigma of
+0.95 kHz (98.67 to 101.61 kHz), Q is 0.705 with a sigma of 0.025 (0.645 to 0.766), and the
+untrimmed offset is 0.68 mV with a sigma of 5.35 mV (-19.27 to 12.20 mV) (``make spread`` on that run's records).
 
 Test-mode interface
 -------------------
@@ -699,8 +699,8 @@ The search makes four trim writes and four crossing measurements, five when it e
 in place of sixteen, which cuts the tester's time for the search to about a quarter. Whenever the
 crossings rise with code, it keeps the code whose crossing lies nearest 100 kHz over all sixteen.
 At tt the trim bench visits codes 8, 4, 6 and 7 and keeps code 7. At ss_cold it visits 8, 12, 10
-and 11 and keeps 12, and at ff_hot it visits 8, 4, 2 and 1 and keeps 2 (the run of revision
-9c9c0ff, extracted core). Over the 200 samples of the yield row
+and 11 and keeps 12, and at ff_hot it visits 8, 4, 2 and 1 and keeps 1 (the run of revision
+0274352, every block extracted). Over the 200 samples of the yield row
 it keeps the same tester and in/out codes as the search of every code at revision e865105, and
 every sample's crossings rise with code on both paths.
 
@@ -720,9 +720,9 @@ only this range, and must resolve each crossing to 0.2 kHz, a tenth of the small
 
 One code moves the crossing by 1.89 to 2.63% (every code swept by ``make plots`` on the records of
 the run of 9c9c0ff, at tt, ss_cold and ff_hot), so the nearest code lies within 1.32% of 100 kHz
-whenever 100 kHz lies inside the range of codes. The chosen codes' crossings are 101.03, 100.29 and
-101.18 kHz at tt, ss_cold and ff_hot, and 98.86 to 101.10 kHz over the 200 mismatch samples of the
-yield row, which chose codes 3 to 11.
+whenever 100 kHz lies inside the range of codes. In the run of 0274352 the chosen codes' crossings
+are 100.98, 100.09 and 98.75 kHz at tt, ss_cold and ff_hot, and 98.92 to 101.21 kHz over the 200
+mismatch samples of the yield row, which chose codes 3 to 11.
 A crossing more than 1.5 kHz away, or a code at either end, means that the part's corner lies
 outside the trim range, or that its test path is faulty. The window for the tuning current is the
 routes bench's own check, which reads 0.435, 0.435 and 0.435 of iref at tt, ss_cold and ff_hot.
@@ -888,10 +888,11 @@ Views
    * - SPICE
      - spice/pemgmc_core.spice, spice/pemgmc.spice, spice/pemgmc_top.spice
      - filter core, analog macro, and top cell with the decoder in d_cosim
-   * - layout script
-     - layout/pemgmc_core.tcl, layout/draw.tcl
-     - Magic script that draws pemgmc_core, and its drawing helpers (``make layout`` writes
-       build/layout/pemgmc_core.gds and its abstract view build/layout/pemgmc_core.lef)
+   * - layout scripts
+     - layout/pemgmc_core.tcl, pemgmc_trim_dac.tcl, pemgmc_buffer.tcl, pemgmc_test_buffer.tcl,
+       pemgmc_test_mux.tcl, and layout/draw.tcl
+     - one Magic script a drawn block, and the drawing helpers they share (``make layout`` writes
+       each block's GDS and abstract view into build/layout/)
    * - RTL
      - rtl/pemgmc_test_decoder.sv
      - test-mode decoder
@@ -906,27 +907,116 @@ Views
        testbenches, benches/lib/
      - testbench decks and command benches, with the sampler and chip fixture that they share
    * - sign-off
-     - signoff/pemgmc.toml, signoff/pemgmc_core.toml, crossings/pemgmc_crossings.toml
-     - models configuration, drawn core configuration, crossings of the operating ranges
+     - signoff/pemgmc.toml, signoff/pemgmc_core.toml, pemgmc_trim_dac.toml, pemgmc_buffer.toml,
+       pemgmc_test_buffer.toml, pemgmc_test_mux.toml, crossings/pemgmc_crossings.toml
+     - models configuration, one configuration a drawn block, crossings of the operating ranges
    * - records
      - records/pemgmc_records.toml, records/margins.sp, records/settling.sp
      - the output buffer's saturation margins (schematic) and the tester's settling times,
        ``make records``
 
-Core layout
-~~~~~~~~~~~
+Drawn blocks
+~~~~~~~~~~~~
 
-The filter core is drawn by its layout script at 173.5 x 113.7 um (19,730 um2, the script's
-printout and the core configuration's area figure). Each OTA's pocket and nmos rows sit side by
+Every leaf block is drawn by its own layout script and signed off in its own configuration, which
+repeats the three corners, runs DRC (KLayout deck and Magic), LVS, C-only extraction and the lef
+check, and holds one row on that block alone. Sizes are the scripts' printouts and areas the
+configurations' area figures (run of revision 0274352).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 10 58
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - pins on the edges
+   * - pemgmc_core
+     - 173.5 x 113.7
+     - 19,730
+     - fin left, fout right, mid and vdd top, the tails, bias lines, en, en_b and vss bottom
+   * - pemgmc_trim_dac
+     - 115.3 x 206.0
+     - 23,758
+     - tail1, tail2, vcp, vcn, en_b and vdd top; iref, trim0 to trim3, route_out, route_tune
+       and en left; btail, ttail, bcasc and itune right; vss bottom
+   * - pemgmc_buffer
+     - 67.8 x 83.9
+     - 5,684
+     - inp and inn left, out right, tail, casc, en and en_b bottom, vdd top, vss at the lower
+       right corner
+   * - pemgmc_test_buffer
+     - 24.2 x 16.5
+     - 409
+     - inp left, out, tail and en right, vdd top, vss bottom
+   * - pemgmc_test_mux
+     - 32.8 x 41.8
+     - 1,377
+     - in and test_in left, fin, tbuf, itune and test_out right, the routes, en, out_on, tune_on
+       and vss bottom, vdd top
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - row of the block's own configuration
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core Q at code 7, tails from the DAC's schematic
+     - 0.62 to 0.80
+     - 0.692
+     - 0.689
+     - 0.697
+   * - DAC tail1 to tail2 ratio error, worst of codes 0, 5, 10 and 15 (%)
+     - 0.5 max
+     - 3e-8
+     - 4e-9
+     - 6e-9
+   * - output buffer transconductance, bias from the DAC's schematic (uS)
+     - 130 min
+     - 147.1
+     - 146.6
+     - 147.7
+   * - test path bandwidth into 10 pF (MHz)
+     - 10 min
+     - 16.60
+     - 16.26
+     - 16.58
+   * - test mux input switch on-resistance (kohm)
+     - 10 max
+     - 2.74
+     - 6.51
+     - 1.33
+
+The trim DAC's 279 units (2/5 um) form one 17 x 17 common-centroid array in a ring of dummies.
+Each unit's twin sits at the point-mirrored place, tail2 mirrors tail1 across the middle column,
+and the single units of bit 0 of each tail sit next to the centre, so each group and each binary
+bit is centred on the middle unit. The residual centroid offset against the reference is 0.053 um
+for tail1 and 0.248 um for tail2, and 0.035 and 0.266 um for the units that code 7 turns on. The
+cascodes, trim switches, the buffers' tail sinks (4 um fingers) and the bias rows lie above the
+array, and the 1 pF vcasc capacitor beside the pmos rows. The output buffer's pair is two mirrored
+ABBA rows of two-finger cells with end dummies tied to the tail, its nmos cascodes an ABBA row of
+two-finger cells that share their drain, its pmos mirror one 8 um finger a side between dummies,
+and its 24 x 24 um compensation MIM is contacted through a narrow strap as the core's units are.
+The test mux draws the in and test_in switches as mirror images about the fin track, and the two
+paths extract to the same on-resistance (2.741 kohm at tt).
+
+.. figure:: pemgmc_trim_dac_layout.png
+
+   The drawn trim DAC, 115.3 x 206.0 um, with the unit array at the bottom (``make layout_png``).
+
+The filter core is drawn by its layout script at 173.5 x 113.7 um. Each OTA's pocket and nmos rows sit side by
 side under its pmos rows, so the mirror diode nodes d1, d2 and d3 carry 11.1, 16.5 and 12.0 fF of
 extracted wiring, and d1 and d2 never share a neighbouring track. ota1 sits on ota2, its tail
 capacitor lies under ota1, and the 4 x 4 MIM array lies to the right, with the C1 centroid 2.15 um
 from C2's. fin and fout couple by 0.32 fF. Every via junction has two cuts or more. Each pocket is
 410.5 um2 of deep n-well with an 82.5 um perimeter.
 
-Every port is a pin on the cell's edge, where the macro's floorplan meets it, and Magic writes the
-abstract view (LEF, pins and obstructions) with the GDS. Positions are in um from the lower left
-corner.
+Every port of every block is a pin on the cell's edge, where the macro's floorplan will meet it,
+and Magic writes each abstract view (LEF, pins and obstructions) with its GDS. The core's pins
+lie at these positions, in um from its lower left corner:
 
 .. list-table::
    :header-rows: 1

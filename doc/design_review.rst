@@ -5,9 +5,11 @@ The plan was reviewed before design work by working concrete failing cases throu
 review of the plan added S1 and S2, a review of the first circuit's netlists and records added V1
 to V6, and a review of the changed plan added P1 to P4. A review of the signed-off macro added D1
 to D10, a review of the plan for the drawn macro and its power-down mode added E1 to E5, and a
-review of the power-down landing added F1 to F7. The table keeps each case that held, its severity, the fix and the bench or run that covers it. Figures are from one whole ``signoff run``
-of each configuration, with the filter core extracted from its layout and the other cells from
-their schematics, without mismatch unless the yield row is named.
+review of the power-down landing added F1 to F7. The table keeps each case that held, its
+severity, the fix and the bench or run that covers it. Each figure comes from the run that covered
+the case when it landed, without mismatch unless the yield row is named. The rows E2, E4, E5 and
+F1 to F7 carry the clean-clone CI run of revision 0274352, in which every block of the macro (core,
+trim DAC, output buffer, test buffer and test mux) is simulated as drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ their schematics, without mismatch unless the yield row is named.
      - C1:C2 = 9:4 from 1.25 pF MIM units. Mirror poles of at least 70*f0, so each OTA lags at most
        1.2 degrees at 100 kHz.
      - Project row ``ota_lag`` on the drawn OTAs through the model bench (1.153 to 1.184 degrees).
-       trim bench ``q`` (0.701 to 0.712). The yield row prints each sample's q (sigma 0.027, 200 of
+       trim bench ``q`` (0.702 to 0.712). The yield row prints each sample's q (sigma 0.025, 200 of
        200 samples pass).
    * - R2
      - With route_out the slow buffer drove 10 pF through a switch, so the tester read the crossing
@@ -274,8 +276,8 @@ their schematics, without mismatch unless the yield row is named.
      - critical
      - The iref gate line is grounded by a switch while en is low, every other gate line is held at
        its off rail, and every bench's reference has a compliance limit at its own supply.
-     - Project row ``power_down_idd`` and planted fault ``dac_iref_switch_missing`` (the switch
-       left out, 120 uA at tt).
+     - Project row ``power_down_idd`` (0.22 to 4.75 nA) and planted fault
+       ``dac_iref_switch_on_ubias`` (the switch drawn with its drain on ubias, 111 to 298 uA).
    * - E3
      - After a long power-down mid and fout have leaked towards a rail, and the wake-up row ignored
        it.
@@ -288,13 +290,23 @@ their schematics, without mismatch unless the yield row is named.
      - major
      - Every bench takes its figures from terminal currents and node voltages: the buffer's
        transconductance from an output held at 0.9 V, the headroom and test buffer figures from
-       node voltages. The buffer's saturation margins are a schematic record outside CI.
-     - No deck under benches/ reads a device probe. ``make records``.
+       node voltages. The inner nets that benches probe or guess (tamid, tbmid, btmid and the DAC's
+       bias lines) are labelled in the DAC's layout. The buffer's saturation margins are a
+       schematic record outside CI.
+     - No deck under benches/ reads a device probe. Every drawn block's own row runs on its
+       extracted layout: ``core_q``, ``dac_tail_ratio``, ``buffer_gm``, ``test_buffer_bw`` and
+       ``test_mux_ron``. ``make records``.
    * - E5
      - CI time was not budgeted for the added configurations.
      - moderate
      - The power-down rows share one short bench, and its planted fault reruns that bench alone.
-     - The closing note's time of each configuration.
+       The DAC's law row is judged in the models configuration only, and each block's fault is
+       caught by LVS or its short row. With every block drawn, the DAC's tail sinks run 4 um
+       fingers (632 extracted devices against 1146), every operating point starts from the bias
+       levels at tt, the yield row's mismatch samples search only the tester's path, and the top
+       and buffer benches take longer steps between the sampler's edges.
+     - ``make test`` took 22.0 minutes on 8 cores: the models configuration 19.8 minutes (797 s of
+       rows, 392 s of faults) against a 20 minute budget, the five block configurations 66 s.
    * - F1
      - On en rising, iref overshot and vbig went to the rail while vcasc came up last, so the
        buffer's and the test buffer's tail sinks drew 183 to 647 uA for about half a microsecond.
@@ -303,13 +315,13 @@ their schematics, without mismatch unless the yield row is named.
        by one unit, which is up before vcasc. vcasc comes from three units into three diodes with
        1 pF, which keeps the test path's lag at 0.454 to 0.524 degrees.
      - Project row ``wake_peak_idd`` (wake bench, worse of routes off and route_out set):
-       0.95, 0.22 and 2.04 uA at tt, ss_cold and ff_hot. out stays within 0.883 to 1.003 V during the wake.
+       0.47, 0.22 and 1.06 uA at tt, ss_cold and ff_hot. out stays within 0.884 to 1.044 V during the wake.
    * - F2
      - After a long power-down mid and fout may sit at vdd, and the wake-up row started them only at
        vss.
      - low
      - The power-down bench wakes from both starts and the row takes the worse.
-     - Project row ``wake_up``: 45.0, 58.5 and 39.7 at tt, ss_cold and ff_hot us.
+     - Project row ``wake_up``: 44.4, 56.0 and 39.4 us at tt, ss_cold and ff_hot.
    * - F3
      - The pocket's p-well to deep n-well junction was missing from the schematic.
      - low
@@ -317,7 +329,7 @@ their schematics, without mismatch unless the yield row is named.
        for the redrawn 410.5 um2 pocket. The kit's diode itself stalls ngspice's operating point,
        and signoff's LVS refuses an OTA schematic that holds it, since Magic extracts no such
        device. That part stays in the pending list with its reason.
-     - Row ``psrr``: 47.7, 48.2 and 46.6 at tt, ss_cold and ff_hot, with the junctions dB.
+     - Row ``psrr``, with the junctions: 48.1, 47.7 and 48.1 dB at tt, ss_cold and ff_hot.
    * - F4
      - The drawn OTAs lagged 1.76 degrees at 100 kHz, against a 1.2 degree row that saw only the
        schematic, because the mirror diode nodes carried 35 to 44 fF of wiring and d1 and d2 ran
@@ -326,27 +338,28 @@ their schematics, without mismatch unless the yield row is named.
      - Each pocket sits under its own pmos rows. d1, d2 and d3 carry 11.1, 16.5 and 12.0 fF, d1 and
        d2 couple by 0.08 fF, and the row reads the OTAs' lag from the model bench on the extracted
        core.
-     - Project row ``ota_lag``: 1.153, 1.157 and 1.184 degrees at tt, ss_cold and ff_hot. Planted fault ``core_mirror_dummies_on_d1``.
+     - Project row ``ota_lag``: 1.153, 1.156 and 1.184 degrees at tt, ss_cold and ff_hot. Planted
+       fault ``core_mirror_dummies_on_d1`` (1.30 to 1.33 degrees).
    * - F5
      - No port of the core reached its edge, and the core had no abstract view.
      - medium
      - Every port is a pin on the edge that the macro's floorplan will meet: fin on the left,
        fout on the right, the tails, bias lines, en and en_b at the bottom, mid and vdd at the top
        and vss at the bottom. Magic writes the LEF into build/layout.
-     - The lef check of the core configuration.
+     - The lef check of the core configuration, and of each drawn block's configuration.
    * - F6
      - Every metal2 to metal3 junction of the core was a single via2.
      - low
      - Every via1, via2 and via3 junction has two cuts or more (273, 41 and 42 junctions). The fin
        and fout gate tracks have the tail between them, and couple by 0.32 fF against 3.55 fF.
-     - The layout script and its GDS, and the core configuration's DRC and LVS.
+     - The layout scripts and their GDS, and each block configuration's DRC and LVS.
    * - F7
      - Above 1 MHz the attenuation stopped near 42 dB, because the first pair's gate capacitance
        bridged fin through the tail to fout.
      - medium
      - A 2 pF MIM on ota1's tail holds it still above 1 MHz. ota2's tail needs none, because its
        bridge starts from mid. The capacitor takes some tail current as the common mode moves, so
-       THD reads -44.6, -43.4 and -46.3 dB against -47.9 to -49.2 dB before. The model's bridge gained the pole of
+       THD reads -44.4, -43.0 and -46.6 dB against -47.9 to -49.2 dB before. The model's bridge gained the pole of
        that capacitor.
-     - Project rows ``stopband_3mhz`` (-59.8, -61.0 and -58.1 dB) and ``stopband_10mhz`` (-67.7, -65.8 and -65.3 dB), and
-       ``model_band_1meg`` (0.15, 0.46 and 0.09 dB).
+     - Project rows ``stopband_3mhz`` (-60.1, -61.4 and -58.3 dB) and ``stopband_10mhz`` (-65.8,
+       -64.1 and -63.0 dB), and ``model_band_1meg`` (0.16, 0.50 and 0.08 dB).

@@ -524,3 +524,38 @@ with en low about 1.5 nA flowed from vdd through XM4 and XM4C into out held at 0
 is now one 8 um finger a side between dummies, with an n-tap strip along the shared channel for
 the taller fingers, and the row reads 0.61 nA at ff_hot. The phase margin at ff_hot rose from
 61.2 to 62.1 degrees.
+
+Operating points in gmin stepping
+---------------------------------
+
+Every operating point of the macro went through ngspice's gmin stepping, about 700 iterations,
+because Newton's method from zero does not find the bias chain of the DAC, the output buffer's
+loop or the otas' diode nodes. With the schematic DAC this cost about half a second a point, and
+with 1000 extracted devices in the macro several seconds. The macro netlist and the block benches
+now give the bias lines, the buffer's inner nodes and the otas' diode nodes their levels at tt as
+first guesses (.nodeset), which ngspice releases before it solves the point. An operating point of
+the trim search then takes 60 iterations, and the dac bench's compliance sweep 969 iterations in
+place of 16,587. The trim bench at tt printed the same code and figures to the fourth digit.
+
+Models configuration over its time budget
+-----------------------------------------
+
+With every block extracted, the first whole run of the models configuration took 33.5 minutes on
+8 cores (26 minutes of rows, 7.4 of planted faults), against a 20 minute budget. The yield row's
+trim bench took 103 CPU-minutes, and the top and buffer benches about 22 each. Four changes
+brought it down: the tail sinks in 4 um fingers (above), the first guesses of every operating point
+(above), the mismatch samples of the yield row searching only the tester's path, whose code alone
+decides their pass, and the top bench's tones and the buffer's settling runs taking steps of up to
+100, 10 and 5 ns between the sampler's edges where they had been held to 20, 2 and 1 ns. The last
+moved the top bench's pass gain at tt from -0.0462 to -0.0448 dB and its 1 MHz gain from -43.864 to
+-43.875 dB, and the buffer's settling time from 131.8 to 133.3 ns.
+
+First guesses as initial conditions
+-----------------------------------
+
+The first CI run with the first guesses read the start-up settling as 12.1, 12.3 and 16.6 us
+against 40.9, 50.5 and 32.5 us before. The startup bench runs its transient with uic, and ngspice
+then takes every .nodeset as the node's initial condition, so the bias lines started at their
+levels at tt in place of zero and the bench no longer showed the start-up. The bench now sets
+every guessed node to zero with .ic, which gives back 40.9 us at tt, and a bench test fails when
+a guessed node of the macro lacks its zero there.

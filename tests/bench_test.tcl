@@ -55,6 +55,27 @@ case macro_body_of_the_project {
     }
 }
 
+# the start-up bench runs with uic, which would start every guessed node from its guess
+case startup_zeroes_every_first_guess {
+    set guessed {}
+    foreach line [bench::macro_body $root] {
+        if {[regexp {^\.nodeset\s} $line]} {
+            lappend guessed {*}[regexp -all -inline -- {v\(([^)]+)\)} $line]
+        }
+    }
+    set startup [bench::slurp [file join $root benches startup.sp]]
+    set zeroed [regexp -all -inline -- {v\(([^)]+)\)=0} [string map {"\n+" " "} $startup]]
+    foreach {- node} $guessed {
+        set name [expr {$node in {iref out} ? $node : "xdut.$node"}]
+        if {"v($name)=0" ni $zeroed} {
+            error "startup.sp starts $name from its first guess"
+        }
+    }
+    if {![llength $guessed]} {
+        error "no first guess found in the macro body"
+    }
+}
+
 case macro_body_missing_fails {
     file mkdir [file join $scratch empty spice]
     write_file [file join $scratch empty spice pemgmc.spice] "* no subcircuit here\n"

@@ -33,7 +33,7 @@ with its body on the tail, so that kappa does not follow the input level. The ca
 halves of every mirror at the same drain voltage, so the mirror gain no longer follows the
 supply, and the regular-Vt pair keeps gm*UT/Ib nearly flat from 0 to 70 C, so the PTAT tail
 current holds tau steady. The cascode gates (vcp, vcn) come from two diodes in the trim DAC fed by
-its own units. The output buffer is a cascoded follower with a loop gain of 633 to 715 (buffer
+its own units. The output buffer is a cascoded follower with a loop gain of 675 to 717 (buffer
 bench), which keeps the path's DC gain within 0.25% of unity.
 
 A power-down pin, en, turns every current of the macro off when low. Switches hold every gate
@@ -47,80 +47,114 @@ input pair no longer carries fin past the filter, and the gain into the sampler 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of revision 9c9c0ff, which runs
-`signoff run` on both configurations (SIGNOFF PASS on each). The filter core (`pemgmc_core`) is
-simulated as drawn and extracted by Magic (capacitance only); the trim DAC, both buffers and the
-test mux are simulated from their schematics. Rows without mismatch except the yield row.
+The figures below come from `bash .ci/run` on a clean clone of revision 0274352, which runs
+`signoff run` on the six configurations (SIGNOFF PASS on each). Every block of the macro is
+simulated as drawn and extracted by Magic (capacitance only): the filter core, the trim DAC, the
+output buffer, the test buffer and the test mux. Rows without mismatch except the yield row.
 
-| figure | limit | tt | ss_cold | ff_hot | bench | source |
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| f0 after trim (kHz), worse of track and hold | 96 to 104 | 101.56 | 99.20 | 98.99 | trim |
+| f0 with the sampler in track, in hold (kHz) |  | 100.94, 101.56 | 99.20, 99.89 | 98.99, 99.51 | trim |
+| Q, worse of track and hold | 0.62 to 0.80 | 0.704 | 0.702 | 0.712 | trim |
+| trim code (tester, in/out) | 1 to 14 | 7, 7 | 12, 12 | 1, 2 | trim |
+| tester path lag at 100 kHz (deg) | 0.6 | 0.460 | 0.450 | 0.476 | trim |
+| DC gain error out/in at 1 kHz (%) | 1 | 0.178 | 0.210 | 0.163 | trim |
+| yield at 1.62 V, 200 samples | 0.97 | 1.000 |  |  | trim, with mismatch |
+| THD, 100 mVpp at 20 kHz, harmonics 2 to 15 (dB) | -40 | -44.43 | -43.01 | -46.63 | thd |
+| sampler kick at fs - f, fs + f (dBc) | | -51.5, -50.3 | -51.9, -51.0 | -52.8, -51.6 | thd |
+| output noise, 10 Hz to 1 MHz (uVrms) | 400 | 120.1 | 110.2 | 134.6 | noise |
+| supply current (uA) | 20 at tt | 14.45 |  |  | idd |
+| PSRR at 1 MHz (dB, stretch) | 30 | 48.1 | 47.7 | 48.1 | psrr |
+| gain at 10 kHz into the sampler (dB) | -0.5 to 0.5 | -0.045 | -0.048 | -0.039 | top |
+| gain at 1 MHz into the sampler (dB) | -30 | -43.9 | -45.7 | -41.8 | top |
+| gain at 3 MHz into the sampler in track (dB) | -55 | -60.1 | -61.4 | -58.3 | top |
+| gain at 10 MHz into the sampler in track (dB) | -55 | -65.8 | -64.1 | -63.0 | top |
+| output buffer phase margin, worse of track and hold (deg) | 60 | 64.5 | 66.9 | 62.1 | stab |
+| test buffer phase margin (deg) | 60 | 101.6 | 102.0 | 100.9 | stab |
+| start-up settling (us) | 100 | 12.1 | 12.3 | 16.6 | startup |
+| supply current with en low (nA) | 100 | 0.29 | 0.22 | 4.75 | power_down |
+| wake-up from en rising, worse of mid and fout at vss and at vdd (us) | 100 | 44.4 | 56.0 | 39.4 | power_down |
+| supply surge on wake, 100 ns mean above settled, worse of routes off and route_out (uA) | 20 | 0.47 | 0.22 | 1.06 | wake |
+| out during that wake, lowest and highest (V) | | 0.885, 0.968 | 0.884, 0.931 | 0.886, 1.044 | wake |
+| out leakage with en low (nA) | 1 | 0.017 | 0.011 | 0.613 | power_down |
+| test_out leakage with en low and route_out set (nA) | 1 | 0.019 | 0.016 | 0.038 | power_down |
+| f0 spread over 0 to 70 C at code 7 (%) | 3 | 0.90 | 1.13 | 0.80 | tempco |
+| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.16 | 0.16 | 0.16 | tempco |
+| f0 shift over the input range, codes 7 and 15, 0 and 70 C (%) | 1 |  | 0.21 |  | headroom |
+| output offset over the input range (mV) | 20 | | 1.47 | | headroom |
+| OTA gm lag at 100 kHz, larger of the two drawn OTAs (deg) | 1.2 | 1.153 | 1.156 | 1.184 | model |
+| output buffer transconductance (uS) | 130 | 147.3 | 142.8 | 151.3 | buffer |
+| test path bandwidth into 10 pF (MHz) | 10 | 16.56 | 16.22 | 16.54 | test_buffer |
+| largest error of the trim law (%) | 0.3 | 0.217 | 0.216 | 0.204 | dac |
+| input switch on-resistance (kohm) | 10 | 2.74 | 6.51 | 1.33 | test_mux |
+| test mux off leakage (nA) | 1 | 0.019 | 0.016 | 0.019 | test_mux |
+| model f0 against the transistors, worst of codes 0, 7 and 15 (%) | 3 | 0.57 | 0.73 | 0.37 | model |
+| model f0 against the transistors at code 7 (%) |  | 0.02 | 0.02 | 0.05 | model |
+| model Q at code 7 (transistors) | 0.62 to 0.80 | 0.705 (0.709) | 0.702 (0.704) | 0.710 (0.714) | model |
+| model gain against the transistors at 200 kHz (dB) | 0.5 | 0.038 | 0.002 | 0.050 | model |
+| model gain against the transistors at 1 MHz (dB) | 2 | 0.16 | 0.50 | 0.08 | model |
+| test routes through the co-simulated decoder, failed checks | 0 | 0 | 0 | 0 | routes (decoder RTL) |
+| decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder (RTL in Icarus, model) |
+| decoder setup and hold slack at slow and fast, 5% derate (ns) | 0 | 9.15, 0.19 | | | flow (routed sky130hd netlist) |
+| decoder routing and antenna violations | 0 | 0 | | | flow (routed sky130hd netlist) |
+
+The margins that are thinnest in this run are the trim code at ff_hot, which is 1, the lowest the
+row allows, with the in/out path one code away (the row allows one), the OTAs' lag at ff_hot
+(1.184 against 1.2 degrees) and the buffer's phase margin at ff_hot (62.1 against 60 degrees).
+
+## Drawn blocks
+
+Each leaf block is drawn by its own Magic script in layout/ (with the shared helpers in
+layout/draw.tcl) and signed off in its own configuration of kind analog, which repeats the three
+locked corners, runs DRC in the KLayout deck and in Magic, LVS in netgen, C-only extraction and
+the lef check on the LEF that Magic writes, and holds one short row on that block alone. Every port
+is a pin on the cell's edge, and every via junction has two cuts or more. Sizes are the scripts'
+printouts, areas each configuration's area figure.
+
+| cell | size (um) | area (um2) | row of its own configuration | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| f0 after trim (kHz), worse of track and hold | 96 to 104 | 101.64 | 99.42 | 102.15 | trim | extracted core |
-| f0 with the sampler in track, in hold (kHz) |  | 101.03, 101.64 | 99.42, 100.03 | 101.56, 102.15 | trim | extracted core |
-| Q, worse of track and hold | 0.62 to 0.80 | 0.703 | 0.701 | 0.712 | trim | extracted core |
-| trim code (tester, in/out) | 1 to 14 | 7, 7 | 12, 12 | 2, 2 | trim | extracted core |
-| tester path lag at 100 kHz (deg) | 0.6 | 0.487 | 0.454 | 0.524 | trim | extracted core |
-| DC gain error out/in at 1 kHz (%) | 1 | 0.181 | 0.231 | 0.155 | trim | extracted core |
-| yield at 1.62 V, 200 samples | 0.97 | 1.000 |  |  | trim | extracted core, with mismatch |
-| THD, 100 mVpp at 20 kHz, harmonics 2 to 15 (dB) | -40 | -44.55 | -43.35 | -46.26 | thd | extracted core |
-| sampler kick at fs - f, fs + f (dBc) | | -51.7, -50.5 | -53.1, -52.2 | -52.1, -50.9 | thd | extracted core |
-| output noise, 10 Hz to 1 MHz (uVrms) | 400 | 120.2 | 110.3 | 134.9 | noise | extracted core |
-| supply current (uA) | 20 at tt | 14.15 |  |  | idd | extracted core |
-| PSRR at 1 MHz (dB, stretch) | 30 | 47.7 | 48.2 | 46.6 | psrr | extracted core |
-| gain at 10 kHz into the sampler (dB) | -0.5 to 0.5 | -0.045 | -0.047 | -0.040 | top | extracted core |
-| gain at 1 MHz into the sampler (dB) | -30 | -43.9 | -45.8 | -41.8 | top | extracted core |
-| gain at 3 MHz into the sampler in track (dB) | -55 | -59.8 | -61.0 | -58.1 | top | extracted core |
-| gain at 10 MHz into the sampler in track (dB) | -55 | -67.7 | -65.8 | -65.3 | top | extracted core |
-| output buffer phase margin, worse of track and hold (deg) | 60 | 65.4 | 67.2 | 63.5 | stab | extracted core |
-| test buffer phase margin (deg) | 60 | 101.7 | 102.4 | 100.9 | stab | extracted core |
-| start-up settling (us) | 100 | 40.9 | 50.5 | 32.5 | startup | extracted core |
-| supply current with en low (nA) | 100 | 0.14 | 0.08 | 4.50 | power_down | extracted core |
-| wake-up from en rising, worse of mid and fout at vss and at vdd (us) | 100 | 45.0 | 58.5 | 39.7 | power_down | extracted core |
-| supply surge on wake, 100 ns mean above settled, worse of routes off and route_out (uA) | 20 | 0.95 | 0.22 | 2.04 | wake | extracted core |
-| out during that wake, lowest and highest (V) | | 0.883, 0.981 | 0.884, 0.936 | 0.885, 1.003 | wake | extracted core |
-| out leakage with en low (nA) | 1 | 0.004 | 0.002 | 0.663 | power_down | extracted core |
-| test_out leakage with en low and route_out set (nA) | 1 | 0.002 | 0.002 | 0.038 | power_down | extracted core |
-| f0 spread over 0 to 70 C at code 7 (%) | 3 | 1.02 | 1.12 | 0.83 | tempco | extracted core |
-| f0 change from 1.8 V to 1.62 and 1.98 V at 27 C (%) | 1 | 0.16 | 0.16 | 0.16 | tempco | extracted core |
-| f0 shift over the input range, codes 7 and 15, 0 and 70 C (%) | 1 |  | 0.20 |  | headroom | extracted core |
-| output offset over the input range (mV) | 20 | | 1.75 | | headroom | extracted core |
-| OTA gm lag at 100 kHz, larger of the two drawn OTAs (deg) | 1.2 | 1.153 | 1.157 | 1.184 | model | extracted core |
-| output buffer transconductance (uS) | 130 | 150.3 | 163.7 | 139.2 | buffer | schematic |
-| test path bandwidth into 10 pF (MHz) | 10 | 16.69 | 16.35 | 16.66 | test_buffer | schematic |
-| largest error of the trim law (%) | 0.3 | 0.189 | 0.187 | 0.180 | dac | schematic |
-| input switch on-resistance (kohm) | 10 | 2.88 | 6.63 | 1.39 | test_mux | schematic |
-| core Q at code 7, tails from the DAC | 0.62 to 0.80 | 0.692 | 0.689 | 0.697 | core | extracted core |
-| model f0 against the transistors, worst of codes 0, 7 and 15 (%) | 3 | 0.54 | 0.70 | 0.35 | model | model against extracted core |
-| model f0 against the transistors at code 7 (%) |  | 0.03 | 0.02 | 0.05 | model | model against extracted core |
-| model Q at code 7 (transistors) | 0.62 to 0.80 | 0.704 (0.708) | 0.700 (0.703) | 0.710 (0.714) | model | model against extracted core |
-| model gain against the transistors at 200 kHz (dB) | 0.5 | 0.034 | 0.003 | 0.049 | model | model against extracted core |
-| model gain against the transistors at 1 MHz (dB) | 2 | 0.15 | 0.46 | 0.09 | model | model against extracted core |
-| test routes through the co-simulated decoder, failed checks | 0 | 0 | 0 | 0 | routes | extracted core, decoder RTL |
-| decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder | RTL in Icarus, model |
-| decoder setup and hold slack at slow and fast, 5% derate (ns) | 0 | 9.15, 0.19 | | | flow | routed sky130hd netlist |
-| decoder routing and antenna violations | 0 | 0 | | | flow | routed sky130hd netlist |
+| pemgmc_core | 173.5 x 113.7 | 19,730 | core Q at code 7, 0.62 to 0.80 | 0.692 | 0.689 | 0.697 |
+| pemgmc_trim_dac | 115.3 x 206.0 | 23,758 | tail1 to tail2 ratio error over codes 0, 5, 10, 15, at most 0.5% | 3e-8 | 4e-9 | 6e-9 |
+| pemgmc_buffer | 67.8 x 83.9 | 5,684 | transconductance, at least 130 uS | 147.1 | 146.6 | 147.7 |
+| pemgmc_test_buffer | 24.2 x 16.5 | 409 | test path bandwidth into 10 pF, at least 10 MHz | 16.60 | 16.26 | 16.58 |
+| pemgmc_test_mux | 32.8 x 41.8 | 1,377 | input switch on-resistance, at most 10 kohm | 2.74 | 6.51 | 1.33 |
 
-The drawn core measures 173.5 x 113.7 um (19,730 um2, the layout script's printout and the core
-configuration's area figure), with zero DRC errors in the KLayout deck and in Magic, and its
-extracted netlist matches the schematic in netgen. Every port is a pin on the cell's edge, and
-Magic writes the abstract view (LEF) beside the GDS, which signoff's lef check judges. Each OTA's
-pocket sits under its own pmos rows, so the mirror diode nodes carry 11 to 16 fF of wiring. The
-sixteen MIM units sit in a 4 x 4 array with C2 in the middle four, and ota1's 2 pF tail capacitor
-lies under ota1. Each unit's top plate is contacted through a strip of mimcapcontact under a
-narrow metal4 strap, so that a lone unit extracts within 0.60% of the kit's device.
+The blocks take 50,958 um2 together, against about 32,000 um2 in the plan: the DAC's rows of
+cascodes, switches, sinks and bias devices over its unit array take as much again as the array, and
+the output buffer's 48 pair fingers and its MIM take 2.8 times the plan's estimate. The core's and
+the buffer's rows take their bias from the DAC's schematic, and the models configuration runs every
+locked row with all five blocks extracted.
+
+The filter core carries each OTA's pair in a p-well pocket under its own pmos rows, so the mirror
+diode nodes d1, d2 and d3 carry 11 to 16 fF of wiring, and its sixteen MIM units sit in a 4 x 4
+array with C2 in the middle four. The trim DAC draws its 279 units (2/5 um) as one 17 x 17
+common-centroid array in a ring of dummies: each unit's twin sits at the point-mirrored place,
+tail2 mirrors tail1 across the middle column, and the single units of bit 0 sit next to the
+centre. The residual centroid offset against the reference is 0.053 um for tail1 and 0.248 um for
+tail2 (0.035 and 0.266 um for the units that code 7 turns on). Its cascodes, trim switches, the two
+buffers' tail sinks and the bias rows lie above the array, and the vcasc capacitor beside the pmos
+rows. The output buffer's pair is two mirrored ABBA rows of two-finger cells with end dummies, its
+nmos cascodes an ABBA row of two-finger cells that share their drain, its pmos mirror one 8 um
+finger a side between dummies, and its compensation MIM a unit with a narrow strap (as the core's
+units). The test mux draws the in and test_in switches as mirror images about the fin track, so
+that the two paths extract to the same on-resistance (2.741 kohm at tt).
+
+![drawn trim DAC](doc/pemgmc_trim_dac_layout.png)
 
 ![drawn core](doc/pemgmc_core_layout.png)
 
 The yield run also gives the spread of the trimmed part at 1.62 V and 27 C (`make spread`, or
-`tclsh scripts/spread.tcl` on the yield row's run folder; extracted core, with mismatch):
+`tclsh scripts/spread.tcl` on the yield row's run folder; every block extracted, with mismatch):
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| f0 after trim (kHz) | 100.26 | 0.89 | 98.67 | 101.59 |
-| Q | 0.706 | 0.027 | 0.636 | 0.781 |
-| untrimmed output offset (mV) | -0.59 | 6.13 | -19.13 | 15.48 |
+| f0 after trim (kHz) | 100.12 | 0.95 | 98.67 | 101.61 |
+| Q | 0.705 | 0.025 | 0.645 | 0.766 |
+| untrimmed output offset (mV) | 0.68 | 5.35 | -19.27 | 12.20 |
 
-All 200 samples pass. The drawn OTAs' devices are split and renamed by extraction, so each sample
-draws different mismatch than it did on the earlier drawing.
+All 200 samples pass. Extraction splits and renames devices, so each sample draws different
+mismatch than it did on the schematics.
 
 Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must
 turn its row from met to missed:
@@ -128,12 +162,16 @@ turn its row from met to missed:
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/core_mirror_dummies_on_d1.patch | the drawn OTAs' first mirror dummies tied to d1 in place of vdd | ota_lag (lag of the drawn OTAs) |
-| tests/faults/ota_long_mirror.patch | OTA schematic's mirrors four times longer, layout unchanged | lvs of the core configuration |
-| tests/faults/dac_tail2_short_array.patch | trim DAC's tail2 array indexed [18:2] in place of [36:2] | model_q (the model's Q) |
-| tests/faults/dac_iref_switch_missing.patch | trim DAC without the switch that grounds the iref line in power-down | power_down_idd |
-| tests/faults/core_c2_unit_off_fout.patch | one C2 unit's strap of the drawn core stopping short of the fout line | lvs of the core configuration |
+| tests/faults/dac_itune_row_on_tail2.patch | one itune row of the DAC's unit array typed with tail2's letter | model_q (the model's Q) |
+| tests/faults/dac_iref_switch_on_ubias.patch | the DAC's power-down switch of the iref line drawn with its drain on ubias | power_down_idd |
 | tests/faults/decoder_counts_21_bits.patch | decoder accepting a count of 20 or more | logic_bench |
 | tests/faults/top_routes_swapped.patch | route_out and route_tune swapped in the top cell | routes |
+| tests/faults/core_c2_unit_off_fout.patch | one C2 unit's strap of the drawn core stopping short of the fout line | lvs of the core configuration |
+| tests/faults/ota_long_mirror.patch | OTA schematic's mirrors four times longer, layout unchanged | lvs of the core configuration |
+| tests/faults/trim_dac_unit_on_wrong_bit.patch | one unit of tail1's bit 3 drawn with its drain on bit 2 | dac_tail_ratio of the DAC configuration |
+| tests/faults/buffer_pair_finger_on_x2.patch | one pair cell of the buffer with its drain on x2 | lvs of the buffer configuration |
+| tests/faults/test_buffer_switch_gate_on_inp.patch | the test buffer's enable switch gated from inp | lvs of the test buffer configuration |
+| tests/faults/test_mux_in_pmos_gate_on_route_in_b.patch | the in switch's pmos gated from route_in_b | lvs of the test mux configuration |
 
 The crossings of the specification's ranges that the three corners leave out are run outside CI
 by `make crossings`, and their table is kept in doc/crossings.rst.
@@ -142,14 +180,15 @@ by `make crossings`, and their table is kept in doc/crossings.rst.
 
 The integrator time constant is tau = 2*C*UT/(kappa*Ib). Because the DAC copies a PTAT reference,
 Ib rises with UT and tau stays nearly flat. The tempco bench shows this at code 7, typical process
-and 1.8 V, in one run that repeats the sweep with the reference held flat (extracted core):
+and 1.8 V, in one run that repeats the sweep with the reference held flat (every block extracted, run of
+revision 0274352):
 
 | reference | f0 at 0 C (kHz) | f0 at 27 C (kHz) | f0 at 70 C (kHz) | spread (%) |
 |---|---|---|---|---|
-| 1 uA PTAT | 99.56 | 100.10 | 100.59 | 1.03 |
-| 1 uA flat | 108.92 | 100.10 | 88.48 | 20.4 |
+| 1 uA PTAT | 100.51 | 100.96 | 101.42 | 0.90 |
+| 1 uA flat | 110.17 | 100.96 | 89.18 | 20.8 |
 
-The remaining 1.0% comes from kappa of the input pairs and the mirrors' residual slope, within
+The remaining 0.9% comes from kappa of the input pairs and the mirrors' residual slope, within
 the 3% project row.
 
 ## Test mode and model
@@ -182,7 +221,7 @@ make         # netlists from xschem, then the whole macro at tt, printing its fi
 make test    # what CI runs: netlists, layout, measurement tests, then signoff run on each configuration
 ```
 
-Longer records are `make` targets outside CI: `make layout_png` redraws the layout picture,
+Longer records are `make` targets outside CI: `make layout_png` redraws each block's layout picture,
 `make spread` runs the 200 mismatch samples and prints their spread, `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, `make model_thd`,
 `make model_step` and `make model_search` write the model's records into doc/model_records.rst,
@@ -191,11 +230,14 @@ block's shortest bench at the crossings of the specification's ranges, `make mod
 tester's settling times into build/records, and `make flow` takes the decoder through the flow
 into build/flow.
 
-`make test` took 10 minutes 9 seconds of wall time and 55 CPU-minutes on 8 cores (revision
-9c9c0ff, through `.ci/run` on a clean clone with an empty HOME). The models configuration spent
-376 s on its rows and 170 s on its five planted faults, and the core configuration about 11 s (the
-sum of its checks' own times). The yield row's trim search halves the codes in one ngspice, four
-or five crossings a path in place of sixteen, which cut one yield sample from about 21 s to 6 s.
+`make test` took 21 minutes 58 seconds of wall time and 114 CPU-minutes on 8 cores (revision
+0274352, through `.ci/run` on a clean clone with an empty HOME). The models configuration spent
+797 s on its rows and 392 s on its five planted faults, 19.8 minutes in all, and the five block
+configurations 66 s together (core 10 s, trim DAC 22 s, output buffer 11 s, test buffer 10 s, test
+mux 13 s). The yield row's trim search halves the codes in one ngspice, four or five crossings a
+path, and a mismatch sample searches only the tester's path, whose code alone decides its pass.
+Every operating point starts from the bias levels at tt (`.nodeset` in spice/pemgmc.spice and the
+block benches), which spares it gmin stepping.
 `.ci/run` installs what the build needs and calls `make test`.
 
 `signoff` is the sign-off tool that this project needs. It runs every bench at the corners of the
@@ -208,15 +250,15 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 |---|---|
 | xschem/ | leaf cells: pemgmc_ota, pemgmc_trim_dac, pemgmc_buffer, pemgmc_test_buffer, pemgmc_test_mux |
 | spice/ | pemgmc_core, the analog macro pemgmc and the top cell pemgmc_top, hand-written SPICE |
-| layout/ | Magic Tcl script that draws pemgmc_core and writes its LEF, and its drawing helpers |
+| layout/ | one Magic Tcl script a drawn block (pemgmc_core, pemgmc_trim_dac, pemgmc_buffer, pemgmc_test_buffer, pemgmc_test_mux), each writing its GDS and LEF into build/layout, and the drawing helpers they share |
 | rtl/ | the test-mode decoder, SystemVerilog |
 | model/ | the real-number model of the macro, SystemVerilog |
 | flow/ | the decoder's configuration, constraints and script for the stock sky130hd flow |
-| scripts/ | spread of the yield row's samples, the model's records and the datasheet's curves |
+| scripts/ | spread of the yield row's samples, the model's records, the datasheet's curves and the layout pictures |
 | crossings/ | configuration with the crossing corners, for `make crossings` |
 | records/ | configuration and decks of the records outside CI, for `make records` |
 | benches/ | ngspice decks, the trim search, the model bench, the decoder's testbenches and their post-processing |
 | lib/ | measurement code (wrdata reader, crossings, tone fits and phasors, THD, step response), the trim choice and the model's parameter fits |
 | tests/ | tests of the measurement code and planted faults |
-| signoff/ | sign-off configurations (the macro's models run and the drawn core's analog run), locked limits and the pending list |
-| doc/ | datasheet, model records, design review table, design failures, crossings, curves and the layout picture |
+| signoff/ | sign-off configurations (the macro's models run and one analog run for each drawn block), locked limits and the pending list |
+| doc/ | datasheet, model records, design review table, design failures, crossings, curves and the layout pictures |
