@@ -417,3 +417,55 @@ proc check_spacing {layer space} {
         }
     }
 }
+
+# one kit device a kind, each with its gate contact below and above: devices maps a kind to
+# {model w l}
+proc generate_devices {devices} {
+    dict for {kind device} $devices {
+        lassign $device model w l
+        foreach {gates contacts} {below {botc 1 topc 0} above {botc 0 topc 1}} {
+            set ::cells($kind,$gates) [generate $model w $w l $l nf 1 guard 0 {*}$contacts]
+            set ::shape($kind,$gates) [measure $::cells($kind,$gates) $gates]
+        }
+    }
+}
+
+# one mim unit with its lower left corner at x y: metal3 plate, capm top plate, and a strip of
+# mimcapcontact under a metal4 strap down the middle
+# the strap covers a twentieth of the top plate or less, because magic counts metal4 over metal3
+# under capm as plate-to-plate capacitance that the capm shields in silicon
+proc draw_unit {x y w l net} {
+    set m $::plate_margin
+    set center [expr {$x + $w / 2.0}]
+    set half [expr {$::strap_width / 2}]
+    paint_net metal3 vss [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $w + $m}] [expr {$y + $l + $m}]
+    paint_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    paint_net metal4 $net [expr {$center - $half - 0.005}] [expr {$y + 0.195}] [expr {$center + $half + 0.005}] [expr {$y + $l - 0.195}]
+    paint_rect mimcc [expr {$center - $half}] [expr {$y + 0.2}] [expr {$center + $half}] [expr {$y + $l - 0.2}]
+}
+
+# ports labelled in the schematic's order; pins maps a net to {layer {x1 y1 x2 y2} direction use}
+proc make_pins {pins nets} {
+    set index 1
+    foreach net $nets {
+        lassign [dict get $pins $net] layer rect direction use
+        lassign $rect x1 y1 x2 y2
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        label $net c $layer
+        port make $index
+        port class $direction
+        port use $use
+        incr index
+    }
+}
+
+# the cell's size, its GDS, and its abstract view, in which the labelled shapes on the edges are
+# the pins and the rest of the metal goes out as obstruction
+proc finish_cell {name output abstract} {
+    select top cell
+    lassign [selected_bbox] llx lly urx ury
+    puts [format "%s: %.1f x %.1f um, %.0f um2" $name [expr {$urx - $llx}] [expr {$ury - $lly}] \
+        [expr {($urx - $llx) * ($ury - $lly)}]]
+    gds write $output
+    lef write $abstract -pinonly
+}

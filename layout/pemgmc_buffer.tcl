@@ -63,13 +63,7 @@ set devices [dict create \
     pcascode [list sky130_fd_pr__pfet_01v8_lvt [expr {$pcascode_w / 2.0}] $pcascode_l] \
     pbias [list sky130_fd_pr__pfet_01v8_lvt $pbias_w $pbias_l] \
     pswitch [list sky130_fd_pr__pfet_01v8 $switch_w $switch_l]]
-dict for {kind device} $devices {
-    lassign $device model w l
-    foreach {gates contacts} {below {botc 1 topc 0} above {botc 0 topc 1}} {
-        set cells($kind,$gates) [generate $model w $w l $l nf 1 guard 0 {*}$contacts]
-        set shape($kind,$gates) [measure $cells($kind,$gates) $gates]
-    }
-}
+generate_devices $devices
 
 # two-finger cells: source strips at both ends, the drain strip in the middle and a gate contact
 # under each finger
@@ -130,17 +124,6 @@ array set column_reach {}
 proc land {net y} {
     via2 $net [column_x $net] $y
     lappend ::column_reach($net) $y
-}
-
-# mim with a strap over a strip of mimcapcontact, as the core draws its units
-proc draw_unit {x y w l net} {
-    set m $::plate_margin
-    set center [expr {$x + $w / 2.0}]
-    set half [expr {$::strap_width / 2}]
-    paint_net metal3 vss [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $w + $m}] [expr {$y + $l + $m}]
-    paint_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    paint_net metal4 $net [expr {$center - $half - 0.005}] [expr {$y + 0.195}] [expr {$center + $half + 0.005}] [expr {$y + $l - 0.195}]
-    paint_rect mimcc [expr {$center - $half}] [expr {$y + 0.2}] [expr {$center + $half}] [expr {$y + $l - 0.2}]
 }
 
 # fingers
@@ -355,22 +338,7 @@ foreach net $column_nets {
     set use [expr {$net in {en en_b} ? "signal" : "analog"}]
     dict set pins $net [list metal3 [list [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 1.0] $direction $use]
 }
-set index 1
-foreach net {vdd vss inp inn out tail casc en en_b} {
-    lassign [dict get $pins $net] layer rect direction use
-    lassign $rect x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_pins $pins {vdd vss inp inn out tail casc en en_b}
 
-select top cell
-lassign [selected_bbox] llx lly urx ury
-puts [format "pemgmc_buffer: %.1f x %.1f um, %.0f um2" [expr {$urx - $llx}] [expr {$ury - $lly}] \
-    [expr {($urx - $llx) * ($ury - $lly)}]]
-gds write $output
-lef write $abstract -pinonly
+finish_cell pemgmc_buffer $output $abstract
 quit -noprompt

@@ -72,13 +72,7 @@ set devices [dict create \
     ncascode [list sky130_fd_pr__nfet_01v8 [expr {$ncascode_w / 2.0}] $ncascode_l] \
     pswitch [list sky130_fd_pr__pfet_01v8 $switch_w $switch_l] \
     nswitch [list sky130_fd_pr__nfet_01v8 $switch_w $switch_l]]
-dict for {kind device} $devices {
-    lassign $device model w l
-    foreach {gates contacts} {below {botc 1 topc 0} above {botc 0 topc 1}} {
-        set cells($kind,$gates) [generate $model w $w l $l nf 1 guard 0 {*}$contacts]
-        set shape($kind,$gates) [measure $cells($kind,$gates) $gates]
-    }
-}
+generate_devices $devices
 
 # bundle columns, and the heights where something lands on each
 array set bundle_reach {}
@@ -225,20 +219,6 @@ proc draw_ota {name x0 y0 inp inn out tail} {
     return [dict create top [expr {$ring_top + $o}] right [expr {max($nmos_x2, $pmos_x2)}] \
         pocket_x2 $pocket_x2 tail_y [expr {$tap_y1 + $w / 2}] \
         dnwell_area [expr {$dnwell_w * $dnwell_h}] dnwell_perimeter [expr {2 * ($dnwell_w + $dnwell_h)}]]
-}
-
-# one mim unit with its lower left corner at x y: metal3 plate, capm top plate, and a strip of
-# mimcapcontact under a metal4 strap down the middle
-# the strap covers a twentieth of the top plate or less, because magic counts metal4 over metal3
-# under capm as plate-to-plate capacitance that the capm shields in silicon
-proc draw_unit {x y w l net} {
-    set m $::plate_margin
-    set center [expr {$x + $w / 2.0}]
-    set half [expr {$::strap_width / 2}]
-    paint_net metal3 vss [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $w + $m}] [expr {$y + $l + $m}]
-    paint_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    paint_net metal4 $net [expr {$center - $half - 0.005}] [expr {$y + 0.195}] [expr {$center + $half + 0.005}] [expr {$y + $l - 0.195}]
-    paint_rect mimcc [expr {$center - $half}] [expr {$y + 0.2}] [expr {$center + $half}] [expr {$y + $l - 0.2}]
 }
 
 # the otas stacked over ota1's tail capacitor; the gap keeps ota2's deep n-well clear of ota1's
@@ -437,28 +417,11 @@ foreach net {tail2 vcp vcn en en_b} {
     set use [expr {$net in {en en_b} ? "signal" : "analog"}]
     dict set pins $net [list metal3 [list [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 1.0] $direction $use]
 }
-set index 1
-foreach net {vdd vss fin fout mid tail1 tail2 vcp vcn en en_b} {
-    lassign [dict get $pins $net] layer rect direction use
-    lassign $rect x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_pins $pins {vdd vss fin fout mid tail1 tail2 vcp vcn en en_b}
 
-select top cell
-lassign [selected_bbox] llx lly urx ury
-puts [format "pemgmc_core: %.1f x %.1f um, %.0f um2" [expr {$urx - $llx}] [expr {$ury - $lly}] \
-    [expr {($urx - $llx) * ($ury - $lly)}]]
 foreach ota {ota1 ota2} {
     puts [format "%s pocket: deep n-well %.1f um2, perimeter %.1f um" $ota \
         [dict get [set $ota] dnwell_area] [dict get [set $ota] dnwell_perimeter]]
 }
-gds write $output
-
-# pins are the labelled shapes on the edges, and the rest of the metal goes out as obstruction
-lef write $abstract -pinonly
+finish_cell pemgmc_core $output $abstract
 quit -noprompt

@@ -94,22 +94,7 @@ foreach {net channel edge direction use} {
     set x1 [expr {$edge eq "right" ? $width - 1.0 : 0}]
     dict set pins $net [list metal2 [list $x1 [expr {$y - 0.15}] [expr {$x1 + 1.0}] [expr {$y + 0.15}]] $direction $use]
 }
-set index 1
-foreach net {vdd vss inp out tail en} {
-    lassign [dict get $pins $net] layer rect direction use
-    lassign $rect x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_pins $pins {vdd vss inp out tail en}
 
-select top cell
-lassign [selected_bbox] llx lly urx ury
-puts [format "pemgmc_test_buffer: %.1f x %.1f um, %.0f um2" [expr {$urx - $llx}] [expr {$ury - $lly}] \
-    [expr {($urx - $llx) * ($ury - $lly)}]]
-gds write $output
-lef write $abstract -pinonly
+finish_cell pemgmc_test_buffer $output $abstract
 quit -noprompt

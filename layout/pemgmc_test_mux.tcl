@@ -64,13 +64,7 @@ set devices [dict create \
     ptune [list sky130_fd_pr__pfet_01v8_lvt [expr {$tune_pw / double($tune_pfingers)}] $tune_pl] \
     nlogic [list sky130_fd_pr__nfet_01v8 $logic_w $logic_nl] \
     plogic [list sky130_fd_pr__pfet_01v8 $logic_w $logic_pl]]
-dict for {kind device} $devices {
-    lassign $device model w l
-    foreach {gates contacts} {below {botc 1 topc 0} above {botc 0 topc 1}} {
-        set cells($kind,$gates) [generate $model w $w l $l nf 1 guard 0 {*}$contacts]
-        set shape($kind,$gates) [measure $cells($kind,$gates) $gates]
-    }
-}
+generate_devices $devices
 
 # a metal3 riser at a fixed x, landing on the tracks at ys, optionally stretched to low or high
 proc column {net x ys {low ""} {high ""}} {
@@ -287,22 +281,7 @@ foreach {net slot direction} {route_in 0 input route_out 3 input route_tune 7 in
     set x [slot_x $slot]
     dict set pins $net [list metal3 [list [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0] $direction signal]
 }
-set index 1
-foreach net {vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune en out_on tune_on} {
-    lassign [dict get $pins $net] layer rect direction use
-    lassign $rect x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_pins $pins {vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune en out_on tune_on}
 
-select top cell
-lassign [selected_bbox] llx lly urx ury
-puts [format "pemgmc_test_mux: %.1f x %.1f um, %.0f um2" [expr {$urx - $llx}] [expr {$ury - $lly}] \
-    [expr {($urx - $llx) * ($ury - $lly)}]]
-gds write $output
-lef write $abstract -pinonly
+finish_cell pemgmc_test_mux $output $abstract
 quit -noprompt

@@ -62,13 +62,7 @@ set devices [dict create \
     pdiode [list sky130_fd_pr__pfet_01v8_lvt 1 10] \
     p1 [list sky130_fd_pr__pfet_01v8 1 0.5] \
     psmall [list sky130_fd_pr__pfet_01v8 0.42 0.5]]
-dict for {kind device} $devices {
-    lassign $device model w l
-    foreach {gates contacts} {below {botc 1 topc 0} above {botc 0 topc 1}} {
-        set cells($kind,$gates) [generate $model w $w l $l nf 1 guard 0 {*}$contacts]
-        set shape($kind,$gates) [measure $cells($kind,$gates) $gates]
-    }
-}
+generate_devices $devices
 
 # unit array pattern, bottom row first; every unit at (r, c) has its twin at (16 - r, 16 - c), and
 # tail1 and tail2 are mirror images across the middle column, so each group and each bit is
@@ -492,11 +486,7 @@ set cap_x [expr {$ring_x2 - $m - $cap_w}]
 set cap_y [expr {$nmos_y2 + $region_gap + $m}]
 set strap_x [expr {$cap_x + $cap_w / 2}]
 set half [expr {$strap_width / 2}]
-paint_net metal3 vss [expr {$cap_x - $m}] [expr {$cap_y - $m}] [expr {$cap_x + $cap_w + $m}] [expr {$cap_y + $cap_w + $m}]
-paint_rect mimcap $cap_x $cap_y [expr {$cap_x + $cap_w}] [expr {$cap_y + $cap_w}]
-paint_net metal4 vcasc [expr {$strap_x - $half - 0.005}] [expr {$cap_y + 0.195}] [expr {$strap_x + $half + 0.005}] \
-    [expr {$cap_y + $cap_w - 0.195}]
-paint_rect mimcc [expr {$strap_x - $half}] [expr {$cap_y + 0.2}] [expr {$strap_x + $half}] [expr {$cap_y + $cap_w - 0.2}]
+draw_unit $cap_x $cap_y $cap_w $cap_w vcasc
 
 # the strap runs down past the plate to vcasc's track under it, and the plate drops onto vss's
 set vcasc_y [track_y s4 vcasc]
@@ -607,18 +597,7 @@ foreach {layer space} {metal1 0.14 metal2 0.14 metal3 0.3 metal4 0.3} {
     check_spacing $layer $space
 }
 
-set index 1
-foreach net {vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc \
-        en en_b} {
-    lassign [dict get $pins $net] layer rect direction use
-    lassign $rect x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_pins $pins {vdd vss iref trim0 trim1 trim2 trim3 route_out route_tune tail1 tail2 btail ttail itune vcp vcn bcasc en en_b}
 
 # inner nets that the benches probe or give a first guess
 foreach {net channel} {tamid collector tbmid collector btmid s3 pgate pgates vcb upper vcasc upper vbig middle} {
@@ -627,10 +606,5 @@ foreach {net channel} {tamid collector tbmid collector btmid s3 pgate pgates vcb
     label $net c metal2
 }
 
-select top cell
-lassign [selected_bbox] llx lly urx ury
-puts [format "pemgmc_trim_dac: %.1f x %.1f um, %.0f um2" [expr {$urx - $llx}] [expr {$ury - $lly}] \
-    [expr {($urx - $llx) * ($ury - $lly)}]]
-gds write $output
-lef write $abstract -pinonly
+finish_cell pemgmc_trim_dac $output $abstract
 quit -noprompt
