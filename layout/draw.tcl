@@ -459,13 +459,21 @@ proc make_pins {pins nets} {
     }
 }
 
+# a new cell, drawn in microns
+proc start_cell {name} {
+    load $name
+    box 0 0 1um 1um
+    set ::units_per_um [lindex [box values] 2]
+}
+
 # the cell's size, its GDS, and its abstract view, in which the labelled shapes on the edges are
-# the pins and the rest of the metal goes out as obstruction
-proc finish_cell {name output abstract} {
+# the pins and the rest of the metal goes out as obstruction; both go into build/layout
+proc finish_cell {name} {
+    file mkdir build/layout
     select top cell
     lassign [selected_bbox] llx lly urx ury
     puts [format "%s: %.1f x %.1f um, %.0f um2" $name [expr {$urx - $llx}] [expr {$ury - $lly}] \
         [expr {($urx - $llx) * ($ury - $lly)}]]
-    gds write $output
-    lef write $abstract -pinonly
+    gds write build/layout/$name.gds
+    lef write build/layout/$name.lef -pinonly
 }

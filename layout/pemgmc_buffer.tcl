@@ -46,15 +46,9 @@ set plate_margin 1.2
 set strap_width 1.2
 set line_width 1.0
 
-set output build/layout/pemgmc_buffer.gds
-set abstract build/layout/pemgmc_buffer.lef
-file mkdir [file dirname $output]
-
 source [file join [file dirname [info script]] draw.tcl]
 
-load pemgmc_buffer
-box 0 0 1um 1um
-set units_per_um [lindex [box values] 2]
+start_cell pemgmc_buffer
 
 set devices [dict create \
     nbias [list sky130_fd_pr__nfet_01v8_lvt $nbias_w $nbias_l] \
@@ -340,5 +334,5 @@ foreach net $column_nets {
 }
 make_pins $pins {vdd vss inp inn out tail casc en en_b}
 
-finish_cell pemgmc_buffer $output $abstract
+finish_cell pemgmc_buffer
 quit -noprompt

@@ -52,15 +52,9 @@ set plate_margin 1.2
 set strap_width 1.2
 set line_width 1.0
 
-set output build/layout/pemgmc_core.gds
-set abstract build/layout/pemgmc_core.lef
-file mkdir [file dirname $output]
-
 source [file join [file dirname [info script]] draw.tcl]
 
-load pemgmc_core
-box 0 0 1um 1um
-set units_per_um [lindex [box values] 2]
+start_cell pemgmc_core
 
 # device cells, each with its gate contact below and above; mirrors and cascodes in two fingers
 # each for their abba rows
@@ -423,5 +417,5 @@ foreach ota {ota1 ota2} {
     puts [format "%s pocket: deep n-well %.1f um2, perimeter %.1f um" $ota \
         [dict get [set $ota] dnwell_area] [dict get [set $ota] dnwell_perimeter]]
 }
-finish_cell pemgmc_core $output $abstract
+finish_cell pemgmc_core
 quit -noprompt

@@ -20,15 +20,9 @@ set ring_space 0.5
 # the switch's out and tail strips lie closer than two via pads allow on neighbouring tracks
 set drain_pitch 0.8
 
-set output build/layout/pemgmc_test_buffer.gds
-set abstract build/layout/pemgmc_test_buffer.lef
-file mkdir [file dirname $output]
-
 source [file join [file dirname [info script]] draw.tcl]
 
-load pemgmc_test_buffer
-box 0 0 1um 1um
-set units_per_um [lindex [box values] 2]
+start_cell pemgmc_test_buffer
 
 foreach {kind model w l} [list \
     follower sky130_fd_pr__nfet_01v8_lvt [expr {$follower_w / double($follower_fingers)}] $follower_l \
@@ -96,5 +90,5 @@ foreach {net channel edge direction use} {
 }
 make_pins $pins {vdd vss inp out tail en}
 
-finish_cell pemgmc_test_buffer $output $abstract
+finish_cell pemgmc_test_buffer
 quit -noprompt

@@ -45,15 +45,9 @@ set pmos_pitch 1.3
 set pad_first_row 4
 set pmos_shift [expr {$pmos_pitch / 2}]
 
-set output build/layout/pemgmc_test_mux.gds
-set abstract build/layout/pemgmc_test_mux.lef
-file mkdir [file dirname $output]
-
 source [file join [file dirname [info script]] draw.tcl]
 
-load pemgmc_test_mux
-box 0 0 1um 1um
-set units_per_um [lindex [box values] 2]
+start_cell pemgmc_test_mux
 
 set devices [dict create \
     ninput [list sky130_fd_pr__nfet_01v8_lvt $input_nw $input_nl] \
@@ -283,5 +277,5 @@ foreach {net slot direction} {route_in 0 input route_out 3 input route_tune 7 in
 }
 make_pins $pins {vdd vss in test_in fin tbuf itune test_out route_in route_out route_tune en out_on tune_on}
 
-finish_cell pemgmc_test_mux $output $abstract
+finish_cell pemgmc_test_mux
 quit -noprompt

@@ -36,15 +36,9 @@ set line_width 0.8
 set plate_margin 1.2
 set strap_width 1.2
 
-set output build/layout/pemgmc_trim_dac.gds
-set abstract build/layout/pemgmc_trim_dac.lef
-file mkdir [file dirname $output]
-
 source [file join [file dirname [info script]] draw.tcl]
 
-load pemgmc_trim_dac
-box 0 0 1um 1um
-set units_per_um [lindex [box values] 2]
+start_cell pemgmc_trim_dac
 
 # device cells
 set devices [dict create \
@@ -606,5 +600,5 @@ foreach {net channel} {tamid collector tbmid collector btmid s3 pgate pgates vcb
     label $net c metal2
 }
 
-finish_cell pemgmc_trim_dac $output $abstract
+finish_cell pemgmc_trim_dac
 quit -noprompt
