@@ -47,7 +47,7 @@ is zero, out and test_out are high impedance, and the decoder keeps its routes.
                         |   tbuf          +-------------+
                         +-- route_in, route_out, route_tune (from the test-mode decoder)
 
-The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision 0274352,
+The figures of this datasheet come from ``bash .ci/run`` on a clean clone of revision 4c54715,
 which runs ``signoff run`` on the models configuration (signoff/pemgmc.toml) and on the
 configuration of each drawn block. In that run every block of the macro (filter core, trim DAC,
 output buffer, test buffer and test mux) is simulated as drawn and extracted by Magic (capacitance
@@ -187,7 +187,7 @@ stays between 0.884 and 1.044 V (wake bench). After a long power-down, out settl
 its final value 44.4, 56.0 and 39.4 us after en rises at tt, ss_cold and ff_hot, the worse of mid
 and fout started at vss and at vdd (power-down bench, after 250 us off). The ADC must wait 60 us
 after en rises before it uses out. After the supply ramps up, out is within 5 mV of its final
-value 12.1 to 16.6 us after the ramp starts (startup bench).
+value 32.5 to 50.2 us after the ramp starts (startup bench).
 
 Operating conditions
 --------------------
@@ -370,9 +370,9 @@ row is not judged.
      - extracted
    * - start-up settling after a 10 us supply ramp (us)
      - 100 max
-     - 12.1
-     - 12.3
-     - 16.6
+     - 40.9
+     - 50.2
+     - 32.5
      - startup
      - extracted
    * - supply current with en low, 50 us after 200 us off (nA)
@@ -650,7 +650,7 @@ The code is chosen once for each part at 27 C and 1.8 V, with iref at 1 uA, and 
 repeats the search of the trim bench. The ADC holds its sampler in track for the whole search
 (see below), and en stays high.
 
-1. Power the part and wait 100 us. out settles within 5 mV 32.5 to 50.5 us after the supply ramp
+1. Power the part and wait 100 us. out settles within 5 mV 32.5 to 50.2 us after the supply ramp
    starts (startup bench).
 2. Pulse rst_n low for at least 10 ns, and release it with test_clk stopped.
 3. Send 0xB62D4 (route_tune), hold test_out at 0.9 V, wait 10 us, and measure the current that
@@ -700,7 +700,7 @@ in place of sixteen, which cuts the tester's time for the search to about a quar
 crossings rise with code, it keeps the code whose crossing lies nearest 100 kHz over all sixteen.
 At tt the trim bench visits codes 8, 4, 6 and 7 and keeps code 7. At ss_cold it visits 8, 12, 10
 and 11 and keeps 12, and at ff_hot it visits 8, 4, 2 and 1 and keeps 1 (the run of revision
-0274352, every block extracted). Over the 200 samples of the yield row
+4c54715, every block extracted). Over the 200 samples of the yield row
 it keeps the same tester and in/out codes as the search of every code at revision e865105, and
 every sample's crossings rise with code on both paths.
 
@@ -720,7 +720,7 @@ only this range, and must resolve each crossing to 0.2 kHz, a tenth of the small
 
 One code moves the crossing by 1.89 to 2.63% (every code swept by ``make plots`` on the records of
 the run of 9c9c0ff, at tt, ss_cold and ff_hot), so the nearest code lies within 1.32% of 100 kHz
-whenever 100 kHz lies inside the range of codes. In the run of 0274352 the chosen codes' crossings
+whenever 100 kHz lies inside the range of codes. In the run of 4c54715 the chosen codes' crossings
 are 100.98, 100.09 and 98.75 kHz at tt, ss_cold and ff_hot, and 98.92 to 101.21 kHz over the 200
 mismatch samples of the yield row, which chose codes 3 to 11.
 A crossing more than 1.5 kHz away, or a code at either end, means that the part's corner lies
@@ -921,7 +921,7 @@ Drawn blocks
 Every leaf block is drawn by its own layout script and signed off in its own configuration, which
 repeats the three corners, runs DRC (KLayout deck and Magic), LVS, C-only extraction and the lef
 check, and holds one row on that block alone. Sizes are the scripts' printouts and areas the
-configurations' area figures (run of revision 0274352).
+configurations' area figures (run of revision 4c54715).
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ to D10, a review of the plan for the drawn macro and its power-down mode added E
 review of the power-down landing added F1 to F7. The table keeps each case that held, its
 severity, the fix and the bench or run that covers it. Each figure comes from the run that covered
 the case when it landed, without mismatch unless the yield row is named. The rows E2, E4, E5 and
-F1 to F7 carry the clean-clone CI run of revision 0274352, in which every block of the macro (core,
+F1 to F7 carry the clean-clone CI run of revision 4c54715, in which every block of the macro (core,
 trim DAC, output buffer, test buffer and test mux) is simulated as drawn and extracted.
 
 .. list-table::
@@ -305,8 +305,8 @@ trim DAC, output buffer, test buffer and test mux) is simulated as drawn and ext
        fingers (632 extracted devices against 1146), every operating point starts from the bias
        levels at tt, the yield row's mismatch samples search only the tester's path, and the top
        and buffer benches take longer steps between the sampler's edges.
-     - ``make test`` took 22.0 minutes on 8 cores: the models configuration 19.8 minutes (797 s of
-       rows, 392 s of faults) against a 20 minute budget, the five block configurations 66 s.
+     - ``make test`` took 20.2 minutes on 8 cores: the models configuration 18.2 minutes (746 s of
+       rows, 347 s of faults) against a 20 minute budget, the five block configurations 63 s.
    * - F1
      - On en rising, iref overshot and vbig went to the rail while vcasc came up last, so the
        buffer's and the test buffer's tail sinks drew 183 to 647 uA for about half a microsecond.

@@ -548,7 +548,8 @@ brought it down: the tail sinks in 4 um fingers (above), the first guesses of ev
 decides their pass, and the top bench's tones and the buffer's settling runs taking steps of up to
 100, 10 and 5 ns between the sampler's edges where they had been held to 20, 2 and 1 ns. The last
 moved the top bench's pass gain at tt from -0.0462 to -0.0448 dB and its 1 MHz gain from -43.864 to
--43.875 dB, and the buffer's settling time from 131.8 to 133.3 ns.
+-43.875 dB, and the buffer's settling time from 131.8 to 133.3 ns. The models configuration then took 18.2
+minutes (746 s of rows and 347 s of faults, clean-clone run of revision 4c54715).
 
 First guesses as initial conditions
 -----------------------------------

@@ -47,7 +47,7 @@ input pair no longer carries fin past the filter, and the gain into the sampler 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of revision 0274352, which runs
+The figures below come from `bash .ci/run` on a clean clone of revision 4c54715, which runs
 `signoff run` on the six configurations (SIGNOFF PASS on each). Every block of the macro is
 simulated as drawn and extracted by Magic (capacitance only): the filter core, the trim DAC, the
 output buffer, the test buffer and the test mux. Rows without mismatch except the yield row.
@@ -72,7 +72,7 @@ output buffer, the test buffer and the test mux. Rows without mismatch except th
 | gain at 10 MHz into the sampler in track (dB) | -55 | -65.8 | -64.1 | -63.0 | top |
 | output buffer phase margin, worse of track and hold (deg) | 60 | 64.5 | 66.9 | 62.1 | stab |
 | test buffer phase margin (deg) | 60 | 101.6 | 102.0 | 100.9 | stab |
-| start-up settling (us) | 100 | 12.1 | 12.3 | 16.6 | startup |
+| start-up settling (us) | 100 | 40.9 | 50.2 | 32.5 | startup |
 | supply current with en low (nA) | 100 | 0.29 | 0.22 | 4.75 | power_down |
 | wake-up from en rising, worse of mid and fout at vss and at vdd (us) | 100 | 44.4 | 56.0 | 39.4 | power_down |
 | supply surge on wake, 100 ns mean above settled, worse of routes off and route_out (uA) | 20 | 0.47 | 0.22 | 1.06 | wake |
@@ -181,7 +181,7 @@ by `make crossings`, and their table is kept in doc/crossings.rst.
 The integrator time constant is tau = 2*C*UT/(kappa*Ib). Because the DAC copies a PTAT reference,
 Ib rises with UT and tau stays nearly flat. The tempco bench shows this at code 7, typical process
 and 1.8 V, in one run that repeats the sweep with the reference held flat (every block extracted, run of
-revision 0274352):
+revision 4c54715):
 
 | reference | f0 at 0 C (kHz) | f0 at 27 C (kHz) | f0 at 70 C (kHz) | spread (%) |
 |---|---|---|---|---|
@@ -230,11 +230,11 @@ block's shortest bench at the crossings of the specification's ranges, `make mod
 tester's settling times into build/records, and `make flow` takes the decoder through the flow
 into build/flow.
 
-`make test` took 21 minutes 58 seconds of wall time and 114 CPU-minutes on 8 cores (revision
-0274352, through `.ci/run` on a clean clone with an empty HOME). The models configuration spent
-797 s on its rows and 392 s on its five planted faults, 19.8 minutes in all, and the five block
-configurations 66 s together (core 10 s, trim DAC 22 s, output buffer 11 s, test buffer 10 s, test
-mux 13 s). The yield row's trim search halves the codes in one ngspice, four or five crossings a
+`make test` took 20 minutes 10 seconds of wall time and 102 CPU-minutes on 8 cores (revision
+4c54715, through `.ci/run` on a clean clone with an empty HOME). The models configuration spent
+746 s on its rows and 347 s on its five planted faults, 18.2 minutes in all, and the five block
+configurations 63 s together (core 11 s, trim DAC 21 s, output buffer 11 s, test buffer 10 s, test
+mux 10 s). The yield row's trim search halves the codes in one ngspice, four or five crossings a
 path, and a mismatch sample searches only the tester's path, whose code alone decides its pass.
 Every operating point starts from the bias levels at tt (`.nodeset` in spice/pemgmc.spice and the
 block benches), which spares it gmin stepping.
