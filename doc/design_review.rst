@@ -306,7 +306,8 @@ trim DAC, output buffer, test buffer and test mux) is simulated as drawn and ext
        levels at tt, the yield row's mismatch samples search only the tester's path, and the top
        and buffer benches take longer steps between the sampler's edges.
      - ``make test`` took 20.2 minutes on 8 cores: the models configuration 18.2 minutes (746 s of
-       rows, 347 s of faults) against a 20 minute budget, the five block configurations 63 s.
+       rows, 347 s of faults) against a 20 minute budget, the five block configurations 63 s. A
+       second run of the same circuits took 23.7 minutes, its models configuration 21.6.
    * - F1
      - On en rising, iref overshot and vbig went to the rail while vcasc came up last, so the
        buffer's and the test buffer's tail sinks drew 183 to 647 uA for about half a microsecond.

@@ -234,7 +234,10 @@ into build/flow.
 4c54715, through `.ci/run` on a clean clone with an empty HOME). The models configuration spent
 746 s on its rows and 347 s on its five planted faults, 18.2 minutes in all, and the five block
 configurations 63 s together (core 11 s, trim DAC 21 s, output buffer 11 s, test buffer 10 s, test
-mux 10 s). The yield row's trim search halves the codes in one ngspice, four or five crossings a
+mux 10 s). The same run on revision 34e481c, whose circuits and figures are identical, took 23
+minutes 42 seconds and 120 CPU-minutes, with the models configuration at 21.6 minutes (833 s of
+rows, 462 s of faults), so that configuration sits at its 20 minute budget and passes it on a
+slower run. The yield row's trim search halves the codes in one ngspice, four or five crossings a
 path, and a mismatch sample searches only the tester's path, whose code alone decides its pass.
 Every operating point starts from the bias levels at tt (`.nodeset` in spice/pemgmc.spice and the
 block benches), which spares it gmin stepping.
