@@ -43,16 +43,23 @@ proc generate {device args} {
     return $cell
 }
 
-# where a transistor cell puts its source, drain and gate metal; gates is below or above,
-# the side of its gate contact
-proc measure {cell gates} {
+# a device cell placed at the origin as the instance probe, flattened in view so that its metal can
+# be found; returns its bounding box, and the caller deletes the probe
+proc place_probe {cell} {
     box 0 0 0 0
     getcell $cell child 0 0 parent 0 0
     identify probe
     select cell probe
-    lassign [selected_bbox] llx lly urx ury
+    set bbox [selected_bbox]
     select top cell
     expand
+    return $bbox
+}
+
+# where a transistor cell puts its source, drain and gate metal; gates is below or above,
+# the side of its gate contact
+proc measure {cell gates} {
+    lassign [place_probe $cell] llx lly urx ury
     lassign [metal1_in $llx -0.005 -0.005 0.005] left_x1 - left_x2
     lassign [metal1_in 0.005 -0.005 $urx 0.005] right_x1 - right_x2
     set left [expr {($left_x1 + $left_x2) / 2}]

@@ -63,13 +63,7 @@ generate_devices $devices
 # under each finger
 proc two_finger_cell {w} {
     set cell [generate sky130_fd_pr__nfet_01v8_lvt w $w l $::pair_l nf 2 guard 0 botc 1 topc 0]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent 0 0
-    identify probe
-    select cell probe
-    lassign [selected_bbox] llx lly urx ury
-    select top cell
-    expand
+    lassign [place_probe $cell] llx lly urx ury
     lassign [metal1_in -0.005 $lly 0.005 $ury] - strip_y1 - -
     lassign [metal1_in $llx -0.005 [expr {$llx / 2}] 0.005] left_x1 - left_x2 -
     set strip [expr {-($left_x1 + $left_x2) / 2}]
