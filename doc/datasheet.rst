@@ -887,7 +887,10 @@ Views
      - leaf cells, netlisted into build/xschem/ by ``make netlists``
    * - SPICE
      - spice/pemgmc_core.spice, spice/pemgmc.spice, spice/pemgmc_top.spice
-     - filter core, analog macro, and top cell with the decoder in d_cosim
+     - filter core, analog macro, and top cell with the decoder in d_cosim. spice/pemgmc.spice holds
+       ``.nodeset`` first guesses at the bias levels of tt, which ngspice also applies as initial
+       conditions in a transient with ``uic``, so a power-up simulation must run without ``uic`` or
+       start those nodes at 0 V with ``.ic``, as the startup bench does.
    * - layout scripts
      - layout/pemgmc_core.tcl, pemgmc_trim_dac.tcl, pemgmc_buffer.tcl, pemgmc_test_buffer.tcl,
        pemgmc_test_mux.tcl, and layout/draw.tcl

@@ -4,12 +4,13 @@ Design review
 The plan was reviewed before design work by working concrete failing cases through it. A second
 review of the plan added S1 and S2, a review of the first circuit's netlists and records added V1
 to V6, and a review of the changed plan added P1 to P4. A review of the signed-off macro added D1
-to D10, a review of the plan for the drawn macro and its power-down mode added E1 to E5, and a
-review of the power-down landing added F1 to F7. The table keeps each case that held, its
-severity, the fix and the bench or run that covers it. Each figure comes from the run that covered
-the case when it landed, without mismatch unless the yield row is named. The rows E2, E4, E5 and
-F1 to F7 carry the clean-clone CI run of revision 4c54715, in which every block of the macro (core,
-trim DAC, output buffer, test buffer and test mux) is simulated as drawn and extracted.
+to D10, a review of the plan for the drawn macro and its power-down mode added E1 to E5, a review
+of the power-down landing added F1 to F7, and a power-up simulation of the shipped netlist added
+G1. The table keeps each case that held, its severity, the fix and the bench or run that covers
+it. Each figure comes from the run that covered the case when it landed, without mismatch unless
+the yield row is named. The rows E2, E4, E5 and F1 to F7 carry the clean-clone CI run of revision
+4c54715, in which every block of the macro (core, trim DAC, output buffer, test buffer and test
+mux) is simulated as drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -364,3 +365,9 @@ trim DAC, output buffer, test buffer and test mux) is simulated as drawn and ext
        that capacitor.
      - Project rows ``stopband_3mhz`` (-60.1, -61.4 and -58.3 dB) and ``stopband_10mhz`` (-65.8,
        -64.1 and -63.0 dB), and ``model_band_1meg`` (0.16, 0.50 and 0.08 dB).
+   * - G1
+     - A power-up transient of the shipped netlist with uic starts at the bias levels of tt, its
+       .nodeset guesses.
+     - low
+     - The datasheet's Views table says to run without uic or to zero those nodes with .ic.
+     - Datasheet, Views.
