@@ -369,5 +369,5 @@ mux) is simulated as drawn and extracted.
      - A power-up transient of the shipped netlist with uic starts at the bias levels of tt, its
        .nodeset guesses.
      - low
-     - The datasheet's Views table says to run without uic or to zero those nodes with .ic.
+     - One sentence in the SPICE row of the datasheet's Views table.
      - Datasheet, Views.
